@@ -1,0 +1,29 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := laota_pair laota_ea laota_load laota_stage2 laota_cmfb laota_bias laota_rnet
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlist sim-sine test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and parallel runs need the memory undo
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/cells -N $*.spice $*.sch
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
+
+sim-sine: netlist
+	signoff sim signoff/laota.toml sine --corner tt
+
+test: netlist
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: netlist
+	signoff run signoff/laota.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+LAOTA pair common-mode current and well voltage over the input common mode
+
+.include ../spice/laota_ota.spice
+
+.csparam supply={vdd}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd33 vdd33 0 {vdd33}
+
+* REFERENCE AND ENABLE
+Vbias bias_supply 0 {vdd}
+Iref bias_supply iref 1u
+Rref bias_supply iref 100Meg
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* INPUTS
+* Vcm is swept. Vinp and Vinn are each input's own source on top of it.
+Vcm cm 0 {vdd/2}
+Vinp src_p cm 0
+Vinn src_n cm 0
+Rsp src_p in_p 10k
+Rsn src_n in_n 10k
+
+* LOAD
+Clp out_p vss 5p
+Cln out_n vss 5p
+
+* AMPLIFIER
+* Vpair reads the main pair's current from the power switch into its sources.
+xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n vsw vsp well well cmfb cmfb laota_ota
+Vpair vsw vsp 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sum_p) v(sum_n) v(well) v(vdd) i(vpair)
+
+* SWEEP
+* The summing nodes move by 0.8 of the input, so 0.45 to 0.55 VDD at the inputs covers
+* 0.47 to 0.53 VDD at the pair's gates.
+let cm_lo = 0.45 * supply
+let cm_hi = 0.55 * supply
+let cm_step = 0.0025 * supply
+dc vcm $&cm_lo $&cm_hi $&cm_step
+
+let sum_cm = (v(sum_p) + v(sum_n)) / 2
+let pair = i(vpair)
+let well_rel = v(well) - v(vdd)
+let rail = v(vdd)
+wrdata cm_sweep.dat sum_cm pair well_rel rail
+.endc
+
+.end

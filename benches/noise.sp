@@ -1,0 +1,58 @@
+LAOTA input noise referred to in_p and in_n
+
+.include ../spice/laota_ota.spice
+.include ../spice/laota.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd33 vdd33 0 {vdd33}
+
+* REFERENCE AND ENABLE
+Vbias bias_supply 0 {vdd}
+Iref bias_supply iref 1u
+Rref bias_supply iref 100Meg
+Ven en_drive 0 DC {vdd}
+Ren en_drive en 1k
+
+* INPUT
+* The source resistors are noiseless, so the figure is the amplifier's own.
+Vsigp sig_p 0 DC {vdd/2} AC 0.5
+Vsign sig_n 0 DC {vdd/2} AC 0.5 180
+Rsp sig_p in_p 10k noisy=0
+Rsn sig_n in_n 10k noisy=0
+
+* LOAD
+Clp out_p vss 5p
+Cln out_n vss 5p
+
+xdut vdd vss vdd33 en iref in_p in_n out_p out_n laota
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let gm1_us = @n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[gm] * 1e6
+let gm2_us = @n.xdut.xota.xload.xm2a.nsg13_lv_nmos[gm] * 1e6
+let gm5_us = @n.xdut.xota.xstage2.xm5a.nsg13_lv_nmos[gm] * 1e6
+echo "gm1_us = $&gm1_us"
+echo "gm2_us = $&gm2_us"
+echo "gm5_us = $&gm5_us"
+
+* GAIN
+ac dec 20 100 1Meg
+let vod = v(out_p) - v(out_n)
+let gain_re = real(vod)
+let gain_im = imag(vod)
+wrdata noise_gain.dat gain_re gain_im
+
+* OUTPUT NOISE
+noise v(out_p, out_n) vsigp dec 20 100 1Meg
+setplot noise1
+wrdata noise_output.dat onoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,101 @@
+LAOTA start-up from power-down: pair current settling and idle supply currents
+
+.include ../spice/laota_ota.spice
+
+* SUPPLIES
+* The reference has its own supply, so that Vdd and Vdd33 carry only the amplifier's currents.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd33 vdd33 0 {vdd33}
+
+* REFERENCE AND ENABLE
+* en is low from the operating point to 5 us, then rises in 10 ns. The dc value is only for the
+* operating point taken after the transient.
+Vbias bias_supply 0 {vdd}
+Iref bias_supply iref 1u
+Rref bias_supply iref 100Meg
+Ven en_drive 0 dc {vdd} PWL(0 0 5u 0 5.01u {vdd})
+Ren en_drive en 1k
+
+* INPUTS
+Vinp src_p 0 {vdd/2}
+Vinn src_n 0 {vdd/2}
+Rsp src_p in_p 10k
+Rsn src_n in_n 10k
+
+* LOAD
+Clp out_p vss 5p
+Cln out_n vss 5p
+
+* AMPLIFIER
+* Vpair reads the main pair's current from the power switch into its sources.
+xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n vsw vsp well well cmfb cmfb laota_ota
+Vpair vsw vsp 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(en) v(well) v(vdd) i(vpair) i(vdd) i(vdd33)
+
+* START-UP
+tran 10n 65u 0 20n
+let pair = i(vpair)
+let well_rel = v(well) - v(vdd)
+let enable = v(en)
+let rail = v(vdd)
+let idd = -i(vdd)
+let idd33 = -i(vdd33)
+wrdata startup_tran.dat pair well_rel enable rail idd idd33
+
+* OPERATING POINT WITH EN HIGH
+setplot const
+let named = 0
+let total33 = 0
+op
+let const.total33 = -i(vdd33) * 1e6
+let idd_op = -i(vdd)
+let idd33_op = -i(vdd33)
+let pair_op = i(vpair)
+wrdata startup_op.dat idd_op idd33_op pair_op
+
+* VDD33 BRANCHES
+* The schematic's devices on vdd33, by name. An extracted netlist names them otherwise, so each
+* prints only where it is found, and i33_named_pct gives the share of the total that was found.
+setplot const
+if length(@n.xota.xea.xmp1.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xea.xmp1.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_copy_diode_ua = $&branch"
+end
+if length(@n.xota.xea.xmp2.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xea.xmp2.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_copy_out_ua = $&branch"
+end
+if length(@n.xota.xea.xmp3.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xea.xmp3.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_clamp_bias_ua = $&branch"
+end
+if length(@n.xota.xbias.xmpa.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xbias.xmpa.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_shifter_a_ua = $&branch"
+end
+if length(@n.xota.xbias.xmpb.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xbias.xmpb.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_shifter_b_ua = $&branch"
+end
+if length(@n.xota.xbias.xmva.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xbias.xmva.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_vdd_sense_ua = $&branch"
+end
+let named_share = 100 * named / total33
+echo "i33_named_pct = $&named_share"
+.endc
+
+.end

@@ -1,0 +1,138 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {BIAS, ENABLE AND LEVEL SHIFTER} 0 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=vdd33}
+C {ipin.sym} -300 -110 0 0 {name=p4 lab=en}
+C {iopin.sym} -300 -80 0 0 {name=p5 lab=iref}
+C {opin.sym} -300 -50 0 0 {name=p6 lab=bn}
+C {opin.sym} -300 -20 0 0 {name=p7 lab=en_i}
+C {opin.sym} -300 10 0 0 {name=p8 lab=enb}
+C {opin.sym} -300 40 0 0 {name=p9 lab=en33}
+C {opin.sym} -300 70 0 0 {name=p10 lab=vsw}
+T {REFERENCE DIODE AND BIAS LINE} 0 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mdiode l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two bias units of 0.5 uA, L 8u for mirror matching, always on for the iref detector} 40 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mpass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate line only, no current} 240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=iref}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=en_i}
+C {lab_pin.sym} 220 30 0 1 {name=l7 lab=bn}
+C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Moff l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias line to ground in power-down} 440 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=bn}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
+T {IREF DETECTOR} 700 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=Mok l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one bias unit, sinks up to 0.5 uA} 740 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -30 0 1 {name=l49 lab=okn}
+C {lab_pin.sym} 680 0 0 0 {name=l50 lab=iref}
+C {lab_pin.sym} 720 30 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 720 0 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mokp l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {About 0.2 uA. Weak pull-up, so okn rises and en is blocked when iref is absent. The well then stays on the tie.} 940 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 -30 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 920 30 0 1 {name=l55 lab=okn}
+C {lab_pin.sym} 920 0 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mokip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1080 0 0 0 {name=l58 lab=okn}
+C {lab_pin.sym} 1120 30 0 1 {name=l59 lab=ok}
+C {lab_pin.sym} 1120 0 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 140 0 0 {name=Mokin l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 110 0 1 {name=l61 lab=ok}
+C {lab_pin.sym} 1080 140 0 0 {name=l62 lab=okn}
+C {lab_pin.sym} 1120 170 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1120 140 0 1 {name=l64 lab=vss}
+T {ENABLE GATE AND BUFFER} 0 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mg1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} -20 200 0 0 {name=l14 lab=en}
+C {lab_pin.sym} 20 230 0 1 {name=l15 lab=enb}
+C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mg2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l66 lab=ok}
+C {lab_pin.sym} 20 330 0 1 {name=l67 lab=enb}
+C {lab_pin.sym} 20 300 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mg1n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l17 lab=enb}
+C {lab_pin.sym} -20 400 0 0 {name=l18 lab=en}
+C {lab_pin.sym} 20 430 0 1 {name=l69 lab=gs}
+C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mg2n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l70 lab=gs}
+C {lab_pin.sym} -20 500 0 0 {name=l71 lab=ok}
+C {lab_pin.sym} 20 530 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Mi2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 180 200 0 0 {name=l22 lab=enb}
+C {lab_pin.sym} 220 230 0 1 {name=l23 lab=en_i}
+C {lab_pin.sym} 220 200 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=Mi2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 310 0 1 {name=l25 lab=en_i}
+C {lab_pin.sym} 180 340 0 0 {name=l26 lab=enb}
+C {lab_pin.sym} 220 370 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 220 340 0 1 {name=l28 lab=vss}
+T {PAIR POWER SWITCH} 400 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Msw l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a few mV at 8 uA} 440 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 170 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 380 200 0 0 {name=l30 lab=enb}
+C {lab_pin.sym} 420 230 0 1 {name=l31 lab=vsw}
+C {lab_pin.sym} 420 200 0 1 {name=l32 lab=vdd}
+T {LEVEL SHIFTER TO EN33} 0 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=Mla l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {must overpower Mpb at 1.2 V drive} 40 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 1 {name=l33 lab=lsb}
+C {lab_pin.sym} -20 1100 0 0 {name=l34 lab=en_i}
+C {lab_pin.sym} 20 1130 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=Mlb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l37 lab=en33}
+C {lab_pin.sym} 180 1100 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 220 1130 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 220 1100 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=Mpa l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak cross-coupled loads} 40 1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 930 0 1 {name=l41 lab=vdd33}
+C {lab_pin.sym} -20 960 0 0 {name=l42 lab=en33}
+C {lab_pin.sym} 20 990 0 1 {name=l43 lab=lsb}
+C {lab_pin.sym} 20 960 0 1 {name=l44 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 960 0 0 {name=Mpb l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 930 0 1 {name=l45 lab=vdd33}
+C {lab_pin.sym} 180 960 0 0 {name=l46 lab=lsb}
+C {lab_pin.sym} 220 990 0 1 {name=l47 lab=en33}
+C {lab_pin.sym} 220 960 0 1 {name=l48 lab=vdd33}
+T {VDD PRESENCE, HOLDS EN33 LOW WITHOUT VDD} 600 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 960 0 0 {name=Mva l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 0.2 uA from vdd33 while vdd is up} 640 1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 930 0 1 {name=l73 lab=vdd33}
+C {lab_pin.sym} 580 960 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vda}
+C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vdd33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=Mvb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l77 lab=vda}
+C {lab_pin.sym} 580 1100 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 620 1130 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 620 1100 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=Mvc l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clears the latch} 840 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1070 0 1 {name=l81 lab=en33}
+C {lab_pin.sym} 780 1100 0 0 {name=l82 lab=vda}
+C {lab_pin.sym} 820 1130 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 820 1100 0 1 {name=l84 lab=vss}

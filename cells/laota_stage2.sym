@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=d1a dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=d1b dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=out_p dir=out}
+B 5 77.5 -22.5 82.5 -17.5 {name=out_n dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=cmfb_in dir=in}
+T {@symname} -60 40 0 0 0.3 0.3 {}
+T {@name} -60 -110 0 0 0.3 0.3 {}

@@ -1,0 +1,28 @@
+* laota_ota: amplifier core without the gain network
+* Probe pin pairs are joined by laota and broken by the benches:
+*   vsw - vsp            power switch output and main pair sources (pair current)
+*   ea_out - well        well loop
+*   cmfb_out - cmfb_in   output common-mode loop
+
+.subckt laota_ota vdd vss vdd33 en iref sum_p sum_n out_p out_n vsw vsp ea_out well cmfb_out cmfb_in
+
+* BIAS, ENABLE AND LEVEL SHIFTER
+xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
+
+* INPUT PAIR AND REPLICA
+* The replica gates follow the main pair's gates.
+xpair vdd vsp enb sum_p sum_n sum_p sum_n d1a d1b rd well laota_pair
+
+* WELL LOOP
+xea vdd vss vdd33 rd bn en33 ea_out laota_ea
+
+* STAGE 1 LOAD
+xload vss d1a d1b laota_load
+
+* STAGE 2
+xstage2 vdd vss d1a d1b out_p out_n cmfb_in laota_stage2
+
+* OUTPUT COMMON MODE
+xcmfb vdd vss out_p out_n bn en_i cmfb_out laota_cmfb
+
+.ends laota_ota

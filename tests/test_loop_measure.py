@@ -1,0 +1,484 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop_measure as lm  # noqa: E402
+from loop_measure import MeasureError  # noqa: E402
+
+
+def write_wrdata(path, columns):
+    """A file as ngspice wrdata writes it: complex vectors take two columns under one name."""
+    names, values = [], []
+    for name, column in columns.items():
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            names += [name, name]
+            values += [column.real, column.imag]
+        else:
+            names.append(name)
+            values.append(column)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
+        for row in np.column_stack(values):
+            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def run_post(script, files):
+    with tempfile.TemporaryDirectory() as folder:
+        for name, columns in files.items():
+            write_wrdata(os.path.join(folder, name), columns)
+        result = subprocess.run([sys.executable, os.path.join("benches", script)], cwd=ROOT,
+                                env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return result.returncode, figures
+
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def two_pole_margin(gain, first, second):
+    """Unity frequency and phase margin of gain / ((1 + s/p1)(1 + s/p2)), solved exactly."""
+    a = 1 / (first ** 2 * second ** 2)
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+def injections(loop, source, load):
+    """Middlebrook's four quantities for a unilateral loop broken between a source and a load impedance.
+
+    The return side is loop * v_y behind the source impedance, inverted; the driven side is the load.
+    Returns v_x, v_y of a 1 V injection and i_x, i_y of a 1 A injection.
+    """
+    ratio = source / load
+    v_y = 1 / (1 + loop + ratio)
+    v_x = v_y - 1
+    v = 1 / (1 / load + (1 + loop) / source)
+    return v_x, v_y, -(1 + loop) * v / source, v / load
+
+
+FREQUENCY = np.logspace(0, 9, 361)
+
+
+# FILES
+
+class ReadWrdata(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "data.dat")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
+
+    def test_complex_and_real_columns(self):
+        write_wrdata(self.path, {"frequency": [1.0, 10.0], "v(a)": [1 + 2j, 3 - 4j], "i(vx)": [0.5, 0.25]})
+        table = lm.read_wrdata(self.path, ["frequency", "v(a)", "i(vx)"])
+        np.testing.assert_allclose(table["v(a)"], [1 + 2j, 3 - 4j])
+        np.testing.assert_allclose(table["i(vx)"], [0.5, 0.25])
+        self.assertFalse(np.iscomplexobj(table["i(vx)"]))
+
+    def test_missing_file(self):
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["frequency"])
+
+    def test_empty_file(self):
+        self.write("")
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["frequency"])
+
+    def test_header_only(self):
+        self.write(" time pair\n")
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["pair"])
+
+    def test_missing_column(self):
+        write_wrdata(self.path, {"time": [0.0, 1.0], "pair": [1.0, 2.0]})
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["well_rel"])
+
+    def test_garbled_value(self):
+        self.write(" time pair\n 0.0 1.0\n 1.0 1.0e-0x\n")
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["pair"])
+
+    def test_short_row(self):
+        self.write(" time pair\n 0.0 1.0\n 1.0\n")
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["pair"])
+
+    def test_nan(self):
+        self.write(" time pair\n 0.0 1.0\n 1.0 nan\n")
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["pair"])
+
+    def test_name_three_times(self):
+        self.write(" time a a a\n 0 1 2 3\n 1 1 2 3\n")
+        with self.assertRaises(MeasureError):
+            lm.read_wrdata(self.path, ["a"])
+
+    def test_one_row_where_one_is_enough(self):
+        self.write(" yes found\n 1 1\n")
+        self.assertEqual(lm.read_wrdata(self.path, ["found"], min_rows=1)["found"][0], 1)
+
+
+# LOOP GAIN
+
+class DoubleInjection(unittest.TestCase):
+    def test_recovers_loop_behind_finite_impedances(self):
+        loop = two_pole(FREQUENCY, 300, 1e3, 1e6)
+        source = 20e3 + 0 * FREQUENCY
+        load = 1 / (1 / 50e3 + 2j * math.pi * FREQUENCY * 1e-12)
+        expected = loop * load / (source + load)
+        measured = lm.double_injection(*injections(loop, source, load))
+        np.testing.assert_allclose(measured, expected, rtol=1e-6)
+
+        # The voltage injection alone reads the loop plus the impedance ratio, 40% high here.
+        voltage_only = loop + source / load
+        self.assertGreater(abs(voltage_only[0] / expected[0]), 1.3)
+
+    def test_amplitudes_of_the_two_runs_cancel(self):
+        loop = two_pole(FREQUENCY, 100, 1e4, 1e7)
+        v_x, v_y, i_x, i_y = injections(loop, 1e4, 1e5)
+        np.testing.assert_allclose(lm.double_injection(2 * v_x, 2 * v_y, 1e-6 * i_x, 1e-6 * i_y),
+                                   lm.double_injection(v_x, v_y, i_x, i_y), rtol=1e-6)
+
+    def test_gate_drawing_no_current(self):
+        loop = two_pole(FREQUENCY, 100, 1e4, 1e7)
+        v_x, v_y, i_x, _ = injections(loop, 1e4, 1e5)
+        np.testing.assert_allclose(lm.double_injection(v_x, v_y, i_x, np.zeros_like(i_x)), -v_x / v_y)
+
+    def test_positive_loop_gives_negative_return_ratio(self):
+        loop = -two_pole(FREQUENCY, 5, 1e4, 1e7)
+        measured = lm.double_injection(*injections(loop, 1e3, 1e6))
+        self.assertLess(measured[0].real, 0)
+        self.assertEqual(lm.low_frequency_sign(FREQUENCY, measured), -1)
+
+    def test_lengths_must_agree(self):
+        with self.assertRaises(MeasureError):
+            lm.double_injection([1, 2], [1, 2], [1, 2], [1])
+
+    def test_nan_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.double_injection([1, math.nan], [1, 1], [1, 1], [1, 1])
+
+
+class PhaseMargin(unittest.TestCase):
+    def test_two_pole_known_answer(self):
+        unity, margin = two_pole_margin(1000, 100, 160e3)
+        found_margin, found_unity = lm.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1000, 100, 160e3))
+        self.assertAlmostEqual(found_margin, margin, delta=0.2)
+        self.assertAlmostEqual(found_unity / unity, 1, delta=0.005)
+        self.assertAlmostEqual(margin, 61.3, delta=0.1)
+
+    def test_low_margin(self):
+        unity, margin = two_pole_margin(1e4, 100, 1e5)
+        found_margin, found_unity = lm.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1e4, 100, 1e5))
+        self.assertAlmostEqual(found_margin, margin, delta=0.2)
+        self.assertLess(margin, 20)
+
+    def test_three_poles_beyond_180(self):
+        loop = two_pole(FREQUENCY, 1e3, 1e3, 1e4) / (1 + 2j * math.pi * FREQUENCY / (2 * math.pi * 2e4))
+        margin, _ = lm.phase_margin(FREQUENCY, loop)
+        self.assertLess(margin, 0)
+
+    def crossing_loop(self, phase_points):
+        """Three unity crossings at 10^(4/3), 10^2.5 and 10^(11/3) Hz; phase piecewise linear in log frequency."""
+        decade = np.linspace(0, 5, 1501)
+        level = np.interp(decade, [0, 2, 3, 5], [20, -10, 10, -20])
+        phase = np.interp(decade, [0, 4 / 3, 5], phase_points)
+        return 10 ** decade, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+    def test_worst_crossing_last(self):
+        frequency, loop = self.crossing_loop([-20, -60, -130])
+        crossings = lm.unity_crossings(frequency, loop)
+        np.testing.assert_allclose([at for at, _ in crossings], 10 ** np.array([4 / 3, 2.5, 11 / 3]), rtol=1e-6)
+        margin, unity = lm.phase_margin(frequency, loop)
+        self.assertAlmostEqual(margin, 180 - 60 - 70 * (11 / 3 - 4 / 3) / (5 - 4 / 3), places=4)
+        self.assertAlmostEqual(unity / 10 ** (11 / 3), 1, places=6)
+
+    def test_worst_crossing_first(self):
+        frequency, loop = self.crossing_loop([-20, -150, -60])
+        margin, unity = lm.phase_margin(frequency, loop)
+        self.assertAlmostEqual(margin, 30, places=4)
+        self.assertAlmostEqual(unity / 10 ** (4 / 3), 1, places=6)
+
+    def test_positive_loop_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1000, 100, 1e6))
+
+    def test_below_one_at_low_frequency_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.phase_margin(FREQUENCY, two_pole(FREQUENCY, 0.5, 100, 1e6))
+
+    def test_no_crossing_in_sweep_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.phase_margin(FREQUENCY[:100], two_pole(FREQUENCY[:100], 1e6, 100, 1e6))
+
+    def test_nan_raises(self):
+        loop = two_pole(FREQUENCY, 1000, 100, 1e6)
+        loop[50] = math.nan
+        with self.assertRaises(MeasureError):
+            lm.phase_margin(FREQUENCY, loop)
+
+    def test_frequency_must_increase(self):
+        with self.assertRaises(MeasureError):
+            lm.phase_margin(FREQUENCY[::-1], two_pole(FREQUENCY[::-1], 1000, 100, 1e6))
+
+    def test_sign_of_quadrature_loop_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.low_frequency_sign(FREQUENCY, 1j * two_pole(FREQUENCY, 1000, 100, 1e6))
+
+    def test_sign_of_negative_feedback(self):
+        self.assertEqual(lm.low_frequency_sign(FREQUENCY, two_pole(FREQUENCY, 1000, 100, 1e6)), 1)
+
+
+# SWEEPS AND TRANSIENTS
+
+class Sweeps(unittest.TestCase):
+    x = np.linspace(0.45, 0.55, 41)
+
+    def test_interpolate(self):
+        self.assertAlmostEqual(lm.interpolate_at(self.x, 3 * self.x - 1, 0.47), 0.41, places=12)
+
+    def test_interpolate_outside_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.interpolate_at(self.x, self.x, 0.56)
+
+    def test_extremes_include_interpolated_ends(self):
+        low, high = lm.window_extremes(self.x, 2 * self.x, 0.47, 0.53)
+        self.assertAlmostEqual(low, 0.94, places=12)
+        self.assertAlmostEqual(high, 1.06, places=12)
+
+    def test_extremes_low_first_and_high_first(self):
+        for values in (self.x - 0.5, 0.5 - self.x):
+            low, high = lm.window_extremes(self.x, values, 0.47, 0.53)
+            self.assertAlmostEqual(low, -0.03, places=12)
+            self.assertAlmostEqual(high, 0.03, places=12)
+
+    def test_extremes_inside_window(self):
+        values = np.sin((self.x - 0.45) / 0.1 * 2 * math.pi)
+        low, high = lm.window_extremes(self.x, values, 0.46, 0.54)
+        self.assertAlmostEqual(high, 1, places=12)
+        self.assertAlmostEqual(low, -1, places=12)
+
+    def test_window_outside_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.window_extremes(self.x, self.x, 0.44, 0.53)
+
+    def test_deviation_high_side_larger_in_both_orders(self):
+        for values in (4.0 + 10 * (self.x - 0.47), 4.0 + 10 * (0.53 - self.x)):
+            self.assertAlmostEqual(lm.worst_deviation_pct(self.x, values, 0.47, 0.53, 4.0), 15.0, places=9)
+
+    def test_deviation_low_side_larger_in_both_orders(self):
+        for values in (4.0 - 10 * (self.x - 0.47) + 0.2, 4.0 - 10 * (0.53 - self.x) + 0.2):
+            self.assertAlmostEqual(lm.worst_deviation_pct(self.x, values, 0.47, 0.53, 4.0), 10.0, places=9)
+
+    def test_deviation_needs_nominal(self):
+        with self.assertRaises(MeasureError):
+            lm.worst_deviation_pct(self.x, self.x, 0.47, 0.53, 0)
+
+    def test_x_must_increase(self):
+        with self.assertRaises(MeasureError):
+            lm.window_extremes(self.x[::-1], self.x, 0.47, 0.53)
+
+
+class Transients(unittest.TestCase):
+    time = np.concatenate((np.linspace(0, 5e-6, 51), np.linspace(5.01e-6, 60e-6, 20000)))
+
+    def first_order(self, tau, start=5e-6, initial=0.0, final=8e-6):
+        after = np.clip(self.time - start, 0, None)
+        return final + (initial - final) * np.exp(-after / tau)
+
+    def test_first_order_rise(self):
+        value = self.first_order(2e-6)
+        settle = lm.settling_time(self.time, value, 5e-6, 8e-6)
+        self.assertAlmostEqual(settle / (2e-6 * math.log(10)), 1, delta=0.003)
+
+    def test_first_order_fall(self):
+        value = self.first_order(1e-6, initial=24e-6)
+        settle = lm.settling_time(self.time, value, 5e-6, 8e-6)
+        self.assertAlmostEqual(settle / (1e-6 * math.log(20)), 1, delta=0.003)
+
+    def test_last_exit_counts_not_first_entry(self):
+        time = np.array([0, 1, 2, 3, 4, 10.0])
+        value = np.array([0, 1.05, 1.3, 1.0, 1.0, 1.0])
+        self.assertAlmostEqual(lm.settling_time(time, value, 0, 1.0), 2 + 0.2 / 0.3, places=12)
+
+    def test_within_band_from_start(self):
+        self.assertEqual(lm.settling_time(self.time, np.full_like(self.time, 8e-6), 5e-6, 8e-6), 0.0)
+
+    def test_not_settled_raises(self):
+        value = self.first_order(100e-6)
+        with self.assertRaises(MeasureError):
+            lm.settling_time(self.time, value, 5e-6, 8e-6)
+
+    def test_zero_final_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.settling_time(self.time, self.first_order(1e-6), 5e-6, 0.0)
+
+    def test_time_mean_of_ramp_on_uneven_steps(self):
+        time = np.array([0, 0.1, 0.15, 0.7, 1.0])
+        self.assertAlmostEqual(lm.time_mean(time, 2 * time, 0.2, 0.8), 1.0, places=12)
+
+    def test_rising_crossing(self):
+        time = np.linspace(0, 10e-6, 1001)
+        enable = np.clip((time - 5e-6) / 10e-9, 0, 1) * 1.2
+        self.assertAlmostEqual(lm.rising_crossing(time, enable, 0.6), 5.005e-6, delta=1e-10)
+
+    def test_no_rising_crossing(self):
+        time = np.linspace(0, 1, 11)
+        with self.assertRaises(MeasureError):
+            lm.rising_crossing(time, 1 - time, 0.5)
+
+
+# POST SCRIPTS
+
+def stb_files(signal, common, well, well_found=1, well_mid=0.075):
+    """Injection files of the three loops, each a unilateral loop behind 10 kOhm into 1 MOhm."""
+    files = {}
+    for name, loop, differential in (("sig", signal, True), ("cm", common, False), ("well", well, False)):
+        v_x, v_y, i_x, i_y = injections(loop, 1e4, 1e6)
+        nodes, meters = {"sig": (("fb", "sum"), ("vret", "vinj")), "cm": (("cmfb_out", "cmfb_in"), ("vretc", "vinjc")),
+                         "well": (("ea_out", "well"), ("vretw", "vinjw"))}[name]
+        # Antiphase probes see half the differential quantity on each side.
+        if differential:
+            voltages = {f"v({nodes[0]}_p)": v_x / 2, f"v({nodes[0]}_n)": -v_x / 2,
+                        f"v({nodes[1]}_p)": v_y / 2, f"v({nodes[1]}_n)": -v_y / 2}
+            currents = {f"i({meters[0]}p)": i_x / 2, f"i({meters[0]}n)": -i_x / 2,
+                        f"i({meters[1]}p)": -i_y / 2, f"i({meters[1]}n)": i_y / 2}
+        else:
+            voltages = {f"v({nodes[0]})": v_x, f"v({nodes[1]})": v_y}
+            currents = {f"i({meters[0]})": i_x, f"i({meters[1]})": -i_y}
+        files[f"stb_{name}_v.dat"] = {"frequency": FREQUENCY, **voltages}
+        files[f"stb_{name}_i.dat"] = {"frequency": FREQUENCY, **currents}
+    files["stb_well_op.dat"] = {"yes": [1.0], "well_found": [well_found], "well_shift": [0.02], "well_mid": [well_mid],
+                                "well_nominal": [0.16], "search_steps": [8.0]}
+    return files
+
+
+class PostStb(unittest.TestCase):
+    def test_three_loops(self):
+        # Behind 10 kOhm into 1 MOhm, each loop reads 1/1.01 of the two-pole gain.
+        signal, common, well = (two_pole(FREQUENCY, *args) for args in ((50, 1e4, 2e6), (10, 1e5, 5e6), (300, 1e3, 3e6)))
+        code, figures = run_post("post_stb.py", stb_files(signal, common, well))
+        self.assertEqual(code, 0)
+        for prefix, args in (("sig", (50, 1e4, 2e6)), ("cm", (10, 1e5, 5e6)), ("well", (300, 1e3, 3e6))):
+            unity, margin = two_pole_margin(args[0] / 1.01, *args[1:])
+            self.assertAlmostEqual(figures[f"pm_{prefix}_deg"], margin, delta=0.3)
+            self.assertAlmostEqual(figures[f"{prefix}_unity_khz"] / (unity / 1e3), 1, delta=0.01)
+            self.assertAlmostEqual(figures[f"{prefix}_gain_db"], 20 * math.log10(args[0] / 1.01), delta=0.01)
+        self.assertEqual(figures["well_loop_sign"], 1)
+        self.assertAlmostEqual(figures["well_mid_v"], 0.075)
+
+    def test_positive_well_loop_fails_after_its_sign(self):
+        signal = two_pole(FREQUENCY, 50, 1e4, 2e6)
+        code, figures = run_post("post_stb.py", stb_files(signal, signal, -two_pole(FREQUENCY, 30, 1e3, 3e6)))
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures["well_loop_sign"], -1)
+        self.assertNotIn("pm_well_deg", figures)
+
+    def test_well_not_brought_mid_window_fails(self):
+        signal = two_pole(FREQUENCY, 50, 1e4, 2e6)
+        code, figures = run_post("post_stb.py", stb_files(signal, signal, signal, well_found=0, well_mid=0.5))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_well_deg", figures)
+
+    def test_missing_file_fails(self):
+        files = stb_files(*(two_pole(FREQUENCY, 50, 1e4, 2e6),) * 3)
+        del files["stb_cm_i.dat"]
+        code, figures = run_post("post_stb.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_cm_deg", figures)
+
+
+class PostCm(unittest.TestCase):
+    def sweep(self, slope, well_slope):
+        inputs = np.linspace(0.54, 0.66, 41)
+        sum_cm = 0.8 * inputs + 0.2 * 0.6
+        position = sum_cm / 1.2
+        return {"cm_sweep.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "pair": 8e-6 * (1 + slope * (position - 0.5)),
+                                 "well_rel": 0.1 + well_slope * (position - 0.5), "rail": np.full_like(inputs, 1.2)}}
+
+    def test_rising_and_falling_current(self):
+        for slope in (2.0, -2.0):
+            code, figures = run_post("post_cm.py", self.sweep(slope, -5.0))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["i_dev_pct"], 6.0, places=3)
+            self.assertAlmostEqual(figures["i_cm_050_ua"], 4.0, places=4)
+            self.assertAlmostEqual(figures["i_cm_053_ua"], 4.0 * (1 + slope * 0.03), places=4)
+
+    def test_well_extremes_in_both_orders(self):
+        for well_slope in (-5.0, 5.0):
+            code, figures = run_post("post_cm.py", self.sweep(0.0, well_slope))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["well_lo_v"], 0.1 - 0.15, places=5)
+            self.assertAlmostEqual(figures["well_hi_v"], 0.1 + 0.15, places=5)
+            self.assertAlmostEqual(figures["well_047_v"], 0.1 - well_slope * 0.03, places=5)
+
+    def test_sweep_too_narrow_fails(self):
+        files = self.sweep(1.0, 1.0)
+        for name, column in files["cm_sweep.dat"].items():
+            files["cm_sweep.dat"][name] = column[10:]
+        code, _ = run_post("post_cm.py", files)
+        self.assertNotEqual(code, 0)
+
+    def test_missing_file_fails(self):
+        code, figures = run_post("post_cm.py", {})
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+
+class PostStartup(unittest.TestCase):
+    def files(self, tau, stop=65e-6):
+        time = np.concatenate((np.linspace(0, 5e-6, 51), np.linspace(5.002e-6, stop, 12000)))
+        enable = np.clip((time - 5e-6) / 10e-9, 0, 1) * 1.2
+        after = np.clip(time - 5.005e-6, 0, None)
+        pair = 8e-6 * (1 - np.exp(-after / tau)) + 1e-12
+        return {"startup_tran.dat": {"time": time, "pair": pair, "well_rel": np.interp(after, [0, 1e-6, 3e-6, stop], [0, 0.2, -0.1, -0.1]),
+                                     "enable": enable, "rail": np.full_like(time, 1.2),
+                                     "idd": 30e-6 * (time > 5e-6) + 1e-6, "idd33": np.full_like(time, 1.5e-6)},
+                "startup_op.dat": {"yes": [1.0], "idd_op": [31e-6], "idd33_op": [1.5e-6], "pair_op": [8e-6]}}
+
+    def test_first_order_settling(self):
+        code, figures = run_post("post_startup.py", self.files(3e-6))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["settle_us"], 3 * math.log(10), delta=0.02)
+        self.assertAlmostEqual(figures["idd_ua"], 31.0, places=3)
+        self.assertAlmostEqual(figures["idd33_ua"], 1.5, places=4)
+        self.assertAlmostEqual(figures["pair_final_ua"], 8.0, places=3)
+        self.assertAlmostEqual(figures["well_peak_v"], 0.2, places=2)
+        self.assertAlmostEqual(figures["well_low_v"], -0.1, places=3)
+
+    def test_still_drifting_fails(self):
+        code, figures = run_post("post_startup.py", self.files(80e-6))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("settle_us", figures)
+
+    def test_missing_operating_point_fails(self):
+        files = self.files(3e-6)
+        del files["startup_op.dat"]
+        code, _ = run_post("post_startup.py", files)
+        self.assertNotEqual(code, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
