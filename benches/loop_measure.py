@@ -166,6 +166,33 @@ def interpolate_at(x, y, at):
     return float(np.interp(at, x, y))
 
 
+def crossing_at(x, y, level):
+    """x where y first passes through level, interpolated; y may rise or fall."""
+    check_increasing(x)
+    check_finite(y, "y")
+    if len(y) != len(x):
+        raise MeasureError("x and y differ in length")
+    offset = np.asarray(y, dtype=float) - level
+    places = np.nonzero(np.sign(offset[:-1]) * np.sign(offset[1:]) <= 0)[0]
+    if len(places) == 0:
+        raise MeasureError(f"y never reaches {level:g} between x = {x[0]:g} and {x[-1]:g}")
+    index = places[0]
+    if offset[index] == offset[index + 1]:
+        return float(x[index])
+    share = offset[index] / (offset[index] - offset[index + 1])
+    return float(x[index] + share * (x[index + 1] - x[index]))
+
+
+def split_sweeps(x):
+    """Index ranges of the inner sweeps of a nested dc run, where x starts again."""
+    check_finite(x, "x")
+    starts = [0] + [i + 1 for i in range(len(x) - 1) if x[i + 1] <= x[i]] + [len(x)]
+    blocks = [(a, b) for a, b in zip(starts[:-1], starts[1:])]
+    if len(blocks) < 2 or any(b - a < 2 for a, b in blocks):
+        raise MeasureError("the nested sweep does not split into inner sweeps of two points or more")
+    return blocks
+
+
 def window(x, y, start, stop):
     """The samples of y for x from start to stop, both ends interpolated."""
     check_increasing(x)

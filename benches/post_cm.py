@@ -25,6 +25,18 @@ def measure(folder):
     for at in POINTS:
         yield f"well_{round(at * 100):03d}_v", lm.interpolate_at(position, well, at)
 
+    # The well that holds the nominal device current, from the input stage alone with its well
+    # driven: one well sweep at each gate common mode.
+    need = lm.read_wrdata(os.path.join(folder, "cm_need.dat"), ["gate_cm", "pair", "well_rel", "rail"])
+    blocks = lm.split_sweeps(need["well_rel"])
+    if len(blocks) != len(POINTS):
+        raise lm.MeasureError(f"cm_need.dat holds {len(blocks)} well sweeps, expected {len(POINTS)}")
+    for at, (start, stop) in zip(POINTS, blocks):
+        position = need["gate_cm"][start] / need["rail"][start]
+        if abs(position - at) > 1e-3:
+            raise lm.MeasureError(f"a well sweep is at {position:.4f} VDD, expected {at}")
+        well = lm.crossing_at(need["well_rel"][start:stop], need["pair"][start:stop] / 2, NOMINAL)
+        yield f"well_need_{round(at * 100):03d}_v", well
 
 if __name__ == "__main__":
     lm.report(measure)

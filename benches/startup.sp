@@ -94,6 +94,16 @@ if length(@n.xota.xbias.xmva.nsg13_hv_pmos[ids]) > 0
   let const.named = named + branch
   echo "i33_vdd_sense_ua = $&branch"
 end
+if length(@n.xota.xbias.xmqa.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xbias.xmqa.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_headroom_ua = $&branch"
+end
+if length(@n.xota.xbias.xmqp.nsg13_hv_pmos[ids]) > 0
+  let branch = @n.xota.xbias.xmqp.nsg13_hv_pmos[ids] * 1e6
+  let const.named = named + branch
+  echo "i33_headroom_inv_ua = $&branch"
+end
 let named_share = 100 * named / total33
 echo "i33_named_pct = $&named_share"
 .endc

@@ -47,6 +47,13 @@ C {lab_pin.sym} 920 -30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 920 30 0 1 {name=l55 lab=okn}
 C {lab_pin.sym} 920 0 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=Mokc l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Gate capacitor, about 0.5 pF. Mokp needs microseconds to lift okn, so the dip of iref while
+en_i shares its charge with bn does not read as iref absent and switch the amplifier off again.} 1340 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -30 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l141 lab=okn}
+C {lab_pin.sym} 1320 30 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 1320 0 0 1 {name=l143 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mokip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1080 0 0 0 {name=l58 lab=okn}
@@ -97,10 +104,10 @@ C {lab_pin.sym} 420 230 0 1 {name=l31 lab=vsw}
 C {lab_pin.sym} 420 200 0 1 {name=l32 lab=vdd}
 T {LEVEL SHIFTER TO EN33} 0 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=Mla l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {must overpower Mpb at 1.2 V drive} 40 1140 0 0 0.2 0.2 {}
+T {must overpower Mpb at 1.2 V drive, through Mlq} 40 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1070 0 1 {name=l33 lab=lsb}
 C {lab_pin.sym} -20 1100 0 0 {name=l34 lab=en_i}
-C {lab_pin.sym} 20 1130 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 1130 0 1 {name=l35 lab=lsq}
 C {lab_pin.sym} 20 1100 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=Mlb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 1 {name=l37 lab=en33}
@@ -136,3 +143,45 @@ C {lab_pin.sym} 820 1070 0 1 {name=l81 lab=en33}
 C {lab_pin.sym} 780 1100 0 0 {name=l82 lab=vda}
 C {lab_pin.sym} 820 1130 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 1100 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=Mlq l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1210 0 1 {name=l150 lab=lsq}
+C {lab_pin.sym} -20 1240 0 0 {name=l151 lab=qb}
+C {lab_pin.sym} 20 1270 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 20 1240 0 1 {name=l153 lab=vss}
+T {VDD33 HEADROOM, HOLDS EN33 LOW UNTIL VDD33 IS ABOUT 1.5 V ABOVE VDD} 1000 860 0 0 0.3 0.3 {}
+T {Below that the hv copy cannot source into the well and the lower clamp has no bias, so the tie must hold it.} 1000 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 960 0 0 {name=Mqa l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 930 0 1 {name=l160 lab=vdd33}
+C {lab_pin.sym} 980 960 0 0 {name=l161 lab=qa}
+C {lab_pin.sym} 1020 990 0 1 {name=l162 lab=qa}
+C {lab_pin.sym} 1020 960 0 1 {name=l163 lab=vdd33}
+T {diode, one hv threshold of the detector margin} 1040 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1100 0 0 {name=Mqb l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1070 0 1 {name=l170 lab=qa}
+C {lab_pin.sym} 980 1100 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 1020 1130 0 1 {name=l172 lab=qb}
+C {lab_pin.sym} 1020 1100 0 1 {name=l173 lab=qa}
+T {conducts once qa is a threshold above vdd} 1040 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1240 0 0 {name=Mqc l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1210 0 1 {name=l180 lab=qb}
+C {lab_pin.sym} 980 1240 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 1020 1270 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 1020 1240 0 1 {name=l183 lab=vss}
+T {weak sink, about 0.1 uA from vdd33 while both rails are up; en33 is released near 2.5 V at tt, 2.55 V at ss and 0 C} 1040 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=Mqp l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l190 lab=vdd33}
+C {lab_pin.sym} 1180 1100 0 0 {name=l191 lab=qb}
+C {lab_pin.sym} 1220 1130 0 1 {name=l192 lab=qv}
+C {lab_pin.sym} 1220 1100 0 1 {name=l193 lab=vdd33}
+T {long, since qb stays a threshold below vdd33 when high} 1240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1240 0 0 {name=Mqn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1210 0 1 {name=l200 lab=qv}
+C {lab_pin.sym} 1180 1240 0 0 {name=l201 lab=qb}
+C {lab_pin.sym} 1220 1270 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 1220 1240 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1100 0 0 {name=Mvd l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 1 {name=l210 lab=en33}
+C {lab_pin.sym} 1380 1100 0 0 {name=l211 lab=qv}
+C {lab_pin.sym} 1420 1130 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 1420 1100 0 1 {name=l213 lab=vss}
+T {clears the latch while Mlq holds Mla off, so nothing fights} 1440 1140 0 0 0.2 0.2 {}

@@ -8,13 +8,13 @@ T {STAGE 1 LOAD} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vss}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=d1a}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=d1b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2a l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4 uA at gm/ID 8.5, long for output resistance} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2a l=5.6u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA at gm/ID 8.5, long for output resistance; W*L 15.7 um2 since its gm is near the pair gm and its offset counts alike} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=cmid}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2b l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2b l=5.6u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=d1b}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=cmid}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}

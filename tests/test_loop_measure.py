@@ -292,6 +292,30 @@ class Sweeps(unittest.TestCase):
         for values in (4.0 - 10 * (self.x - 0.47) + 0.2, 4.0 - 10 * (0.53 - self.x) + 0.2):
             self.assertAlmostEqual(lm.worst_deviation_pct(self.x, values, 0.47, 0.53, 4.0), 10.0, places=9)
 
+    def test_crossing_of_falling_and_rising_lines(self):
+        well = np.linspace(-0.7, 0.7, 141)
+        self.assertAlmostEqual(lm.crossing_at(well, 4.0 - 2.0 * (well - 0.13), 4.0), 0.13, places=9)
+        self.assertAlmostEqual(lm.crossing_at(well, 4.0 + 2.0 * (well + 0.25), 4.0), -0.25, places=9)
+
+    def test_crossing_missing_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.crossing_at(self.x, self.x, 0.6)
+
+    def test_crossing_nan_raises(self):
+        values = self.x.copy()
+        values[3] = math.nan
+        with self.assertRaises(MeasureError):
+            lm.crossing_at(self.x, values, 0.5)
+
+    def test_split_nested_sweep(self):
+        inner = np.linspace(-0.7, 0.7, 5)
+        blocks = lm.split_sweeps(np.concatenate([inner, inner, inner]))
+        self.assertEqual(blocks, [(0, 5), (5, 10), (10, 15)])
+
+    def test_split_single_sweep_raises(self):
+        with self.assertRaises(MeasureError):
+            lm.split_sweeps(np.linspace(0, 1, 5))
+
     def test_deviation_needs_nominal(self):
         with self.assertRaises(MeasureError):
             lm.worst_deviation_pct(self.x, self.x, 0.47, 0.53, 0)
@@ -370,6 +394,9 @@ def stb_files(signal, common, well, well_found=1, well_mid=0.075):
             currents = {f"i({meters[0]})": i_x, f"i({meters[1]})": -i_y}
         files[f"stb_{name}_v.dat"] = {"frequency": FREQUENCY, **voltages}
         files[f"stb_{name}_i.dat"] = {"frequency": FREQUENCY, **currents}
+    # The common-mode loop read at the nominal input common mode, before the well search.
+    files["stb_cmnom_v.dat"] = files["stb_cm_v.dat"]
+    files["stb_cmnom_i.dat"] = files["stb_cm_i.dat"]
     files["stb_well_op.dat"] = {"yes": [1.0], "well_found": [well_found], "well_shift": [0.02], "well_mid": [well_mid],
                                 "well_nominal": [0.16], "search_steps": [8.0]}
     return files
@@ -411,12 +438,39 @@ class PostStb(unittest.TestCase):
 
 
 class PostCm(unittest.TestCase):
-    def sweep(self, slope, well_slope):
+    def sweep(self, slope, well_slope, need_slope=-5.0, need_reach=0.7):
         inputs = np.linspace(0.54, 0.66, 41)
         sum_cm = 0.8 * inputs + 0.2 * 0.6
         position = sum_cm / 1.2
-        return {"cm_sweep.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "pair": 8e-6 * (1 + slope * (position - 0.5)),
-                                 "well_rel": 0.1 + well_slope * (position - 0.5), "rail": np.full_like(inputs, 1.2)}}
+        files = {"cm_sweep.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "pair": 8e-6 * (1 + slope * (position - 0.5)),
+                                  "well_rel": 0.1 + well_slope * (position - 0.5), "rail": np.full_like(inputs, 1.2)}}
+        # The input stage alone: at gate common modes of 0.47, 0.50 and 0.53 VDD, the well from
+        # -0.6 V to need_reach; the pair current falls by 3% for each 10 mV of well and is nominal
+        # at the well that the position needs.
+        columns = {"v-sweep": [], "gate_cm": [], "pair": [], "well_rel": [], "rail": []}
+        wells = np.linspace(-0.6, need_reach, 181)
+        for at in (0.47, 0.50, 0.53):
+            need = 0.1 + need_slope * (at - 0.5)
+            columns["v-sweep"].append(wells)
+            columns["gate_cm"].append(np.full_like(wells, at * 1.2))
+            columns["pair"].append(8e-6 * (1 - 3.0 * (wells - need)))
+            columns["well_rel"].append(wells)
+            columns["rail"].append(np.full_like(wells, 1.2))
+        files["cm_need.dat"] = {column: np.concatenate(parts) for column, parts in columns.items()}
+        return files
+
+    def test_well_needed_in_both_slopes(self):
+        for need_slope in (-5.0, 4.0):
+            code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, need_slope=need_slope))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["well_need_047_v"], 0.1 - need_slope * 0.03, places=4)
+            self.assertAlmostEqual(figures["well_need_050_v"], 0.1, places=4)
+            self.assertAlmostEqual(figures["well_need_053_v"], 0.1 + need_slope * 0.03, places=4)
+
+    def test_well_needed_beyond_the_sweep_fails(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, need_reach=0.2))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("well_need_053_v", figures)
 
     def test_rising_and_falling_current(self):
         for slope in (2.0, -2.0):
