@@ -41,6 +41,10 @@ let gm5_us = @n.xdut.xota.xstage2.xm5a.nsg13_lv_nmos[gm] * 1e6
 echo "gm1_us = $&gm1_us"
 echo "gm2_us = $&gm2_us"
 echo "gm5_us = $&gm5_us"
+let gmb1_us = @n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[gmb] * 1e6
+let body_factor = gmb1_us / gm1_us
+echo "gmb1_us = $&gmb1_us"
+echo "body_factor = $&body_factor"
 
 * GAIN
 ac dec 20 100 1Meg
