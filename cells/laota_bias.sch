@@ -55,6 +55,7 @@ C {lab_pin.sym} 1280 0 0 0 {name=l141 lab=okn}
 C {lab_pin.sym} 1320 30 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l143 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mokip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum inverter, ok is a logic level} 1140 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1080 0 0 0 {name=l58 lab=okn}
 C {lab_pin.sym} 1120 30 0 1 {name=l59 lab=ok}
@@ -66,26 +67,31 @@ C {lab_pin.sym} 1120 170 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1120 140 0 1 {name=l64 lab=vss}
 T {ENABLE GATE AND BUFFER} 0 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mg1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND of en and ok, sized for a clean edge into the switch} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=enb}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mg2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND, as Mg1p} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l66 lab=ok}
 C {lab_pin.sym} 20 330 0 1 {name=l67 lab=enb}
 C {lab_pin.sym} 20 300 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mg1n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, as wide as the pMOS} 40 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=enb}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 20 430 0 1 {name=l69 lab=gs}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mg2n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, as Mg1n} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 1 {name=l70 lab=gs}
 C {lab_pin.sym} -20 500 0 0 {name=l71 lab=ok}
 C {lab_pin.sym} 20 530 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Mi2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {buffer to en_i, pMOS twice the nMOS} 240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 220 230 0 1 {name=l23 lab=en_i}
@@ -110,6 +116,7 @@ C {lab_pin.sym} -20 1100 0 0 {name=l34 lab=en_i}
 C {lab_pin.sym} 20 1130 0 1 {name=l35 lab=lsq}
 C {lab_pin.sym} 20 1100 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=Mlb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clears en33, as strong as Mla} 240 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1070 0 1 {name=l37 lab=en33}
 C {lab_pin.sym} 180 1100 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 220 1130 0 1 {name=l39 lab=vss}
@@ -133,6 +140,7 @@ C {lab_pin.sym} 580 960 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vda}
 C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vdd33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=Mvb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds vda low while vdd is up, far stronger than Mva} 640 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1070 0 1 {name=l77 lab=vda}
 C {lab_pin.sym} 580 1100 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 620 1130 0 1 {name=l79 lab=vss}
@@ -144,6 +152,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l82 lab=vda}
 C {lab_pin.sym} 820 1130 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 1100 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=Mlq l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {in series with Mla, twice its width so that it costs little drive} 40 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1210 0 1 {name=l150 lab=lsq}
 C {lab_pin.sym} -20 1240 0 0 {name=l151 lab=qb}
 C {lab_pin.sym} 20 1270 0 1 {name=l152 lab=vss}
@@ -175,6 +184,7 @@ C {lab_pin.sym} 1220 1130 0 1 {name=l192 lab=qv}
 C {lab_pin.sym} 1220 1100 0 1 {name=l193 lab=vdd33}
 T {long, since qb stays a threshold below vdd33 when high} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1240 0 0 {name=Mqn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {strong pull-down, qv low once qb is high} 1240 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1210 0 1 {name=l200 lab=qv}
 C {lab_pin.sym} 1180 1240 0 0 {name=l201 lab=qb}
 C {lab_pin.sym} 1220 1270 0 1 {name=l202 lab=vss}

@@ -18,6 +18,7 @@ T {2 MOhm, light against rf} 20 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=out_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=cms}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=Rsn w=0.5e-6 l=676.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {matches Rsp} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=out_n}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=cms}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Csp model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
@@ -25,6 +26,7 @@ T {0.1 pF, cancels the sense pole} 420 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=cms}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Csn model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {matches Csp} 640 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=cms}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=Rvt w=0.5e-6 l=338e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -42,6 +44,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l14 lab=cms}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=cs}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Mc2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches Mc1} 240 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 270 0 1 {name=l17 lab=cmfb_out}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 220 330 0 1 {name=l19 lab=cs}
@@ -59,6 +62,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l26 lab=pa}
 C {lab_pin.sym} 620 330 0 1 {name=l27 lab=pa}
 C {lab_pin.sym} 620 300 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=Mpb l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches Mpa, diode that drives the M6 gates} 840 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l30 lab=cmfb_out}
 C {lab_pin.sym} 820 330 0 1 {name=l31 lab=cmfb_out}
