@@ -195,3 +195,16 @@ C {lab_pin.sym} 1380 1100 0 0 {name=l211 lab=qv}
 C {lab_pin.sym} 1420 1130 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 1420 1100 0 1 {name=l213 lab=vss}
 T {clears the latch while Mlq holds Mla off, so nothing fights} 1440 1140 0 0 0.2 0.2 {}
+T {WIRE LOADS} 1600 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=Cwbn model=cparasitic C=20f spiceprefix=X}
+T {bias line to the well loop and output common-mode cells} 1620 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -30 0 0 {name=l220 lab=bn}
+C {lab_pin.sym} 1600 30 0 0 {name=l221 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=Cwen33 model=cparasitic C=10f spiceprefix=X}
+T {en33 to the well tie} 1820 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 -30 0 0 {name=l222 lab=en33}
+C {lab_pin.sym} 1800 30 0 0 {name=l223 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=Cwenb model=cparasitic C=10f spiceprefix=X}
+T {enb to the replica switch} 2020 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 -30 0 0 {name=l224 lab=enb}
+C {lab_pin.sym} 2000 30 0 0 {name=l225 lab=vss}

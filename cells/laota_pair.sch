@@ -46,3 +46,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=vsr}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cwsp model=cparasitic C=10f spiceprefix=X}
+T {source line from the power switch, returned to vdd as the cell has no vss pin} 1020 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=vsp}
+C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=vdd}

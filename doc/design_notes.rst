@@ -138,7 +138,7 @@ Well fell to VDD - 0.74 V while vdd33 ramped
    no bias until vdd33 is about 1.1 V above vdd, while the reference sink kept pulling the well
    down. A vdd33 headroom detector (an hv diode and an hv pMOS with its gate on vdd, against a
    weak sink) now holds en33 low and cuts the level shifter's set side until vdd33 is about
-   2.5 V at tt and 2.55 V at slow_cold. The lowest well is now -0.027 V at tt.
+   2.5 V at tt and 2.55 V at slow_cold. The lowest well is now -0.024 V at tt.
 
 Upper clamp strength
    A clamp strong enough to stop the start-up overshoot at fast_hot loaded the well at tt and

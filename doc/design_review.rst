@@ -50,7 +50,7 @@ Findings of the review
        holding while vdd33 ramps (see the design notes), so en33 now waits for a vdd33 headroom
        detector.
      - Bench sequencing (vdd33 driven to 0 V for 20 us, then ramped to its corner value in
-       10 us): lowest well -0.027, -0.266 and -0.028 V, highest +0.145, +0.018 and +0.472 V at
+       10 us): lowest well -0.024, -0.266 and -0.023 V, highest +0.144, +0.008 and +0.472 V at
        tt, slow_cold and fast_hot (own rows well_vdd33_absent and well_vdd33_ramp).
    * - R5
      - With iref absent the replica copy alone charges the well towards vdd33.
@@ -119,7 +119,7 @@ Cases from the second reading
      - An hv pMOS blocking device (Mblk) between the mirror output and the well, with its body
        on the well and its gate on vdd while vdd33 is absent, and a lower clamp referred to vdd.
      - Bench sequencing drives vdd33 to 0 V, so current into the dead rail is seen: the well sits
-       at -0.007 V with vdd33 absent and 7 pA flows into vdd33 at tt (own row well_vdd33_absent,
+       at -0.007 V with vdd33 absent and 6 pA flows into vdd33 at tt (own row well_vdd33_absent,
        met at all corners).
    * - S2
      - At slow_cold and fast_hot the well sits on a clamp at VDD/2, so the well loop has almost

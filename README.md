@@ -46,7 +46,7 @@ Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota
 | signal loop phase margin (deg) | at least 55 | 83.3 | 84.7 | 82.0 | met, schematic |
 | well loop phase margin (deg) | at least 45 | 60.1 | 62.0 | 58.7 | met, schematic |
 | output CM loop phase margin (deg) | at least 45 | 78.4 | 78.1 | 80.2 | met, schematic |
-| pair current settling after enable (us) | at most 20 | 1.62 | 1.67 | 1.32 | met, schematic |
+| pair current settling after enable (us) | at most 20 | 1.62 | 1.68 | 1.32 | met, schematic |
 | THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -85.0 | -85.2 | -82.4 | met, schematic |
 | input offset sigma, 30 samples (mV) | at most 3 | 2.01 | | | met, schematic |
 | current from vdd (uA) | at most 36 | 31.7 | | | met, schematic |
