@@ -38,5 +38,6 @@ def measure(folder):
         well = lm.crossing_at(need["well_rel"][start:stop], need["pair"][start:stop] / 2, NOMINAL)
         yield f"well_need_{round(at * 100):03d}_v", well
 
+
 if __name__ == "__main__":
     lm.report(measure)
