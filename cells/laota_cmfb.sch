@@ -73,3 +73,7 @@ C {lab_pin.sym} 1020 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=l34 lab=en_i}
 C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=cmfb_out}
 C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=Cwo model=cparasitic C=10f spiceprefix=X}
+T {cmfb_out wire on this side of the M6 gate line} 1420 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -30 0 0 {name=l37 lab=cmfb_out}
+C {lab_pin.sym} 1400 30 0 0 {name=l38 lab=vss}

@@ -83,7 +83,7 @@ Measured against the plan
      -
    * - phase margins (signal, well, output CM)
      - 65, 60, 60 degrees
-     - 83.3, 60.1, 78.4 degrees
+     - 83.3, 60.1, 78.3 degrees
      - gm5 is 70.7 uS, not 51 uS, so the second pole sits further out in both the signal and
        the output common-mode loop. The well loop crosses at 1.06 MHz, above the planned 100 to
        500 kHz, with the planned margin.

@@ -45,7 +45,7 @@ Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota
 | closed-loop -3 dB bandwidth (kHz) | at least 200 | 469 | 419 | 609 | met, schematic |
 | signal loop phase margin (deg) | at least 55 | 83.3 | 84.7 | 82.0 | met, schematic |
 | well loop phase margin (deg) | at least 45 | 60.1 | 62.0 | 58.7 | met, schematic |
-| output CM loop phase margin (deg) | at least 45 | 78.4 | 78.1 | 80.2 | met, schematic |
+| output CM loop phase margin (deg) | at least 45 | 78.3 | 78.0 | 80.1 | met, schematic |
 | pair current settling after enable (us) | at most 20 | 1.62 | 1.68 | 1.32 | met, schematic |
 | THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -85.0 | -85.2 | -82.4 | met, schematic |
 | input offset sigma, 30 samples (mV) | at most 3 | 2.01 | | | met, schematic |
