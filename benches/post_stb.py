@@ -7,10 +7,12 @@ import loop_measure as lm
 
 WELL_TARGET = 0.075  # V above vdd, mid of the -0.35 to 0.5 V window
 WELL_TOLERANCE = 0.005  # V
+OUTPUT_BREAK = (["v(drv_p)", "v(drv_n)"], ["v(out_p)", "v(out_n)"], ["i(vretcp)", "i(vretcn)"], ["i(vinjcp)", "i(vinjcn)"])
 
 
-def loop_gain(folder, name, returned, driven, return_meters, inject_meters):
-    """Return ratio of one loop. With two nodes a side the break is differential (p minus n)."""
+def loop_gain(folder, name, returned, driven, return_meters, inject_meters, common=False):
+    """Return ratio of one loop. With two nodes a side the break is differential (p minus n), or
+    common mode (p plus n) where common is set."""
     voltages = lm.read_wrdata(os.path.join(folder, f"stb_{name}_v.dat"), ["frequency", *returned, *driven])
     currents = lm.read_wrdata(os.path.join(folder, f"stb_{name}_i.dat"), ["frequency", *return_meters, *inject_meters])
     frequency = voltages["frequency"].real
@@ -18,7 +20,9 @@ def loop_gain(folder, name, returned, driven, return_meters, inject_meters):
         raise lm.MeasureError(f"the {name} loop's two runs have different frequencies")
 
     def differential(table, names):
-        return table[names[0]] - table[names[1]] if len(names) == 2 else table[names[0]]
+        if len(names) == 1:
+            return table[names[0]]
+        return table[names[0]] + table[names[1]] if common else table[names[0]] - table[names[1]]
 
     # Vinj reads the current flowing out of the driven side, so it is negated.
     gain = lm.double_injection(differential(voltages, returned), differential(voltages, driven),
@@ -50,11 +54,11 @@ def measure(folder):
                                 ["i(vretp)", "i(vretn)"], ["i(vinjp)", "i(vinjn)"])
     yield from figures(frequency, gain, "sig")
 
-    frequency, gain = loop_gain(folder, "cmnom", ["v(cmfb_out)"], ["v(cmfb_in)"], ["i(vretc)"], ["i(vinjc)"])
+    frequency, gain = loop_gain(folder, "cmnom", *OUTPUT_BREAK, common=True)
     yield "cm_nominal_t0", float(gain[0].real)
 
     yield from well_operating_point(folder)
-    frequency, gain = loop_gain(folder, "cm", ["v(cmfb_out)"], ["v(cmfb_in)"], ["i(vretc)"], ["i(vinjc)"])
+    frequency, gain = loop_gain(folder, "cm", *OUTPUT_BREAK, common=True)
     yield from figures(frequency, gain, "cm")
 
     frequency, gain = loop_gain(folder, "well", ["v(ea_out)"], ["v(well)"], ["i(vretw)"], ["i(vinjw)"])

@@ -29,7 +29,7 @@ Cln out_n vss 5p
 * AMPLIFIER
 * The network's summing nodes are fb_p and fb_n, the amplifier's input pins sum_p and sum_n.
 xrnet vss in_p in_n fb_p fb_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n vsw vsw ea_out well cmfb_out cmfb_in laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsw ea_out well laota_ota
 
 * PROBES
 * Each break has a return side (x) and a driven side (y). Vret* reads the current leaving x,
@@ -46,16 +46,22 @@ Vretw ea_out brk_w 0
 Vinjw well brk_w dc 0 ac 0
 Iinjw 0 brk_w dc 0 ac 0
 
-Vretc cmfb_out brk_c 0
-Vinjc cmfb_in brk_c dc 0 ac 0
-Iinjc 0 brk_c dc 0 ac 0
+* The output common-mode loop is broken at both outputs and driven in phase, so that its return
+* ratio holds the path through the sense resistors and the path through rf and the pair.
+Vretcp drv_p brk_cp 0
+Vinjcp out_p brk_cp dc 0 ac 0
+Iinjcp 0 brk_cp dc 0 ac 0
+Vretcn drv_n brk_cn 0
+Vinjcn out_n brk_cn dc 0 ac 0
+Iinjcn 0 brk_cn dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fb_p) v(fb_n) v(sum_p) v(sum_n) i(vretp) i(vretn) i(vinjp) i(vinjn)
-save v(ea_out) v(well) i(vretw) i(vinjw) v(cmfb_out) v(cmfb_in) i(vretc) i(vinjc) v(vdd)
+save v(ea_out) v(well) i(vretw) i(vinjw) v(vdd)
+save v(drv_p) v(drv_n) v(out_p) v(out_n) i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
 
 * SIGNAL LOOP
 alter @vinjp[acmag] = 1
@@ -76,14 +82,18 @@ alter @iinjn[acmag] = 0
 * OUTPUT COMMON-MODE LOOP AT VDD/2
 * Where a clamp holds the well, the path through rf and the untailed pair is a positive inner loop,
 * so this run is only reported. The margin is taken at the mid-window point below.
-alter @vinjc[acmag] = 1
+alter @vinjcp[acmag] = 1
+alter @vinjcn[acmag] = 1
 ac dec 40 0.1 1g
-wrdata stb_cmnom_v.dat v(cmfb_out) v(cmfb_in)
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
+wrdata stb_cmnom_v.dat v(drv_p) v(drv_n) v(out_p) v(out_n)
+alter @vinjcp[acmag] = 0
+alter @vinjcn[acmag] = 0
+alter @iinjcp[acmag] = 1
+alter @iinjcn[acmag] = 1
 ac dec 40 0.1 1g
-wrdata stb_cmnom_i.dat i(vretc) i(vinjc)
-alter @iinjc[acmag] = 0
+wrdata stb_cmnom_i.dat i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
+alter @iinjcp[acmag] = 0
+alter @iinjcn[acmag] = 0
 
 * WELL OPERATING POINT
 * The input common mode is moved by bisection until the well sits mid-window (well minus vdd
@@ -144,14 +154,18 @@ let well_mid = err_mid + well_target
 wrdata stb_well_op.dat well_found well_shift well_mid well_nominal search_steps
 
 * OUTPUT COMMON-MODE LOOP
-alter @vinjc[acmag] = 1
+alter @vinjcp[acmag] = 1
+alter @vinjcn[acmag] = 1
 ac dec 40 0.1 1g
-wrdata stb_cm_v.dat v(cmfb_out) v(cmfb_in)
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
+wrdata stb_cm_v.dat v(drv_p) v(drv_n) v(out_p) v(out_n)
+alter @vinjcp[acmag] = 0
+alter @vinjcn[acmag] = 0
+alter @iinjcp[acmag] = 1
+alter @iinjcn[acmag] = 1
 ac dec 40 0.1 1g
-wrdata stb_cm_i.dat i(vretc) i(vinjc)
-alter @iinjc[acmag] = 0
+wrdata stb_cm_i.dat i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
+alter @iinjcp[acmag] = 0
+alter @iinjcn[acmag] = 0
 
 * WELL LOOP
 alter @vinjw[acmag] = 1

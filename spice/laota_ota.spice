@@ -1,10 +1,11 @@
 * laota_ota: amplifier core without the gain network
 * Probe pin pairs are joined by laota and broken by the benches:
+*   drv_p - out_p        stage-2 outputs and everything they drive (output common-mode loop)
+*   drv_n - out_n
 *   vsw - vsp            power switch output and main pair sources (pair current)
 *   ea_out - well        well loop
-*   cmfb_out - cmfb_in   output common-mode loop
 
-.subckt laota_ota vdd vss vdd33 en iref sum_p sum_n out_p out_n vsw vsp ea_out well cmfb_out cmfb_in
+.subckt laota_ota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsp ea_out well
 
 * BIAS, ENABLE AND LEVEL SHIFTER
 xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
@@ -20,9 +21,9 @@ xea vdd vss vdd33 rd bn en33 ea_out laota_ea
 xload vss d1a d1b laota_load
 
 * STAGE 2
-xstage2 vdd vss d1a d1b out_p out_n cmfb_in laota_stage2
+xstage2 vdd vss d1a d1b drv_p drv_n cmfb laota_stage2
 
 * OUTPUT COMMON MODE
-xcmfb vdd vss out_p out_n bn en_i cmfb_out laota_cmfb
+xcmfb vdd vss out_p out_n bn en_i cmfb laota_cmfb
 
 .ends laota_ota

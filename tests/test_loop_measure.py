@@ -379,16 +379,17 @@ class Transients(unittest.TestCase):
 def stb_files(signal, common, well, well_found=1, well_mid=0.075):
     """Injection files of the three loops, each a unilateral loop behind 10 kOhm into 1 MOhm."""
     files = {}
-    for name, loop, differential in (("sig", signal, True), ("cm", common, False), ("well", well, False)):
+    for name, loop, pair in (("sig", signal, -1), ("cm", common, 1), ("well", well, 0)):
         v_x, v_y, i_x, i_y = injections(loop, 1e4, 1e6)
-        nodes, meters = {"sig": (("fb", "sum"), ("vret", "vinj")), "cm": (("cmfb_out", "cmfb_in"), ("vretc", "vinjc")),
+        nodes, meters = {"sig": (("fb", "sum"), ("vret", "vinj")), "cm": (("drv", "out"), ("vretc", "vinjc")),
                          "well": (("ea_out", "well"), ("vretw", "vinjw"))}[name]
-        # Antiphase probes see half the differential quantity on each side.
-        if differential:
-            voltages = {f"v({nodes[0]}_p)": v_x / 2, f"v({nodes[0]}_n)": -v_x / 2,
-                        f"v({nodes[1]}_p)": v_y / 2, f"v({nodes[1]}_n)": -v_y / 2}
-            currents = {f"i({meters[0]}p)": i_x / 2, f"i({meters[0]}n)": -i_x / 2,
-                        f"i({meters[1]}p)": -i_y / 2, f"i({meters[1]}n)": i_y / 2}
+        # Antiphase probes see half the differential quantity on each side, in-phase probes half
+        # the common-mode sum.
+        if pair:
+            voltages = {f"v({nodes[0]}_p)": v_x / 2, f"v({nodes[0]}_n)": pair * v_x / 2,
+                        f"v({nodes[1]}_p)": v_y / 2, f"v({nodes[1]}_n)": pair * v_y / 2}
+            currents = {f"i({meters[0]}p)": i_x / 2, f"i({meters[0]}n)": pair * i_x / 2,
+                        f"i({meters[1]}p)": -i_y / 2, f"i({meters[1]}n)": -pair * i_y / 2}
         else:
             voltages = {f"v({nodes[0]})": v_x, f"v({nodes[1]})": v_y}
             currents = {f"i({meters[0]})": i_x, f"i({meters[1]})": -i_y}
