@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := laota_pair laota_ea laota_load laota_stage2 laota_cmfb laota_bias laota_rnet
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist sim-sine test signoff clean
+.PHONY: all netlist sim-sine test signoff well-span clean
 
 all: netlist
 
@@ -24,6 +24,18 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/laota.toml
+
+# The pair device alone at every process, supply, temperature and gate common mode; outside CI.
+JOBS ?= 2
+WELL_SPAN_PROCESSES := tt ss ff sf fs
+
+well-span:
+	for process in $(WELL_SPAN_PROCESSES); do \
+	    signoff sim signoff/sweeps/wellspan.toml wellspan --corner $$process \
+	        --at vdd=1.14,1.2,1.26 --at temp=0,27,70 -j $(JOBS) --out build/wellspan/$$process \
+	        > build/wellspan.$$process.log || exit 1; \
+	done
+	python3 benches/wellspan_report.py build/wellspan | tee build/wellspan.txt
 
 clean:
 	rm -rf build
