@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := laota_pair laota_ea laota_load laota_stage2 laota_cmfb laota_bias laota_rnet
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist sim-sine test signoff well-span clean
+.PHONY: all netlist sim-sine test signoff well-span crossings clean
 
 all: netlist
 
@@ -36,6 +36,13 @@ well-span:
 	        > build/wellspan.$$process.log || exit 1; \
 	done
 	python3 benches/wellspan_report.py build/wellspan | tee build/wellspan.txt
+
+# The shortest benches at the specification's crossings; outside CI.
+CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+
+crossings: netlist
+	signoff sim signoff/sweeps/crossings.toml cm stb startup sine --corner $(CROSSINGS) --samples 0 \
+	    -j $(JOBS) --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build
