@@ -57,6 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sum_p) v(sum_n) v(well) v(vdd) i(vpair) v(cm2) v(well2) i(vpair2)
+save v(out_p) v(out_n)
 
 * SWEEP
 * The summing nodes move by 0.8 of the input, so 0.45 to 0.55 VDD at the inputs covers
@@ -71,6 +72,8 @@ let pair = i(vpair)
 let well_rel = v(well) - v(vdd)
 let rail = v(vdd)
 wrdata cm_sweep.dat sum_cm pair well_rel rail
+let out_cm = (v(out_p) + v(out_n)) / 2
+wrdata cm_out.dat sum_cm out_cm rail
 
 * Well from VDD - 0.6 V to VDD + 1.2 V at gate common modes of 0.47, 0.50 and 0.53 VDD.
 let gate_lo = 0.47 * supply

@@ -1,10 +1,25 @@
 import os
 
+import numpy as np
+
 import loop_measure as lm
 
 NOMINAL = 4.0e-6  # A, each main device
 WINDOW = (0.47, 0.53)  # pair gate common mode over vdd
 POINTS = (0.47, 0.50, 0.53)
+
+
+def output_common_mode(folder):
+    """Output common mode from VDD/2 over the same sweep, against the pair's gate common mode."""
+    sweep = lm.read_wrdata(os.path.join(folder, "cm_out.dat"), ["sum_cm", "out_cm", "rail"])
+    if min(sweep["rail"]) <= 0:
+        raise lm.MeasureError("the supply column is not positive")
+    position = sweep["sum_cm"] / sweep["rail"]
+    error = (sweep["out_cm"] - sweep["rail"] / 2) * 1e3
+    _, inside = lm.window(position, error, *WINDOW)
+    yield "out_cm_err_mv", float(np.max(np.abs(inside)))
+    for at in POINTS:
+        yield f"out_cm_{round(at * 100):03d}_mv", lm.interpolate_at(position, error, at)
 
 
 def measure(folder):
@@ -24,6 +39,8 @@ def measure(folder):
         yield f"i_cm_{round(at * 100):03d}_ua", lm.interpolate_at(position, device, at) * 1e6
     for at in POINTS:
         yield f"well_{round(at * 100):03d}_v", lm.interpolate_at(position, well, at)
+
+    yield from output_common_mode(folder)
 
     # The well that holds the nominal device current, from the input stage alone with its well
     # driven: one well sweep at each gate common mode.

@@ -5,9 +5,10 @@ import numpy as np
 
 import loop_measure as lm
 
-WELL_TARGET = 0.075  # V above vdd, mid of the -0.35 to 0.5 V window
-WELL_TOLERANCE = 0.005  # V
+POINTS = ("047", "050", "053")  # pair gate common mode, hundredths of vdd
+SIGNAL_BREAK = (["v(fb_p)", "v(fb_n)"], ["v(sum_p)", "v(sum_n)"], ["i(vretp)", "i(vretn)"], ["i(vinjp)", "i(vinjn)"])
 OUTPUT_BREAK = (["v(drv_p)", "v(drv_n)"], ["v(out_p)", "v(out_n)"], ["i(vretcp)", "i(vretcn)"], ["i(vinjcp)", "i(vinjcn)"])
+WELL_BREAK = (["v(ea_out)"], ["v(well)"], ["i(vretw)"], ["i(vinjw)"])
 
 
 def loop_gain(folder, name, returned, driven, return_meters, inject_meters, common=False):
@@ -19,52 +20,69 @@ def loop_gain(folder, name, returned, driven, return_meters, inject_meters, comm
     if len(frequency) != len(currents["frequency"]) or not np.allclose(frequency, currents["frequency"].real):
         raise lm.MeasureError(f"the {name} loop's two runs have different frequencies")
 
-    def differential(table, names):
+    def combined(table, names):
         if len(names) == 1:
             return table[names[0]]
         return table[names[0]] + table[names[1]] if common else table[names[0]] - table[names[1]]
 
     # Vinj reads the current flowing out of the driven side, so it is negated.
-    gain = lm.double_injection(differential(voltages, returned), differential(voltages, driven),
-                               differential(currents, return_meters), -differential(currents, inject_meters))
+    gain = lm.double_injection(combined(voltages, returned), combined(voltages, driven),
+                               combined(currents, return_meters), -combined(currents, inject_meters))
     return frequency, gain
 
 
-def figures(frequency, gain, prefix):
-    margin, unity = lm.phase_margin(frequency, gain)
-    yield f"{prefix}_gain_db", 20 * math.log10(abs(gain[0]))
-    yield f"{prefix}_unity_khz", unity / 1e3
-    yield f"pm_{prefix}_deg", margin
+def operating_point(folder, point):
+    table = lm.read_wrdata(os.path.join(folder, f"stb_op_{point}.dat"), ["gate_cm", "out_cm", "well_rel", "rail"],
+                           min_rows=1)
+    rail = float(table["rail"][0])
+    if rail <= 0:
+        raise lm.MeasureError(f"stb_op_{point}.dat: the supply is not positive")
+    yield f"gate_{point}", float(table["gate_cm"][0]) / rail
+    yield f"out_cm_{point}_mv", (float(table["out_cm"][0]) - rail / 2) * 1e3
+    yield f"well_{point}_v", float(table["well_rel"][0])
 
 
-def well_operating_point(folder):
-    table = lm.read_wrdata(os.path.join(folder, "stb_well_op.dat"),
-                           ["well_found", "well_shift", "well_mid", "well_nominal", "search_steps"], min_rows=1)
-    point = {name: float(values[0]) for name, values in table.items()}
-    yield "well_nominal_v", point["well_nominal"]
-    if point["well_found"] != 1 or abs(point["well_mid"] - WELL_TARGET) > WELL_TOLERANCE:
-        raise lm.MeasureError(f"the input common-mode search left the well at {point['well_mid']:.3f} V above vdd, "
-                              f"not {WELL_TARGET} V, after {point['search_steps']:.0f} steps")
-    yield "well_shift_v", point["well_shift"]
-    yield "well_mid_v", point["well_mid"]
+def judged(frequency, gain, name, margins, may_stay_below_one=False):
+    """Figures of one loop at one point. Its margin is added to margins, or None where a loop that
+    may do so stays below a gain of 1 at every frequency and has no crossing to judge."""
+    lm.check_frequency(frequency, gain)
+    yield f"{name}_gain_db", 20 * math.log10(abs(gain[0]))
+    if may_stay_below_one and np.max(np.abs(gain)) < 1:
+        yield f"{name}_crossings", 0
+        margins.append(None)
+        return
+
+    sign = lm.low_frequency_sign(frequency, gain)
+    yield f"{name}_sign", sign
+    if sign < 0:
+        raise lm.MeasureError(f"the {name} loop is positive feedback at low frequency, with a gain of {abs(gain[0]):.3g}")
+    if abs(gain[0]) > 1 or not may_stay_below_one:
+        margin, unity = lm.phase_margin(frequency, gain)
+    else:
+        # A clamp that loads the well at low frequency only can leave a band above a gain of 1.
+        margin, unity = min((180 + phase, at) for at, phase in lm.unity_crossings(frequency, gain))
+    yield f"{name}_unity_khz", unity / 1e3
+    yield f"pm_{name}_deg", margin
+    margins.append(margin)
 
 
 def measure(folder):
-    frequency, gain = loop_gain(folder, "sig", ["v(fb_p)", "v(fb_n)"], ["v(sum_p)", "v(sum_n)"],
-                                ["i(vretp)", "i(vretn)"], ["i(vinjp)", "i(vinjn)"])
-    yield from figures(frequency, gain, "sig")
+    margins = {"sig": [], "cm": [], "well": []}
+    loops = (("sig", SIGNAL_BREAK, False), ("cm", OUTPUT_BREAK, True), ("well", WELL_BREAK, False))
+    for point in POINTS:
+        yield from operating_point(folder, point)
+        for loop, probes, common in loops:
+            frequency, gain = loop_gain(folder, f"{loop}_{point}", *probes, common=common)
+            yield from judged(frequency, gain, f"{loop}_{point}", margins[loop], may_stay_below_one=loop == "well")
+    yield "pm_sig_deg", min(margins["sig"])
+    yield "pm_cm_deg", min(margins["cm"])
 
-    frequency, gain = loop_gain(folder, "cmnom", *OUTPUT_BREAK, common=True)
-    yield "cm_nominal_t0", float(gain[0].real)
-
-    yield from well_operating_point(folder)
-    frequency, gain = loop_gain(folder, "cm", *OUTPUT_BREAK, common=True)
-    yield from figures(frequency, gain, "cm")
-
-    frequency, gain = loop_gain(folder, "well", ["v(ea_out)"], ["v(well)"], ["i(vretw)"], ["i(vinjw)"])
-    sign = lm.low_frequency_sign(frequency, gain)
-    yield "well_loop_sign", sign
-    yield from figures(frequency, gain, "well")
+    # A well held on a clamp can leave its loop without gain, and such a point has no margin.
+    crossing = [margin for margin in margins["well"] if margin is not None]
+    yield "well_no_crossing_points", len(margins["well"]) - len(crossing)
+    if not crossing:
+        raise lm.MeasureError("the well loop has no unity-gain crossing at any point")
+    yield "pm_well_deg", min(crossing)
 
 
 if __name__ == "__main__":

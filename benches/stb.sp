@@ -2,7 +2,7 @@ LAOTA loop stability: signal, well and output common-mode loops by double inject
 
 .include ../spice/laota_ota.spice
 
-.csparam half_vdd={vdd/2}
+.csparam supply={vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -63,118 +63,61 @@ save v(fb_p) v(fb_n) v(sum_p) v(sum_n) i(vretp) i(vretn) i(vinjp) i(vinjn)
 save v(ea_out) v(well) i(vretw) i(vinjw) v(vdd)
 save v(drv_p) v(drv_n) v(out_p) v(out_n) i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
 
-* SIGNAL LOOP
-alter @vinjp[acmag] = 1
-alter @vinjn[acmag] = 1
-alter @vinjn[acphase] = 180
-ac dec 40 0.1 1g
-wrdata stb_sig_v.dat v(fb_p) v(fb_n) v(sum_p) v(sum_n)
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 1
-alter @iinjn[acmag] = 1
-alter @iinjn[acphase] = 180
-ac dec 40 0.1 1g
-wrdata stb_sig_i.dat i(vretp) i(vretn) i(vinjp) i(vinjn)
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
+* OPERATING POINTS
+* The pair's gates sit at 0.47, 0.50 and 0.53 VDD. The summing nodes move by 0.8 of the input,
+* so each input source is set to VDD/2 + (x - 0.5) VDD / 0.8.
+foreach point 047 050 053
+  let input_cm = supply / 2 + ($point / 100 - 0.5) * supply / 0.8
+  alter @vinp[dc] = input_cm
+  alter @vinn[dc] = input_cm
 
-* OUTPUT COMMON-MODE LOOP AT VDD/2
-* Where a clamp holds the well, the path through rf and the untailed pair is a positive inner loop,
-* so this run is only reported. The margin is taken at the mid-window point below.
-alter @vinjcp[acmag] = 1
-alter @vinjcn[acmag] = 1
-ac dec 40 0.1 1g
-wrdata stb_cmnom_v.dat v(drv_p) v(drv_n) v(out_p) v(out_n)
-alter @vinjcp[acmag] = 0
-alter @vinjcn[acmag] = 0
-alter @iinjcp[acmag] = 1
-alter @iinjcn[acmag] = 1
-ac dec 40 0.1 1g
-wrdata stb_cmnom_i.dat i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
-alter @iinjcp[acmag] = 0
-alter @iinjcn[acmag] = 0
+  op
+  let gate_cm = (v(sum_p) + v(sum_n)) / 2
+  let out_cm = (v(out_p) + v(out_n)) / 2
+  let well_rel = v(well) - v(vdd)
+  let rail = v(vdd)
+  wrdata stb_op_{$point}.dat gate_cm out_cm well_rel rail
 
-* WELL OPERATING POINT
-* The input common mode is moved by bisection until the well sits mid-window (well minus vdd
-* at 0.075 V), so that no clamp holds the well while the well and common-mode loops are measured.
-setplot const
-let well_target = 0.075
-let shift_lo = -0.15
-let shift_hi = 0.15
-let shift_mid = 0
-let err_lo = 0
-let err_hi = 0
-let err_mid = 0
-let well_nominal = 0
-let well_found = 0
-let search_steps = 0
+  * SIGNAL LOOP
+  alter @vinjp[acmag] = 1
+  alter @vinjn[acmag] = 1
+  alter @vinjn[acphase] = 180
+  ac dec 40 0.1 1g
+  wrdata stb_sig_{$point}_v.dat v(fb_p) v(fb_n) v(sum_p) v(sum_n)
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 1
+  alter @iinjn[acmag] = 1
+  alter @iinjn[acphase] = 180
+  ac dec 40 0.1 1g
+  wrdata stb_sig_{$point}_i.dat i(vretp) i(vretn) i(vinjp) i(vinjn)
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
 
-op
-let const.well_nominal = v(well) - v(vdd)
+  * OUTPUT COMMON-MODE LOOP
+  alter @vinjcp[acmag] = 1
+  alter @vinjcn[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_cm_{$point}_v.dat v(drv_p) v(drv_n) v(out_p) v(out_n)
+  alter @vinjcp[acmag] = 0
+  alter @vinjcn[acmag] = 0
+  alter @iinjcp[acmag] = 1
+  alter @iinjcn[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_cm_{$point}_i.dat i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
+  alter @iinjcp[acmag] = 0
+  alter @iinjcn[acmag] = 0
 
-let search_cm = half_vdd + shift_lo
-alter @vinp[dc] = search_cm
-alter @vinn[dc] = search_cm
-op
-let const.err_lo = v(well) - v(vdd) - well_target
-
-let search_cm = half_vdd + shift_hi
-alter @vinp[dc] = search_cm
-alter @vinn[dc] = search_cm
-op
-let const.err_hi = v(well) - v(vdd) - well_target
-
-if err_lo * err_hi < 0
-  repeat 20
-    let const.search_steps = search_steps + 1
-    let const.shift_mid = (shift_lo + shift_hi) / 2
-    let search_cm = half_vdd + shift_mid
-    alter @vinp[dc] = search_cm
-    alter @vinn[dc] = search_cm
-    op
-    let const.err_mid = v(well) - v(vdd) - well_target
-    if abs(err_mid) < 0.002
-      let const.well_found = 1
-      break
-    end
-    if err_mid * err_lo > 0
-      let const.shift_lo = shift_mid
-      let const.err_lo = err_mid
-    else
-      let const.shift_hi = shift_mid
-      let const.err_hi = err_mid
-    end
-  end
+  * WELL LOOP
+  alter @vinjw[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_well_{$point}_v.dat v(ea_out) v(well)
+  alter @vinjw[acmag] = 0
+  alter @iinjw[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_well_{$point}_i.dat i(vretw) i(vinjw)
+  alter @iinjw[acmag] = 0
 end
-
-setplot const
-let well_shift = shift_mid
-let well_mid = err_mid + well_target
-wrdata stb_well_op.dat well_found well_shift well_mid well_nominal search_steps
-
-* OUTPUT COMMON-MODE LOOP
-alter @vinjcp[acmag] = 1
-alter @vinjcn[acmag] = 1
-ac dec 40 0.1 1g
-wrdata stb_cm_v.dat v(drv_p) v(drv_n) v(out_p) v(out_n)
-alter @vinjcp[acmag] = 0
-alter @vinjcn[acmag] = 0
-alter @iinjcp[acmag] = 1
-alter @iinjcn[acmag] = 1
-ac dec 40 0.1 1g
-wrdata stb_cm_i.dat i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
-alter @iinjcp[acmag] = 0
-alter @iinjcn[acmag] = 0
-
-* WELL LOOP
-alter @vinjw[acmag] = 1
-ac dec 40 0.1 1g
-wrdata stb_well_v.dat v(ea_out) v(well)
-alter @vinjw[acmag] = 0
-alter @iinjw[acmag] = 1
-ac dec 40 0.1 1g
-wrdata stb_well_i.dat i(vretw) i(vinjw)
 .endc
 
 .end

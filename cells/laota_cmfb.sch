@@ -55,18 +55,30 @@ C {lab_pin.sym} 420 270 0 1 {name=l21 lab=cs}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=bn}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=Mpa l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode loads keep the loop to one high-impedance node} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=Mpa l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, 1.33 uA at balance} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l26 lab=pa}
 C {lab_pin.sym} 620 330 0 1 {name=l27 lab=pa}
 C {lab_pin.sym} 620 300 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=Mpb l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matches Mpa, diode that drives the M6 gates} 840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=Mpb l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches Mpa; M6 is 8 times it, so that balance sits at 10.7 uA, mid-way in the stage-2 current range} 840 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l30 lab=cmfb_out}
 C {lab_pin.sym} 820 330 0 1 {name=l31 lab=cmfb_out}
 C {lab_pin.sym} 820 300 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 460 0 0 {name=Mxa l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Half of Mpa, cross-coupled. It triples the gain of the diode loads and stays well short of latching with mismatch.} 640 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 430 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 580 460 0 0 {name=l40 lab=cmfb_out}
+C {lab_pin.sym} 620 490 0 1 {name=l41 lab=pa}
+C {lab_pin.sym} 620 460 0 1 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 460 0 0 {name=Mxb l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches Mxa} 840 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 430 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 780 460 0 0 {name=l44 lab=pa}
+C {lab_pin.sym} 820 490 0 1 {name=l45 lab=cmfb_out}
+C {lab_pin.sym} 820 460 0 1 {name=l46 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=Mpu l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds M6 off in power-down} 1040 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 270 0 1 {name=l33 lab=vdd}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=d1b}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6a l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4 times the cmfb load, 8 uA} 440 40 0 0 0.2 0.2 {}
+T {8 times the cmfb diode Mpb, 10.7 uA at the cmfb balance, so the stage-2 range of 6 to 15 uA stays inside its steering range} 440 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=cmfb_in}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=out_n}

@@ -34,7 +34,11 @@ def write_wrdata(path, columns):
 def run_post(script, files):
     with tempfile.TemporaryDirectory() as folder:
         for name, columns in files.items():
-            write_wrdata(os.path.join(folder, name), columns)
+            if isinstance(columns, str):
+                with open(os.path.join(folder, name), "w") as handle:
+                    handle.write(columns)
+            else:
+                write_wrdata(os.path.join(folder, name), columns)
         result = subprocess.run([sys.executable, os.path.join("benches", script)], cwd=ROOT,
                                 env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
     figures = {}
@@ -376,75 +380,175 @@ class Transients(unittest.TestCase):
 
 # POST SCRIPTS
 
-def stb_files(signal, common, well, well_found=1, well_mid=0.075):
-    """Injection files of the three loops, each a unilateral loop behind 10 kOhm into 1 MOhm."""
+POINTS = ("047", "050", "053")
+SIGNAL = (50, 1e4, 2e6)
+COMMON = (30, 3e4, 5e6)
+WELL = (300, 1e3, 3e6)
+
+
+def stb_loop_files(name, loop):
+    """Injection files of one loop, a unilateral loop behind 10 kOhm into 1 MOhm."""
+    v_x, v_y, i_x, i_y = injections(loop, 1e4, 1e6)
+    kind = name.split("_")[0]
+    nodes, meters, pair = {"sig": (("fb", "sum"), ("vret", "vinj"), -1), "cm": (("drv", "out"), ("vretc", "vinjc"), 1),
+                           "well": (("ea_out", "well"), ("vretw", "vinjw"), 0)}[kind]
+    # Antiphase probes see half the differential quantity on each side, in-phase probes half
+    # the common-mode sum.
+    if pair:
+        voltages = {f"v({nodes[0]}_p)": v_x / 2, f"v({nodes[0]}_n)": pair * v_x / 2,
+                    f"v({nodes[1]}_p)": v_y / 2, f"v({nodes[1]}_n)": pair * v_y / 2}
+        currents = {f"i({meters[0]}p)": i_x / 2, f"i({meters[0]}n)": pair * i_x / 2,
+                    f"i({meters[1]}p)": -i_y / 2, f"i({meters[1]}n)": -pair * i_y / 2}
+    else:
+        voltages = {f"v({nodes[0]})": v_x, f"v({nodes[1]})": v_y}
+        currents = {f"i({meters[0]})": i_x, f"i({meters[1]})": -i_y}
+    return {f"stb_{name}_v.dat": {"frequency": FREQUENCY, **voltages},
+            f"stb_{name}_i.dat": {"frequency": FREQUENCY, **currents}}
+
+
+def stb_files(loops=None):
+    """Files of bench stb. loops maps a loop and point (say "cm_050") to its return ratio; the
+    rest are two-pole loops of SIGNAL, COMMON and WELL."""
+    loops = loops or {}
     files = {}
-    for name, loop, pair in (("sig", signal, -1), ("cm", common, 1), ("well", well, 0)):
-        v_x, v_y, i_x, i_y = injections(loop, 1e4, 1e6)
-        nodes, meters = {"sig": (("fb", "sum"), ("vret", "vinj")), "cm": (("drv", "out"), ("vretc", "vinjc")),
-                         "well": (("ea_out", "well"), ("vretw", "vinjw"))}[name]
-        # Antiphase probes see half the differential quantity on each side, in-phase probes half
-        # the common-mode sum.
-        if pair:
-            voltages = {f"v({nodes[0]}_p)": v_x / 2, f"v({nodes[0]}_n)": pair * v_x / 2,
-                        f"v({nodes[1]}_p)": v_y / 2, f"v({nodes[1]}_n)": pair * v_y / 2}
-            currents = {f"i({meters[0]}p)": i_x / 2, f"i({meters[0]}n)": pair * i_x / 2,
-                        f"i({meters[1]}p)": -i_y / 2, f"i({meters[1]}n)": -pair * i_y / 2}
-        else:
-            voltages = {f"v({nodes[0]})": v_x, f"v({nodes[1]})": v_y}
-            currents = {f"i({meters[0]})": i_x, f"i({meters[1]})": -i_y}
-        files[f"stb_{name}_v.dat"] = {"frequency": FREQUENCY, **voltages}
-        files[f"stb_{name}_i.dat"] = {"frequency": FREQUENCY, **currents}
-    # The common-mode loop read at the nominal input common mode, before the well search.
-    files["stb_cmnom_v.dat"] = files["stb_cm_v.dat"]
-    files["stb_cmnom_i.dat"] = files["stb_cm_i.dat"]
-    files["stb_well_op.dat"] = {"yes": [1.0], "well_found": [well_found], "well_shift": [0.02], "well_mid": [well_mid],
-                                "well_nominal": [0.16], "search_steps": [8.0]}
+    for index, point in enumerate(POINTS):
+        files[f"stb_op_{point}.dat"] = {"yes": [1.0], "gate_cm": [0.564 + 0.036 * index], "out_cm": [0.61 - 0.01 * index],
+                                        "well_rel": [0.3 - 0.2 * index], "rail": [1.2]}
+        for kind, args in (("sig", SIGNAL), ("cm", COMMON), ("well", WELL)):
+            name = f"{kind}_{point}"
+            files.update(stb_loop_files(name, loops.get(name, two_pole(FREQUENCY, *args))))
     return files
 
 
+def crossing_of(loop, low, high):
+    """Frequency in (low, high) where |loop(f)| is 1, by bisection in log frequency, and its phase."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (abs(loop(low)) - 1) * (abs(loop(middle)) - 1) <= 0:
+            high = middle
+        else:
+            low = middle
+    return low, math.degrees(np.angle(loop(low)))
+
+
 class PostStb(unittest.TestCase):
-    def test_three_loops(self):
+    def test_three_loops_at_three_points(self):
         # Behind 10 kOhm into 1 MOhm, each loop reads 1/1.01 of the two-pole gain.
-        signal, common, well = (two_pole(FREQUENCY, *args) for args in ((50, 1e4, 2e6), (10, 1e5, 5e6), (300, 1e3, 3e6)))
-        code, figures = run_post("post_stb.py", stb_files(signal, common, well))
+        code, figures = run_post("post_stb.py", stb_files())
         self.assertEqual(code, 0)
-        for prefix, args in (("sig", (50, 1e4, 2e6)), ("cm", (10, 1e5, 5e6)), ("well", (300, 1e3, 3e6))):
-            unity, margin = two_pole_margin(args[0] / 1.01, *args[1:])
-            self.assertAlmostEqual(figures[f"pm_{prefix}_deg"], margin, delta=0.3)
-            self.assertAlmostEqual(figures[f"{prefix}_unity_khz"] / (unity / 1e3), 1, delta=0.01)
-            self.assertAlmostEqual(figures[f"{prefix}_gain_db"], 20 * math.log10(args[0] / 1.01), delta=0.01)
-        self.assertEqual(figures["well_loop_sign"], 1)
-        self.assertAlmostEqual(figures["well_mid_v"], 0.075)
+        for point in POINTS:
+            for kind, args in (("sig", SIGNAL), ("cm", COMMON), ("well", WELL)):
+                unity, margin = two_pole_margin(args[0] / 1.01, *args[1:])
+                self.assertAlmostEqual(figures[f"pm_{kind}_{point}_deg"], margin, delta=0.3)
+                self.assertAlmostEqual(figures[f"{kind}_{point}_unity_khz"] / (unity / 1e3), 1, delta=0.01)
+                self.assertAlmostEqual(figures[f"{kind}_{point}_gain_db"], 20 * math.log10(args[0] / 1.01), delta=0.01)
+                self.assertEqual(figures[f"{kind}_{point}_sign"], 1)
+        self.assertAlmostEqual(figures["gate_047"], 0.47, places=9)
+        self.assertAlmostEqual(figures["gate_053"], 0.53, places=9)
+        self.assertAlmostEqual(figures["out_cm_047_mv"], 10, places=6)
+        self.assertAlmostEqual(figures["out_cm_053_mv"], -10, places=6)
+        self.assertAlmostEqual(figures["well_053_v"], -0.1, places=9)
+        self.assertEqual(figures["well_no_crossing_points"], 0)
 
-    def test_positive_well_loop_fails_after_its_sign(self):
-        signal = two_pole(FREQUENCY, 50, 1e4, 2e6)
-        code, figures = run_post("post_stb.py", stb_files(signal, signal, -two_pole(FREQUENCY, 30, 1e3, 3e6)))
+    def test_worst_point_in_both_orders(self):
+        # Margins fall from 0.47 to 0.53 VDD for the signal loop and rise for the others, then
+        # the other way round.
+        gains = (20, 60, 180)
+        for order in (1, -1):
+            loops = {}
+            for index, point in enumerate(POINTS):
+                gain = gains[::order][index]
+                loops[f"sig_{point}"] = two_pole(FREQUENCY, gain, 1e4, 2e6)
+                loops[f"cm_{point}"] = two_pole(FREQUENCY, gains[::-order][index], 3e4, 5e6)
+                loops[f"well_{point}"] = two_pole(FREQUENCY, gains[::-order][index] * 5, 1e3, 3e6)
+            code, figures = run_post("post_stb.py", stb_files(loops))
+            self.assertEqual(code, 0)
+            worst_sig = two_pole_margin(180 / 1.01, 1e4, 2e6)[1]
+            worst_cm = two_pole_margin(180 / 1.01, 3e4, 5e6)[1]
+            worst_well = two_pole_margin(900 / 1.01, 1e3, 3e6)[1]
+            self.assertAlmostEqual(figures["pm_sig_deg"], worst_sig, delta=0.3)
+            self.assertAlmostEqual(figures["pm_cm_deg"], worst_cm, delta=0.3)
+            self.assertAlmostEqual(figures["pm_well_deg"], worst_well, delta=0.3)
+            self.assertLess(figures["pm_sig_deg"], two_pole_margin(20 / 1.01, 1e4, 2e6)[1] - 10)
+
+    def test_clamped_well_has_no_crossing(self):
+        loops = {"well_047": two_pole(FREQUENCY, 0.5, 1e3, 3e6), "well_053": -two_pole(FREQUENCY, 0.3, 1e3, 3e6)}
+        code, figures = run_post("post_stb.py", stb_files(loops))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["well_047_gain_db"], 20 * math.log10(0.5 / 1.01), delta=0.01)
+        self.assertEqual(figures["well_047_crossings"], 0)
+        self.assertEqual(figures["well_053_crossings"], 0)
+        self.assertNotIn("pm_well_047_deg", figures)
+        self.assertEqual(figures["well_no_crossing_points"], 2)
+        self.assertAlmostEqual(figures["pm_well_deg"], two_pole_margin(300 / 1.01, 1e3, 3e6)[1], delta=0.3)
+
+    def test_well_with_a_band_above_one_is_judged(self):
+        # Below 1 at low frequency, above 1 from about 15 kHz to 8 MHz.
+        def loop(frequency):
+            s = 2j * math.pi * np.asarray(frequency)
+            return 0.8 * (1 + s / (2 * math.pi * 2e4)) / ((1 + s / (2 * math.pi * 2e5)) * (1 + s / (2 * math.pi * 1e6)))
+        code, figures = run_post("post_stb.py", stb_files({"well_050": loop(FREQUENCY)}))
+        self.assertEqual(code, 0)
+        unity, phase = crossing_of(lambda f: loop(f) / 1.01, 3e5, 1e8)
+        self.assertAlmostEqual(figures["well_050_unity_khz"] / (unity / 1e3), 1, delta=0.01)
+        self.assertAlmostEqual(figures["pm_well_050_deg"], 180 + phase, delta=0.3)
+        self.assertEqual(figures["well_no_crossing_points"], 0)
+
+    def test_positive_well_with_a_band_above_one_fails(self):
+        s = 2j * math.pi * FREQUENCY
+        loop = -0.8 * (1 + s / (2 * math.pi * 2e4)) / ((1 + s / (2 * math.pi * 2e5)) * (1 + s / (2 * math.pi * 1e6)))
+        code, figures = run_post("post_stb.py", stb_files({"well_050": loop}))
         self.assertNotEqual(code, 0)
-        self.assertEqual(figures["well_loop_sign"], -1)
+        self.assertEqual(figures["well_050_sign"], -1)
         self.assertNotIn("pm_well_deg", figures)
 
-    def test_well_not_brought_mid_window_fails(self):
-        signal = two_pole(FREQUENCY, 50, 1e4, 2e6)
-        code, figures = run_post("post_stb.py", stb_files(signal, signal, signal, well_found=0, well_mid=0.5))
+    def test_well_without_any_crossing_fails(self):
+        loops = {f"well_{point}": two_pole(FREQUENCY, 0.5, 1e3, 3e6) for point in POINTS}
+        code, figures = run_post("post_stb.py", stb_files(loops))
         self.assertNotEqual(code, 0)
+        self.assertEqual(figures["well_no_crossing_points"], 3)
         self.assertNotIn("pm_well_deg", figures)
+
+    def test_positive_feedback_above_one_fails(self):
+        for name in ("cm_050", "well_053", "sig_047"):
+            code, figures = run_post("post_stb.py", stb_files({name: -two_pole(FREQUENCY, 3, 1e4, 3e6)}))
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures[f"{name}_sign"], -1)
+            self.assertNotIn(f"pm_{name}_deg", figures)
+            self.assertNotIn(f"pm_{name.split('_')[0]}_deg", figures)
+
+    def test_signal_and_common_mode_below_one_fail(self):
+        for name in ("sig_050", "cm_053"):
+            code, figures = run_post("post_stb.py", stb_files({name: two_pole(FREQUENCY, 0.5, 1e4, 3e6)}))
+            self.assertNotEqual(code, 0)
+            self.assertNotIn(f"pm_{name.split('_')[0]}_deg", figures)
 
     def test_missing_file_fails(self):
-        files = stb_files(*(two_pole(FREQUENCY, 50, 1e4, 2e6),) * 3)
-        del files["stb_cm_i.dat"]
+        for name in ("stb_cm_050_i.dat", "stb_op_053.dat", "stb_well_047_v.dat"):
+            files = stb_files()
+            del files[name]
+            code, figures = run_post("post_stb.py", files)
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("pm_cm_deg", figures)
+            self.assertNotIn("pm_well_deg", figures)
+
+    def test_garbled_file_fails(self):
+        files = stb_files()
+        files["stb_sig_050_v.dat"] = " frequency v(fb_p) v(fb_p)\n 1.0 0.5 x\n 2.0 0.5 0.1\n"
         code, figures = run_post("post_stb.py", files)
         self.assertNotEqual(code, 0)
-        self.assertNotIn("pm_cm_deg", figures)
+        self.assertNotIn("pm_sig_deg", figures)
 
 
 class PostCm(unittest.TestCase):
-    def sweep(self, slope, well_slope, need_slope=-5.0, need_reach=0.7):
+    def sweep(self, slope, well_slope, need_slope=-5.0, need_reach=0.7, out_error=lambda position: 0 * position):
         inputs = np.linspace(0.54, 0.66, 41)
         sum_cm = 0.8 * inputs + 0.2 * 0.6
         position = sum_cm / 1.2
         files = {"cm_sweep.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "pair": 8e-6 * (1 + slope * (position - 0.5)),
-                                  "well_rel": 0.1 + well_slope * (position - 0.5), "rail": np.full_like(inputs, 1.2)}}
+                                  "well_rel": 0.1 + well_slope * (position - 0.5), "rail": np.full_like(inputs, 1.2)},
+                 "cm_out.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "out_cm": 0.6 + out_error(position),
+                                "rail": np.full_like(inputs, 1.2)}}
         # The input stage alone: at gate common modes of 0.47, 0.50 and 0.53 VDD, the well from
         # -0.6 V to need_reach; the pair current falls by 3% for each 10 mV of well and is nominal
         # at the well that the position needs.
@@ -500,6 +604,44 @@ class PostCm(unittest.TestCase):
         code, figures = run_post("post_cm.py", {})
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
+
+    def test_output_error_larger_low_and_high(self):
+        for slope in (0.5, -0.5):
+            code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: -0.02 + slope * (x - 0.5)))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["out_cm_err_mv"], 35.0, places=6)
+            self.assertAlmostEqual(figures["out_cm_047_mv"], -20 - slope * 30, places=6)
+            self.assertAlmostEqual(figures["out_cm_050_mv"], -20, places=6)
+            self.assertAlmostEqual(figures["out_cm_053_mv"], -20 + slope * 30, places=6)
+
+    def test_output_error_peak_inside_window(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: 0.04 * np.exp(-((x - 0.49) / 0.005) ** 2)))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["out_cm_err_mv"], 40.0, places=3)
+
+    def test_output_error_outside_window_ignored(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: 0.3 * (x > 0.535)))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["out_cm_err_mv"], 0.0, places=9)
+
+    def test_output_file_missing_or_garbled_fails(self):
+        for text in (None, " sum_cm out_cm rail\n 0.56 0.6 1.2\n 0.57 zero 1.2\n"):
+            files = self.sweep(0.0, 1.0)
+            if text is None:
+                del files["cm_out.dat"]
+            else:
+                files["cm_out.dat"] = text
+            code, figures = run_post("post_cm.py", files)
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("out_cm_err_mv", figures)
+
+    def test_output_sweep_too_narrow_fails(self):
+        files = self.sweep(0.0, 1.0)
+        for name, column in files["cm_out.dat"].items():
+            files["cm_out.dat"][name] = column[:-10]
+        code, figures = run_post("post_cm.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("out_cm_err_mv", figures)
 
 
 class PostStartup(unittest.TestCase):
