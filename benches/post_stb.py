@@ -32,14 +32,16 @@ def loop_gain(folder, name, returned, driven, return_meters, inject_meters, comm
 
 
 def operating_point(folder, point):
-    table = lm.read_wrdata(os.path.join(folder, f"stb_op_{point}.dat"), ["gate_cm", "out_cm", "well_rel", "rail"],
-                           min_rows=1)
+    table = lm.read_wrdata(os.path.join(folder, f"stb_op_{point}.dat"),
+                           ["gate_cm", "out_cm", "well_rel", "rail", "vdsat5", "vdsat6"], min_rows=1)
     rail = float(table["rail"][0])
     if rail <= 0:
         raise lm.MeasureError(f"stb_op_{point}.dat: the supply is not positive")
     yield f"gate_{point}", float(table["gate_cm"][0]) / rail
     yield f"out_cm_{point}_mv", (float(table["out_cm"][0]) - rail / 2) * 1e3
     yield f"well_{point}_v", float(table["well_rel"][0])
+    yield f"m5_vdsat_{point}_v", float(table["vdsat5"][0])
+    yield f"m6_vdsat_{point}_v", float(table["vdsat6"][0])
 
 
 def judged(frequency, gain, name, margins, may_stay_below_one=False):

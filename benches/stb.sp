@@ -76,7 +76,9 @@ foreach point 047 050 053
   let out_cm = (v(out_p) + v(out_n)) / 2
   let well_rel = v(well) - v(vdd)
   let rail = v(vdd)
-  wrdata stb_op_{$point}.dat gate_cm out_cm well_rel rail
+  let vdsat5 = @n.xota.xstage2.xm5a.nsg13_lv_nmos[vdss]
+  let vdsat6 = @n.xota.xstage2.xm6a.nsg13_lv_pmos[vdss]
+  wrdata stb_op_{$point}.dat gate_cm out_cm well_rel rail vdsat5 vdsat6
 
   * SIGNAL LOOP
   alter @vinjp[acmag] = 1

@@ -166,3 +166,130 @@ Offset sigma above its limit
    0.8 um by 2 um (6.4 um^2 a side) and loads of 2 um by 4 um. The load's gm is close to the
    pair's, so both count alike. Attempt 1 doubled the gate area of both at the same W/L (pair
    units 1.12 um by 2.8 um, 12.5 um^2 a side; loads 2.8 um by 5.6 um) and gave 2.01 mV.
+
+Output common-mode loop
+-----------------------
+
+The output common-mode amplifier in laota_cmfb is an nMOS pair (Mc1, Mc2) on a 4 uA tail with
+pMOS diode loads Mpa and Mpb. Mxa and Mxb, half the size of the diodes, are cross-coupled across
+them. They raise the current gain from the pair to Mpb by (1 + r)/(1 - r), which is 3 for
+r = 0.5, and stay far from latching when mismatch moves r. M6 in laota_stage2 is eight times
+Mpb, so the amplifier balances at 10.7 uA per side. That is near the middle of the stage-2
+currents the pair drives over the corners (6 to 14 uA for pair gate common modes of 0.47 to
+0.53 VDD), so the amplifier's gain is not spent on steering at either end. The change adds no
+current: bench startup gives 31.9 uA from vdd at tt.
+
+Bench stb now measures all three loops with the pair's gates at 0.47, 0.50 and 0.53 VDD. Each
+input source is set to VDD/2 + (x - 0.5) VDD / 0.8, and nothing moves the point. At each point it
+prints the low-frequency gain, crossover and margin of each loop (for example
+``cm_047_gain_db``, ``cm_047_unity_khz`` and ``pm_cm_047_deg``), the pair's gate position, the
+output common mode from VDD/2, the well, and the saturation voltages of M5 and M6. The rows take
+the worst margin of each loop over the points. A well loop whose return ratio stays below 1 at
+every frequency has no crossing to judge. It prints ``well_047_crossings = 0`` and is counted in
+``well_no_crossing_points``. A loop that is positive feedback at low frequency fails, and so
+does a bench where no point gives the well loop a crossing. The output common-mode loop is
+broken at the stage-2 outputs, so its return ratio holds both the path through the sense
+resistors and the path through rf and the pair.
+
+Figures from the schematic, by ``signoff sim signoff/laota.toml BENCH --corner CORNER --samples 0
+-j 1 --out build/signoff/q2.BENCH.CORNER`` (stb and cm) and the same command with a q1 folder for
+sine, ac and startup. Where a cell holds three values, they are at 0.47 / 0.50 / 0.53 VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - output common-mode loop gain at low frequency (dB)
+     - 31.0 / 31.2 / 31.2
+     - 31.9 / 31.8 / 32.1
+     - 28.4 / 29.1 / 29.5
+   * - pm_cm, worst point (deg)
+     - 93.1
+     - 85.3
+     - 85.1
+   * - pm_sig, worst point (deg)
+     - 83.2
+     - 84.0
+     - 81.6
+   * - pm_well, worst point with a crossing (deg)
+     - 66.8
+     - 70.1
+     - none (no point crosses)
+   * - points without a well-loop crossing
+     - 0
+     - 2
+     - 3
+   * - cm.out_cm_err_mv (limit 80)
+     - 4.7
+     - 12.4
+     - 19.4
+   * - output common mode from VDD/2 in bench stb (mV)
+     - +2.3 / +3.8 / +4.7
+     - +3.4 / +6.8 / +12.9
+     - -20.5 / -10.1 / -1.3
+   * - sine.gain, sine.thd_dbc
+     - -3.896, -85.0 dBc
+     - -3.998, -85.0 dBc
+     - -3.783, -83.7 dBc
+   * - ac.bw_khz
+     - 469
+     - 418
+     - 595
+   * - startup.settle_us, startup.idd_ua
+     - 1.07, 31.9 uA
+     - 1.25, 28.7 uA
+     - 0.74, 43.0 uA
+
+The output common-mode return ratio has a shelf near 0 dB between about 1 and 4 MHz, where the
+path through Cc and the pair partly cancels the direct path. Its phase there stays between -55
+and -110 degrees, so the printed crossover moves between the two ends of the shelf from point to
+point while the margin stays above 85 degrees.
+
+Loops measured away from the specified input common mode
+   Bench stb moved the input common mode by up to 0.13 V (fast_hot) until the well sat
+   mid-window, which is outside the specification's range. It now measures at the three
+   specified points. Run on the first cut, it showed that the well loop has a gain of -7.4, -9.2
+   and -5.4 dB at fast_hot, so no point crosses, and that the output common-mode loop has only
+   0.6 dB of gain at fast_hot and 0.47 VDD.
+
+Output common mode pulled by the clamped pair
+   Where the well sits on a clamp, the untailed pair has its full common-mode gain, and stage 2
+   follows the pair current because M5 mirrors M2 through the d1 level. The path from the
+   outputs through rf, the pair and M5 back to the outputs is then positive feedback. With plain
+   diode loads the output common-mode amplifier balanced at 8 uA and gave about 20 dB where the
+   well loop held the pair current, and the inner path nearly cancelled it where the well was
+   clamped. At fast_hot and 0.47 VDD the return ratio at the output break
+   was 1.07 and the output common mode sat 132 mV below VDD/2 with the pair at 1.9 times its
+   current. The cross-coupled loads and the balance point at 10.7 uA fix it. The return ratio is
+   now at least 28 dB at every point and corner. Beyond the specified range, a hand run of the
+   closed amplifier on the schematic netlists with the pair's gates at 0.40 VDD puts the output
+   common mode at 0.449 VDD at fast_hot (pair at 2.5 times nominal), and with the gates at
+   0.60 VDD at 0.523 VDD at slow_cold (0.34 times nominal).
+
+Well loop without a crossing at fast_hot
+   The upper clamp (an lv pMOS diode from the well to vdd in laota_ea) already conducts near
+   VDD + 0.3 V at fast_hot. It holds the well at +0.42, +0.38 and +0.32 V at the three points,
+   and the well loop's gain is -12.2, -10.1 and -5.7 dB there. Bench stb therefore fails at
+   fast_hot, and rows pm_signal, pm_well and pm_cm get no figure there, although the signal and
+   output common-mode margins are printed (81.6 and 85.1 degrees). The fix is the referenced
+   upper clamp of finding F1 in the design review, which is not part of this change. At
+   slow_cold the lower clamp leaves the well loop at -4.2 and -10.0 dB at 0.50 and 0.53 VDD, and
+   only the point at 0.47 VDD is judged. On the first cut the loop at slow_cold and 0.50 VDD was
+   below 1 at low frequency but above 1 between about 360 and 530 kHz. Such a loop has crossings,
+   so bench stb judges it at them rather than counting it as having none.
+
+Sense resistor vmax warnings
+   In some operating-point runs ngspice prints "V(i1,c) voltage is greater than specified by
+   vmax" and the same for V(i2,c), for Rsp and Rsn and for every other rhigh and rppd resistor.
+   The r3_cmc model compares the voltage from each internal end of the resistor body (i1, i2,
+   inside the contact resistance) to the control terminal c, which is the body pin tied to vss.
+   It is not the voltage across the resistor. The kit's model card leaves vmax at the model's
+   default of 9.9e9 V (``showmod`` prints it). The warnings appear only in runs whose operating
+   point needs dynamic gmin stepping, so they come from its trial solutions, not from the
+   circuit. A hand transient on the schematic netlists, with the input common mode ramped from
+   0.40 to 0.60 VDD with en high and again with en low, keeps the sense resistors' ends between
+   0.46 and 0.75 V above vss at every corner and prints no warning. The 2 MOhm sense resistors
+   are kept.

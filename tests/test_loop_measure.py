@@ -413,7 +413,8 @@ def stb_files(loops=None):
     files = {}
     for index, point in enumerate(POINTS):
         files[f"stb_op_{point}.dat"] = {"yes": [1.0], "gate_cm": [0.564 + 0.036 * index], "out_cm": [0.61 - 0.01 * index],
-                                        "well_rel": [0.3 - 0.2 * index], "rail": [1.2]}
+                                        "well_rel": [0.3 - 0.2 * index], "rail": [1.2],
+                                        "vdsat5": [0.2 + 0.01 * index], "vdsat6": [0.17]}
         for kind, args in (("sig", SIGNAL), ("cm", COMMON), ("well", WELL)):
             name = f"{kind}_{point}"
             files.update(stb_loop_files(name, loops.get(name, two_pole(FREQUENCY, *args))))
@@ -448,6 +449,8 @@ class PostStb(unittest.TestCase):
         self.assertAlmostEqual(figures["out_cm_047_mv"], 10, places=6)
         self.assertAlmostEqual(figures["out_cm_053_mv"], -10, places=6)
         self.assertAlmostEqual(figures["well_053_v"], -0.1, places=9)
+        self.assertAlmostEqual(figures["m5_vdsat_053_v"], 0.22, places=9)
+        self.assertAlmostEqual(figures["m6_vdsat_047_v"], 0.17, places=9)
         self.assertEqual(figures["well_no_crossing_points"], 0)
 
     def test_worst_point_in_both_orders(self):
