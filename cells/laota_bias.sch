@@ -25,13 +25,13 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mpass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gate line only, no current} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=iref}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=en_i}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=bon}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=bn}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Moff l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bias line to ground in power-down} 440 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=bn}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=boff}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {IREF DETECTOR} 700 -60 0 0 0.3 0.3 {}
@@ -70,17 +70,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mg1p l=0.13u w=0.6u ng=1 m=1 mode
 T {NAND of en and ok, sized for a clean edge into the switch} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 20 230 0 1 {name=l15 lab=enb}
+C {lab_pin.sym} 20 230 0 1 {name=l15 lab=enbf}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mg2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NAND, as Mg1p} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l66 lab=ok}
-C {lab_pin.sym} 20 330 0 1 {name=l67 lab=enb}
+C {lab_pin.sym} 20 330 0 1 {name=l67 lab=enbf}
 C {lab_pin.sym} 20 300 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mg1n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, as wide as the pMOS} 40 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 370 0 1 {name=l17 lab=enb}
+C {lab_pin.sym} 20 370 0 1 {name=l17 lab=enbf}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 20 430 0 1 {name=l69 lab=gs}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vss}
@@ -93,12 +93,12 @@ C {lab_pin.sym} 20 500 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Mi2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {buffer to en_i, pMOS twice the nMOS} 240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 180 200 0 0 {name=l22 lab=enb}
+C {lab_pin.sym} 180 200 0 0 {name=l22 lab=enbf}
 C {lab_pin.sym} 220 230 0 1 {name=l23 lab=en_i}
 C {lab_pin.sym} 220 200 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=Mi2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 310 0 1 {name=l25 lab=en_i}
-C {lab_pin.sym} 180 340 0 0 {name=l26 lab=enb}
+C {lab_pin.sym} 180 340 0 0 {name=l26 lab=enbf}
 C {lab_pin.sym} 220 370 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 340 0 1 {name=l28 lab=vss}
 T {PAIR POWER SWITCH} 400 140 0 0 0.3 0.3 {}
@@ -112,13 +112,13 @@ T {LEVEL SHIFTER TO EN33} 0 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=Mla l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {must overpower Mpb at 1.2 V drive, through Mlq} 40 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1070 0 1 {name=l33 lab=lsb}
-C {lab_pin.sym} -20 1100 0 0 {name=l34 lab=en_i}
+C {lab_pin.sym} -20 1100 0 0 {name=l34 lab=go}
 C {lab_pin.sym} 20 1130 0 1 {name=l35 lab=lsq}
 C {lab_pin.sym} 20 1100 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=Mlb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {clears en33, as strong as Mla} 240 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1070 0 1 {name=l37 lab=en33}
-C {lab_pin.sym} 180 1100 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 180 1100 0 0 {name=l38 lab=gob}
 C {lab_pin.sym} 220 1130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 220 1100 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=Mpa l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -208,3 +208,90 @@ C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=Cwenb model=cparasitic C=10f spicep
 T {enb to the replica switch} 2020 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 -30 0 0 {name=l224 lab=enb}
 C {lab_pin.sym} 2000 30 0 0 {name=l225 lab=vss}
+T {BIAS LINE SWITCH DRIVE} 2400 -60 0 0 0.3 0.3 {}
+T {The bias line follows en alone. Gated by ok as well, it closed a loop through the charge-sharing dip at iref and the detector, which oscillated on a supply ramp.} 2400 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 60 0 0 {name=Mbip l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter, as the enable buffer} 2440 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 30 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 2380 60 0 0 {name=l301 lab=en}
+C {lab_pin.sym} 2420 90 0 1 {name=l302 lab=boff}
+C {lab_pin.sym} 2420 60 0 1 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=Mbin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=l304 lab=boff}
+C {lab_pin.sym} 2380 200 0 0 {name=l305 lab=en}
+C {lab_pin.sym} 2420 230 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 2420 200 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 60 0 0 {name=Mbop l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second inverter, drives Mpass} 2640 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 30 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 2580 60 0 0 {name=l309 lab=boff}
+C {lab_pin.sym} 2620 90 0 1 {name=l310 lab=bon}
+C {lab_pin.sym} 2620 60 0 1 {name=l311 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=Mbon l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 1 {name=l312 lab=bon}
+C {lab_pin.sym} 2580 200 0 0 {name=l313 lab=boff}
+C {lab_pin.sym} 2620 230 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 2620 200 0 1 {name=l315 lab=vss}
+T {VDD LEVEL DETECTOR} 2400 900 0 0 0.3 0.3 {}
+T {vok rises once vdd is a pMOS threshold and some overdrive above the iref diode (the tie lets go at 0.99 V at tt, 1.09 V at ss and 0 C, 0.88 V at ff and 70 C on a 10 us ramp). Below that the replica is starved, so the copy and the lower clamp bias are too weak to hold the well.} 2400 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=Mus l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L sets the overdrive and with it the trip level} 2440 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1010 0 1 {name=l350 lab=vdd}
+C {lab_pin.sym} 2380 1040 0 0 {name=l351 lab=iref}
+C {lab_pin.sym} 2420 1070 0 1 {name=l352 lab=vok}
+C {lab_pin.sym} 2420 1040 0 1 {name=l353 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1180 0 0 {name=Mun l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 0.1 uA from the iref diode, the detector static current} 2440 1220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1150 0 1 {name=l354 lab=vok}
+C {lab_pin.sym} 2380 1180 0 0 {name=l355 lab=iref}
+C {lab_pin.sym} 2420 1210 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 2420 1180 0 1 {name=l357 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1040 0 0 {name=Mgo1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND of en_i and vok, clears the level shifter} 2740 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1010 0 1 {name=l358 lab=vdd}
+C {lab_pin.sym} 2680 1040 0 0 {name=l359 lab=en_i}
+C {lab_pin.sym} 2720 1070 0 1 {name=l360 lab=gob}
+C {lab_pin.sym} 2720 1040 0 1 {name=l361 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1040 0 0 {name=Mgo2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND, as Mgo1p} 2940 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 1010 0 1 {name=l362 lab=vdd}
+C {lab_pin.sym} 2880 1040 0 0 {name=l363 lab=vok}
+C {lab_pin.sym} 2920 1070 0 1 {name=l364 lab=gob}
+C {lab_pin.sym} 2920 1040 0 1 {name=l365 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1180 0 0 {name=Mgo1n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, as wide as the pMOS} 2740 1220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1150 0 1 {name=l366 lab=gob}
+C {lab_pin.sym} 2680 1180 0 0 {name=l367 lab=en_i}
+C {lab_pin.sym} 2720 1210 0 1 {name=l368 lab=gs2}
+C {lab_pin.sym} 2720 1180 0 1 {name=l369 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1320 0 0 {name=Mgo2n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, as Mgo1n} 2740 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1290 0 1 {name=l370 lab=gs2}
+C {lab_pin.sym} 2680 1320 0 0 {name=l371 lab=vok}
+C {lab_pin.sym} 2720 1350 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 2720 1320 0 1 {name=l373 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1040 0 0 {name=Mgip l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter to go, sets the level shifter} 3140 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3120 1010 0 1 {name=l374 lab=vdd}
+C {lab_pin.sym} 3080 1040 0 0 {name=l375 lab=gob}
+C {lab_pin.sym} 3120 1070 0 1 {name=l376 lab=go}
+C {lab_pin.sym} 3120 1040 0 1 {name=l377 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1180 0 0 {name=Mgin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 1150 0 1 {name=l378 lab=go}
+C {lab_pin.sym} 3080 1180 0 0 {name=l379 lab=gob}
+C {lab_pin.sym} 3120 1210 0 1 {name=l380 lab=vss}
+C {lab_pin.sym} 3120 1180 0 1 {name=l381 lab=vss}
+T {SWITCH TURN-OFF DELAY} 600 140 0 0 0.3 0.3 {}
+T {enb rises about 100 ns after en_i falls, so that the tie has the well on vdd before the pair sources drop and couple it down.} 600 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=Mep l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, about 0.2 uA into the switch gates} 640 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 230 0 1 {name=l382 lab=vdd}
+C {lab_pin.sym} 580 260 0 0 {name=l383 lab=en_i}
+C {lab_pin.sym} 620 290 0 1 {name=l384 lab=enb}
+C {lab_pin.sym} 620 260 0 1 {name=l385 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Men l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns the switches on within ns} 640 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 370 0 1 {name=l386 lab=enb}
+C {lab_pin.sym} 580 400 0 0 {name=l387 lab=en_i}
+C {lab_pin.sym} 620 430 0 1 {name=l388 lab=vss}
+C {lab_pin.sym} 620 400 0 1 {name=l389 lab=vss}
