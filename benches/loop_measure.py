@@ -241,6 +241,20 @@ def rising_crossing(time, value, level):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
+def edges(time, value, level):
+    """Every crossing of level as (time, +1 rising or -1 falling), interpolated, in order."""
+    check_increasing(time, "time")
+    check_finite(value, "value")
+    if len(value) != len(time):
+        raise MeasureError("time and value differ in length")
+    above = np.asarray(value) >= level
+    found = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        found.append((float(time[index] + share * (time[index + 1] - time[index])), 1 if above[index + 1] else -1))
+    return found
+
+
 def settling_time(time, value, start, final, tolerance=0.1):
     """Time from start until value last enters and then stays within tolerance of final."""
     check_increasing(time, "time")

@@ -373,6 +373,25 @@ class Transients(unittest.TestCase):
         with self.assertRaises(MeasureError):
             lm.rising_crossing(time, 1 - time, 0.5)
 
+    def test_edges_of_a_pulse(self):
+        time = np.array([0, 1, 2, 3, 4, 5.0])
+        value = np.array([0, 0, 1.2, 1.2, 0, 0])
+        self.assertEqual(lm.edges(time, value, 0.3), [(1.25, 1), (3.75, -1)])
+
+    def test_edges_falling_first(self):
+        time = np.array([0, 1, 2, 3, 4.0])
+        value = np.array([1.2, 0, 0, 1.2, 1.2])
+        self.assertEqual(lm.edges(time, value, 0.6), [(0.5, -1), (2.5, 1)])
+
+    def test_no_edges(self):
+        time = np.linspace(0, 1, 11)
+        self.assertEqual(lm.edges(time, np.full_like(time, 1.2), 0.6), [])
+
+    def test_edges_nan_raises(self):
+        time = np.linspace(0, 1, 3)
+        with self.assertRaises(MeasureError):
+            lm.edges(time, np.array([0, np.nan, 1.2]), 0.6)
+
 
 # POST SCRIPTS
 
@@ -533,6 +552,113 @@ class PostStartup(unittest.TestCase):
         del files["startup_op.dat"]
         code, _ = run_post("post_startup.py", files)
         self.assertNotEqual(code, 0)
+
+
+def pulse_train(time, corners, high=1.2):
+    """en from (time, level) corners, the form of a PWL source."""
+    points, levels = zip(*corners)
+    return np.interp(time, points, levels) * high
+
+
+class PostEnableoff(unittest.TestCase):
+    CORNERS = [(0, 0), (1e-6, 0), (1.01e-6, 1), (20e-6, 1), (20.01e-6, 0), (30e-6, 0), (30.01e-6, 1),
+               (50e-6, 1), (50.01e-6, 0), (50.03e-6, 0), (50.04e-6, 1), (70e-6, 1), (70.01e-6, 0),
+               (70.15e-6, 0), (70.16e-6, 1), (90e-6, 1), (90.01e-6, 0), (92e-6, 0), (92.01e-6, 1),
+               (110e-6, 1), (110.01e-6, 0), (112e-6, 0), (112.01e-6, 1), (113e-6, 1), (113.01e-6, 0),
+               (120e-6, 0), (120.01e-6, 1), (140e-6, 1)]
+
+    def files(self, slow_rise, peak_at, dip_at):
+        """The pair settles with tau 1 us after each rise, 2 us after the one at slow_rise."""
+        time = np.unique(np.round(np.concatenate((np.linspace(0, 140e-6, 28001), [at for at, _ in self.CORNERS])), 12))
+        enable = pulse_train(time, self.CORNERS)
+        pair = np.zeros_like(time)
+        crossings = lm.edges(time, enable, 0.6)
+        for index, (at, direction) in enumerate(crossings):
+            if direction < 0:
+                continue
+            stop = crossings[index + 1][0] if index + 1 < len(crossings) else time[-1] + 1
+            tau = 2e-6 if abs(at - slow_rise) < 1e-7 else 1e-6
+            inside = (time >= at) & (time < stop)
+            pair[inside] = 8e-6 * (1 - np.exp(-(time[inside] - at) / tau))
+        well = (0.45 * np.exp(-((time - 3e-6) / 0.3e-6) ** 2)
+                + 0.3 * np.exp(-((time - peak_at) / 0.2e-6) ** 2)
+                - 0.2 * np.exp(-((time - dip_at) / 0.2e-6) ** 2))
+        return {"enableoff.dat": {"time": time, "pair": pair, "well_rel": well, "enable": enable,
+                                  "rail": np.full_like(time, 1.2)}}
+
+    def test_peak_then_dip(self):
+        code, figures = run_post("post_enableoff.py", self.files(70.155e-6, 60e-6, 80e-6))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["well_peak_v"], 0.3, places=3)
+        self.assertAlmostEqual(figures["well_low_v"], -0.2, places=3)
+        self.assertAlmostEqual(figures["well_off_v"], 0.0, places=6)
+        self.assertAlmostEqual(figures["pair_off_ua"], 0.0, places=6)
+        self.assertEqual(figures["quick_reenables"], 3)
+        self.assertAlmostEqual(figures["resettle_us"], 2 * math.log(10), delta=0.01)
+
+    def test_dip_then_peak_and_slow_rise_first(self):
+        code, figures = run_post("post_enableoff.py", self.files(50.035e-6, 80e-6, 60e-6))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["well_peak_v"], 0.3, places=3)
+        self.assertAlmostEqual(figures["well_low_v"], -0.2, places=3)
+        self.assertAlmostEqual(figures["resettle_us"], 2 * math.log(10), delta=0.01)
+
+    def test_enable_never_falls(self):
+        files = self.files(70.155e-6, 60e-6, 80e-6)
+        files["enableoff.dat"]["enable"] = np.full_like(files["enableoff.dat"]["time"], 1.2)
+        code, figures = run_post("post_enableoff.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_missing_column_fails(self):
+        files = self.files(70.155e-6, 60e-6, 80e-6)
+        del files["enableoff.dat"]["pair"]
+        code, figures = run_post("post_enableoff.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+
+class PostVddramp(unittest.TestCase):
+    def files(self, tau=2e-6):
+        time = np.unique(np.round(np.concatenate((np.linspace(0, 60e-6, 12001), [1e-6, 9.3e-6, 11e-6])), 12))
+        rail = np.interp(time, [0, 1e-6, 11e-6, 60e-6], [0, 0, 1.2, 1.2])
+        after = np.clip(time - 9.3e-6, 0, None)
+        pair = np.where(time > 9.3e-6, 8e-6 * (1 - np.exp(-after / tau)), 1e-9)
+        well = (-0.27 * np.exp(-((time - 9.5e-6) / 0.2e-6) ** 2)
+                + 0.14 * np.exp(-((time - 12e-6) / 0.5e-6) ** 2))
+        return {"vddramp.dat": {"time": time, "pair": pair, "well_rel": well, "rail": rail,
+                                "idd": np.full_like(time, 31e-6), "idd33": np.full_like(time, 1.5e-6),
+                                "en33": np.where(time < 9.3e-6, 0.0, 3.3)}}
+
+    def test_known_ramp(self):
+        code, figures = run_post("post_vddramp.py", self.files())
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["ramp_us"], 9.8, places=3)
+        self.assertAlmostEqual(figures["well_peak_v"], 0.14, places=3)
+        self.assertAlmostEqual(figures["well_low_v"], -0.27, places=3)
+        self.assertAlmostEqual(figures["release_vdd_v"], 0.996, delta=0.002)
+        self.assertAlmostEqual(figures["pair_final_ua"], 8.0, places=3)
+        self.assertAlmostEqual(figures["settle_us"], 9.3 + 2 * math.log(10) - 10.9, delta=0.01)
+        self.assertAlmostEqual(figures["settle_release_us"], 2 * math.log(10), delta=0.01)
+        self.assertAlmostEqual(figures["idd_ua"], 31.0, places=4)
+        self.assertAlmostEqual(figures["idd33_ua"], 1.5, places=4)
+
+    def test_vdd_not_from_zero_fails(self):
+        files = self.files()
+        files["vddramp.dat"]["rail"] = np.full_like(files["vddramp.dat"]["time"], 1.2)
+        code, figures = run_post("post_vddramp.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_still_drifting_fails(self):
+        code, figures = run_post("post_vddramp.py", self.files(tau=50e-6))
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_missing_file_fails(self):
+        code, figures = run_post("post_vddramp.py", {})
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
 
 
 if __name__ == "__main__":
