@@ -1,4 +1,5 @@
 import os
+import sys
 
 import loop_measure as lm
 
@@ -8,8 +9,8 @@ DRIFT_LIMIT = 0.02  # share of the final value between the halves of the final w
 EDGE = 0.01  # share of the final vdd that marks the start and the end of the ramp
 
 
-def measure(folder):
-    run = lm.read_wrdata(os.path.join(folder, "vddramp.dat"),
+def measure(folder, name="vddramp.dat"):
+    run = lm.read_wrdata(os.path.join(folder, name),
                          ["time", "pair", "well_rel", "rail", "idd", "idd33", "en33"])
     time, pair, rail = run["time"], run["pair"], run["rail"]
     supply = rail[-1]
@@ -43,4 +44,5 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    lm.report(measure)
+    # The fast power-on bench writes the same columns under its own name.
+    lm.report(lambda folder: measure(folder, *sys.argv[1:2]))

@@ -166,3 +166,219 @@ Offset sigma above its limit
    0.8 um by 2 um (6.4 um^2 a side) and loads of 2 um by 4 um. The load's gm is close to the
    pair's, so both count alike. Attempt 1 doubled the gate area of both at the same W/L (pair
    units 1.12 um by 2.8 um, 12.5 um^2 a side; loads 2.8 um by 5.6 um) and gave 2.01 mV.
+
+Enable and power-on sequence
+----------------------------
+
+The bias cell now has three enable paths, so that no loop runs from the iref detector back into
+iref and the well tie always acts first on the way down and last on the way up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - made from
+     - drives
+   * - bon, boff
+     - en alone
+     - Mpass and Moff on the bias line bn
+   * - en_i, enb
+     - en and the iref detector (ok); enb rises about 100 ns late
+     - pair and replica switches, output common-mode pull-up
+   * - go, gob
+     - en_i and the vdd level detector (vok)
+     - the level shifter to en33, which releases the well tie
+
+The vdd level detector is an lv pMOS (Mus) with its gate on the iref diode against a 0.1 uA sink
+(Mun) mirrored from it. It lets the tie go once vdd is about a pMOS threshold and some overdrive
+above the diode voltage. The detector takes 0.10 uA from vdd at tt (bench startup: 31.838 uA
+against 31.736 uA before), and nothing from vdd33.
+
+The well in every state
+-----------------------
+
+Figures are from the schematic, by ``signoff sim signoff/laota.toml BENCH --corner CORNER
+--samples 0 -j 1``. Wells are given from VDD, and the window is -0.35 to +0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and state
+     - tt
+     - slow_cold
+     - fast_hot
+   * - startup, en rises from power-down (low / peak)
+     - -0.052 / +0.422
+     - -0.312 / +0.101
+     - -0.006 / +0.481
+   * - enableoff, en falls, comes back after 30 ns, 150 ns and 2 us, and falls 1 us into a
+       start-up (low / peak)
+     - -0.030 / +0.417
+     - -0.292 / +0.179
+     - -0.006 / +0.483
+   * - vddramp, vdd from 0 V in 10 us with en tied to it and vdd33 up (low / peak)
+     - -0.272 / +0.137
+     - -0.297 / +0.014
+     - -0.239 / +0.397
+   * - fastramp, vdd, vdd33 and iref together in 1 us (low / peak)
+     - -0.333 / +0.449
+     - -0.398 / +0.171
+     - -0.246 / +0.488
+   * - sequencing, vdd33 absent then ramped (low / high)
+     - -0.023 / +0.144
+     - -0.266 / +0.008
+     - -0.023 / +0.472
+   * - powerdown, en low throughout
+     - 0.000
+     - 0.000
+     - 0.000
+   * - irefabsent, en rises with iref at 0 (low / peak)
+     - -0.0001 / 0.0000
+     - -0.0001 / 0.0000
+     - -0.0001 / 0.0000
+
+Bench vddramp also prints the vdd at which the tie lets go (0.994, 1.093 and 0.878 V) and the
+pair current settling after it (0.19, 0.66 and 2.66 us). The pair current is already inside its
+10% band when the ramp ends at tt and fast_hot, and 0.35 us later at slow_cold. Over 30 mismatch
+samples (``signoff sim signoff/laota.toml vddramp --corner slow_cold --samples 30 -j 2``) the
+release vdd at slow_cold runs from 1.083 to 1.111 V with a sigma of 7 mV, so the worst sample
+lets go 29 mV below the lowest specified supply. After the quick re-enables of bench enableoff
+the pair current settles within 1.50, 0.95 and 1.20 us.
+
+Bias loop oscillated at power-on
+--------------------------------
+
+The iref detector gated the enable, and the enable switched Mpass, which shares the charge of
+the reference diode with the discharged bias line. Each time the amplifier was enabled, iref
+dipped, the detector read iref as absent, the amplifier was disabled, Moff discharged bn again
+and iref recovered. From a settled state Mokc holds the detector through one dip. When vdd,
+vdd33 and iref come up together, however, Mokc drags okn up with vdd, the detector starts at its
+threshold and the loop oscillates with a period near 0.5 us. With the earlier bias cell, bench
+fastramp shows en_i toggling 800 to 2000 times and the pair current never settles at tt and
+slow_cold, and at fast_hot the run stops with "timestep too small" at node iref.
+
+The same loop explains the mismatch samples of benches stb and cm that stopped at node iref.
+Newton's method fails at some operating points of those benches (stb's search bracket at an
+input common mode of 0.63 VDD at slow_cold), and ngspice then ramps every source from zero, which
+is this power-on. With the earlier cell, 11 of 31 stb runs at slow_cold fell back to that
+transient operating point, and it ended mid-oscillation with iref at 0.23 V, so the bracket was
+taken from a wrong state. Where the oscillation hit a sharp edge, the run stopped.
+
+The bias line is now switched by en alone (Mbip, Mbin, Mbop, Mbon), and the detector gates only
+the pair switches and the tie. The loop through iref is gone. Bench fastramp settles in 1.65, 1.30
+and 1.72 us (own row fast_power_on_settling). In the mismatch runs below, 6 of 31 stb runs at
+slow_cold still fall back to the transient operating point at the same bracket, and it now ends
+on the settled state (iref at 0.469 V, the value that the direct solution gives). No run stops.
+
+Well fell below its window on a vdd ramp
+----------------------------------------
+
+With en tied to a rising vdd, the tie let the well go as soon as the vdd presence detector
+allowed, at 0.81 V at tt. The pair and replica are starved there, so the replica copy and the
+lower clamp bias, which comes from the copy, are almost zero while the reference sink already
+pulls 0.4 uA. Bench vddramp gave a lowest well of -0.629, -0.452 and -0.321 V with the earlier
+bias cell. The vdd level detector (Mus, Mun) now holds the tie until vdd is about 0.99 V at tt,
+and the lowest well is -0.272, -0.297 and -0.239 V (own rows well_vdd_ramp_low and
+well_vdd_ramp_peak).
+
+Falling enable coupled the well down
+------------------------------------
+
+At slow_cold the well sits near -0.25 V. When en fell, the pair switches opened within a few
+nanoseconds, and the falling pair sources coupled the well down before the tie, which needs tens
+of nanoseconds, had brought it back. Bench enableoff gave -0.365 V with the earlier bias cell. The switch gates are now driven through a
+slow-rising inverter (Mep, Men), so the switches open about 100 ns after the tie engages, and the
+lowest well on falling edges is -0.292 V in bench enableoff.
+
+A longer tie hold was tried and withdrawn. Holding the tie about 1 us after enable, so that the
+copy and clamp bias are up first, raised the lowest well at slow_cold start-up from -0.312 to
+-0.268 V, but raised the start-up peak at fast_hot from +0.481 to +0.505 V, beyond the window.
+The copy then enters the well at its full excess current. With 0.1 pF the peak was +0.485 V and
+the low -0.282 V, so the hold brought no margin where it is smallest and was removed.
+
+Mismatch runs at slow_cold and fast_hot
+---------------------------------------
+
+Figures are from the schematic, by ``signoff sim signoff/laota.toml BENCH --corner CORNER
+--samples 30 -j 2``. Every sample ran. The worst is the sample furthest towards the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold worst
+     - slow_cold mean
+     - slow_cold sigma
+     - fast_hot worst
+     - fast_hot mean
+     - fast_hot sigma
+   * - cm.i_dev_pct (%)
+     - 27.78
+     - 26.28
+     - 0.75
+     - 68.12
+     - 66.03
+     - 1.04
+   * - cm.well_lo_v (V)
+     - -0.308
+     - -0.298
+     - 0.005
+     - +0.290
+     - +0.317
+     - 0.009
+   * - cm.well_hi_v (V)
+     - -0.099
+     - -0.135
+     - 0.021
+     - +0.432
+     - +0.421
+     - 0.006
+   * - stb.pm_sig_deg
+     - 84.51
+     - 84.68
+     - 0.08
+     - 81.94
+     - 82.04
+     - 0.05
+   * - stb.pm_well_deg
+     - 61.13
+     - 62.07
+     - 0.36
+     - 57.98
+     - 58.72
+     - 0.27
+   * - stb.pm_cm_deg
+     - 56.54
+     - 58.70
+     - 0.78
+     - 64.89
+     - 66.37
+     - 0.54
+   * - offset.vos_mv
+     - -5.60
+     - -0.41
+     - 2.18
+     - -5.38
+     - -0.42
+     - 2.15
+
+The pair-current figure misses its row at both corners in every sample, as the well window
+budget predicts. The added bias devices change the order in which the mismatch draws are taken,
+so these samples are new draws: per sample, vos_mv before and after the change correlate by -0.06.
+At tt the same run (``--corner tt --samples 30 -j 2``) gives an offset sigma of 2.19 mV (2.01 mV
+before), a lowest PSRR of 52.97 dB (55.6 dB before) and a worst pair-current deviation of 11.06%
+(8.8% before). That sample regulates a flat 4.42 uA over the whole common-mode range with the
+well inside its window, so its error is a ratio error of the reference, copy and replica mirrors,
+not a clamp. The pair-current mismatch row at tt is therefore marginal against the draw, and it
+misses with the present one.
+
+Open
+----
+
+- The start-up peak at fast_hot is +0.481 V and the fast power-on peak +0.488 V, 12 to 19 mV
+  inside the window. The upper clamp sets both.
+- With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
+  tie's threshold and reaches -0.398 V at slow_cold (bench fastramp, vdd near 0.6 V). The tie is
+  an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this state yet.
+- The lower clamp takes its bias from the replica copy, so it is weak whenever the replica is
+  starved. The vdd level detector keeps the tie on through that range, but the clamp would not.

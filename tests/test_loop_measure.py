@@ -655,6 +655,16 @@ class PostVddramp(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
 
+    def test_file_named_by_argument(self):
+        files = {"fastramp.dat": self.files()["vddramp.dat"]}
+        with tempfile.TemporaryDirectory() as folder:
+            for name, columns in files.items():
+                write_wrdata(os.path.join(folder, name), columns)
+            result = subprocess.run([sys.executable, os.path.join("benches", "post_vddramp.py"), "fastramp.dat"],
+                                    cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0)
+        self.assertIn("settle_release_us = 4.60", result.stdout)
+
     def test_missing_file_fails(self):
         code, figures = run_post("post_vddramp.py", {})
         self.assertNotEqual(code, 0)
