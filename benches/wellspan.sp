@@ -1,7 +1,8 @@
 LAOTA pair device alone: the well that holds 4 uA at each gate common mode
 
 * Each size stands for one side of the main pair: source on vdd, gate at the common mode, drain
-* into a diode of the load's size (M2), body on the swept well. The drawn device is l280_w0448_n4.
+* into a diode of the load's size (M2), body on the swept well. The drawn device is l560_w0784_n4, the first cut's
+* l280_w0448_n4.
 
 .csparam supply={vdd}
 
@@ -83,6 +84,8 @@ Xl560_w0448_n4 dl560_w0448_n4 kl560_w0448_n4 gate well vdd side w=4.48u l=5.6u n
 Vl560_w0448_n4 dl560_w0448_n4 kl560_w0448_n4 0
 Xl560_w0672_n4 dl560_w0672_n4 kl560_w0672_n4 gate well vdd side w=6.72u l=5.6u ng=4
 Vl560_w0672_n4 dl560_w0672_n4 kl560_w0672_n4 0
+Xl560_w0784_n4 dl560_w0784_n4 kl560_w0784_n4 gate well vdd side w=7.84u l=5.6u ng=4
+Vl560_w0784_n4 dl560_w0784_n4 kl560_w0784_n4 0
 Xl560_w0896_n4 dl560_w0896_n4 kl560_w0896_n4 gate well vdd side w=8.96u l=5.6u ng=4
 Vl560_w0896_n4 dl560_w0896_n4 kl560_w0896_n4 0
 
@@ -100,7 +103,7 @@ Vl560_w1792_n1 dl560_w1792_n1 kl560_w1792_n1 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(gate) v(well) v(vdd) v(temp) i(vl280_w0280_n4) i(vl280_w0336_n4) i(vl280_w0392_n4) i(vl280_w0448_n4) i(vl280_w0504_n4) i(vl280_w0560_n4) i(vl560_w0448_n4) i(vl560_w0672_n4) i(vl560_w0896_n4) i(vl013_w0015_n1) i(vl013_w0030_n1) i(vl013_w0060_n1) i(vl013_w0120_n1) i(vl050_w0020_n1) i(vl050_w0040_n1) i(vl050_w0080_n1) i(vl050_w0160_n1) i(vl050_w0320_n1) i(vl100_w0040_n1) i(vl100_w0080_n1) i(vl100_w0160_n1) i(vl100_w0320_n1) i(vl100_w0640_n1) i(vl280_w0112_n1) i(vl280_w0224_n1) i(vl280_w0336_n1) i(vl280_w0448_n1) i(vl280_w0672_n1) i(vl280_w0896_n1) i(vl560_w0224_n1) i(vl560_w0448_n1) i(vl560_w0896_n1) i(vl560_w1792_n1)
+save v(gate) v(well) v(vdd) v(temp) i(vl280_w0280_n4) i(vl280_w0336_n4) i(vl280_w0392_n4) i(vl280_w0448_n4) i(vl280_w0504_n4) i(vl280_w0560_n4) i(vl560_w0448_n4) i(vl560_w0672_n4) i(vl560_w0784_n4) i(vl560_w0896_n4) i(vl013_w0015_n1) i(vl013_w0030_n1) i(vl013_w0060_n1) i(vl013_w0120_n1) i(vl050_w0020_n1) i(vl050_w0040_n1) i(vl050_w0080_n1) i(vl050_w0160_n1) i(vl050_w0320_n1) i(vl100_w0040_n1) i(vl100_w0080_n1) i(vl100_w0160_n1) i(vl100_w0320_n1) i(vl100_w0640_n1) i(vl280_w0112_n1) i(vl280_w0224_n1) i(vl280_w0336_n1) i(vl280_w0448_n1) i(vl280_w0672_n1) i(vl280_w0896_n1) i(vl560_w0224_n1) i(vl560_w0448_n1) i(vl560_w0896_n1) i(vl560_w1792_n1)
 
 * SWEEP
 * Well from VDD - 0.8 V to VDD + 1.6 V at gate common modes of 0.47, 0.50 and 0.53 VDD.
@@ -112,7 +115,7 @@ let gate_cm = v(gate)
 let well_rel = v(well) - v(vdd)
 let rail = v(vdd)
 let temp_c = v(temp)
-wrdata wellspan.dat gate_cm well_rel rail temp_c i(vl280_w0280_n4) i(vl280_w0336_n4) i(vl280_w0392_n4) i(vl280_w0448_n4) i(vl280_w0504_n4) i(vl280_w0560_n4) i(vl560_w0448_n4) i(vl560_w0672_n4) i(vl560_w0896_n4) i(vl013_w0015_n1) i(vl013_w0030_n1) i(vl013_w0060_n1) i(vl013_w0120_n1) i(vl050_w0020_n1) i(vl050_w0040_n1) i(vl050_w0080_n1) i(vl050_w0160_n1) i(vl050_w0320_n1) i(vl100_w0040_n1) i(vl100_w0080_n1) i(vl100_w0160_n1) i(vl100_w0320_n1) i(vl100_w0640_n1) i(vl280_w0112_n1) i(vl280_w0224_n1) i(vl280_w0336_n1) i(vl280_w0448_n1) i(vl280_w0672_n1) i(vl280_w0896_n1) i(vl560_w0224_n1) i(vl560_w0448_n1) i(vl560_w0896_n1) i(vl560_w1792_n1)
+wrdata wellspan.dat gate_cm well_rel rail temp_c i(vl280_w0280_n4) i(vl280_w0336_n4) i(vl280_w0392_n4) i(vl280_w0448_n4) i(vl280_w0504_n4) i(vl280_w0560_n4) i(vl560_w0448_n4) i(vl560_w0672_n4) i(vl560_w0784_n4) i(vl560_w0896_n4) i(vl013_w0015_n1) i(vl013_w0030_n1) i(vl013_w0060_n1) i(vl013_w0120_n1) i(vl050_w0020_n1) i(vl050_w0040_n1) i(vl050_w0080_n1) i(vl050_w0160_n1) i(vl050_w0320_n1) i(vl100_w0040_n1) i(vl100_w0080_n1) i(vl100_w0160_n1) i(vl100_w0320_n1) i(vl100_w0640_n1) i(vl280_w0112_n1) i(vl280_w0224_n1) i(vl280_w0336_n1) i(vl280_w0448_n1) i(vl280_w0672_n1) i(vl280_w0896_n1) i(vl560_w0224_n1) i(vl560_w0448_n1) i(vl560_w0896_n1) i(vl560_w1792_n1)
 .endc
 
 .end

@@ -9,7 +9,8 @@ SUPPLIES = (1.14, 1.2, 1.26)  # V
 TEMPERATURES = (0.0, 27.0, 70.0)  # C
 POINTS = ("047", "050", "053")  # gate common mode in hundredths of vdd
 WINDOW = (-0.35, 0.5)  # V, well minus vdd
-DRAWN = "l280_w0448_n4"
+DRAWN = "l560_w0784_n4"
+FIRST_CUT = "l280_w0448_n4"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NEED = re.compile(r"^need_(l\d{3}_w\d{4}_n\d)_(\d{3})_v$")
 
@@ -127,10 +128,13 @@ def report(needs):
                 row = [needs[(process, vdd, temp, point)][DRAWN] for point in POINTS]
                 lines.append(f"{process:7s}  {vdd:4.2f}  {temp:4.0f}  " + "  ".join(f"{value:+8.3f}" for value in row))
 
-    lines.append("")
-    lines.append(f"Span of the drawn device's need by cause, V (window {WINDOW[0]:+.2f} to {WINDOW[1]:+.2f})")
-    for cause, (low, high) in causes(needs, DRAWN):
-        lines.append(f"{cause:36s} {high - low:6.3f}  ({low:+.3f} to {high:+.3f})")
+    for label, size in (("drawn device", DRAWN), ("first cut", FIRST_CUT)):
+        if size not in complete:
+            continue
+        lines.append("")
+        lines.append(f"Span of the need by cause, {label} ({size}), V (window {WINDOW[0]:+.2f} to {WINDOW[1]:+.2f})")
+        for cause, (low, high) in causes(needs, size):
+            lines.append(f"{cause:36s} {high - low:6.3f}  ({low:+.3f} to {high:+.3f})")
 
     lines.append("")
     lines.append("Every size over every condition, V")
