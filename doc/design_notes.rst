@@ -509,3 +509,45 @@ Open
   an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this state yet.
 - The lower clamp takes its bias from the replica copy, so it is weak whenever the replica is
   starved. The vdd level detector keeps the tie on through that range, but the clamp would not.
+
+Well window analysis
+--------------------
+
+``make well-span`` runs bench wellspan (configuration signoff/sweeps/wellspan.toml, outside CI)
+at the five process corners tt, ss, ff, sf and fs, at VDD of 1.14, 1.2 and 1.26 V and at 0, 27
+and 70 C, and ``benches/wellspan_report.py`` prints its table. Each run sweeps the well of 34
+sizes of the sg13_lv pMOS alone (source on vdd, gate at 0.47, 0.50 and 0.53 VDD, drain into a
+diode of the load's size) and finds the well minus VDD that gives 4 uA. L runs from 0.13 to
+5.6 um and W/L from 0.4 to 9.2. The figures below are from the run of 2026-12-25 on the kit's
+models.
+
+.. list-table:: Span of the needed well by cause (others at tt, 1.2 V, 27 C, 0.50 VDD)
+   :header-rows: 1
+
+   * - cause
+     - first cut, 4.48u / 2.8u in four fingers
+     - drawn, 7.84u / 5.6u in four fingers
+   * - gate common mode 0.47 to 0.53 VDD
+     - 0.402 V
+     - 0.372 V
+   * - VDD 1.14 to 1.26 V
+     - 0.337 V
+     - 0.311 V
+   * - temperature 0 to 70 C
+     - 0.059 V
+     - 0.046 V
+   * - process, tt ss ff sf fs
+     - 0.590 V (-0.113 to +0.477 V)
+     - 0.536 V (-0.216 to +0.320 V)
+   * - all together
+     - 1.396 V (-0.423 to +0.974 V)
+     - 1.272 V (-0.498 to +0.774 V)
+
+The run reproduces the plan's figures for the first-cut device (section Well window budget of the
+architecture). No size fits the 0.85 V window. The smallest span is 0.933 V (4.48u / 5.6u, one
+finger), and it needs the well from -0.768 to +0.165 V, which is 0.42 V past the lower edge. The
+lowest need is always at ss, 1.14 V, 0 C and 0.53 VDD, and the highest at ff, 1.26 V, 70 C and
+0.47 VDD, so slow_cold and fast_hot are the two binding corners. Eleven sizes, the narrowest and
+widest at several lengths, do not reach 4 uA inside the -0.8 to +1.6 V sweep at some condition and
+are listed as such. Process is the largest single cause and the only one whose removal lets the
+rest fit, so a per-part trim of the pair width at enable is the path beyond the window.
