@@ -545,8 +545,8 @@ models.
 
 The run reproduces the plan's figures for the first-cut device (section Well window budget of the
 architecture). No size fits the 0.85 V window. The smallest span is 0.933 V (4.48u / 5.6u, one
-finger), and it needs the well from -0.768 to +0.165 V, which is 0.42 V past the lower edge. The
-lowest need is always at ss, 1.14 V, 0 C and 0.53 VDD, and the highest at ff, 1.26 V, 70 C and
+finger), and it needs the well from -0.768 to +0.165 V, which is 0.42 V past the lower edge. For both
+devices the lowest need is at ss, 1.14 V, 0 C and 0.53 VDD, and the highest at ff, 1.26 V, 70 C and
 0.47 VDD, so slow_cold and fast_hot are the two binding corners. Eleven sizes, the narrowest and
 widest at several lengths, do not reach 4 uA inside the -0.8 to +1.6 V sweep at some condition and
 are listed as such. Process is the largest single cause and the only one whose removal lets the
