@@ -87,45 +87,13 @@ C {lab_pin.sym} 20 630 0 1 {name=l45 lab=ea_out}
 C {lab_pin.sym} -20 660 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 20 690 0 1 {name=l47 lab=s1}
 C {lab_pin.sym} 20 660 0 1 {name=l48 lab=vss}
-T {WELL TIE AND CLAMPS} 700 600 0 0 0.3 0.3 {}
+T {WELL TIE} 700 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 660 0 0 {name=Mtie l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {on whenever en33 is low, vdd33 absent included} 740 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 630 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 680 660 0 0 {name=l50 lab=en33}
 C {lab_pin.sym} 720 690 0 1 {name=l51 lab=ea_out}
 C {lab_pin.sym} 720 660 0 1 {name=l52 lab=ea_out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=Mcu l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Upper clamp. Kept weak so that it draws under 20 nA at VDD + 0.39 V at tt, where the loop still regulates.} 740 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 770 0 1 {name=l53 lab=ea_out}
-C {lab_pin.sym} 680 800 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 720 830 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 720 800 0 1 {name=l56 lab=ea_out}
-C {sg13g2_pr/rhigh.sym} 1100 660 0 0 {name=Rlt w=0.5e-6 l=259.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.77 MOhm} 1120 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 630 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1100 690 0 0 {name=l58 lab=vlo}
-C {sg13g2_pr/rhigh.sym} 1100 800 0 0 {name=Rlb w=0.5e-6 l=551.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {1.63 MOhm, floor near VDD - 0.32 V} 1120 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 770 0 0 {name=l59 lab=vlo}
-C {lab_pin.sym} 1100 830 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 660 0 0 {name=Mp3 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {75 nA, light on the divider} 1340 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 630 0 1 {name=l61 lab=vdd33}
-C {lab_pin.sym} 1280 660 0 0 {name=l62 lab=pd1}
-C {lab_pin.sym} 1320 690 0 1 {name=l63 lab=vgn}
-C {lab_pin.sym} 1320 660 0 1 {name=l64 lab=vdd33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 800 0 0 {name=Mlo l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {level shift for the lower clamp} 1340 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 770 0 1 {name=l65 lab=vgn}
-C {lab_pin.sym} 1280 800 0 0 {name=l66 lab=vgn}
-C {lab_pin.sym} 1320 830 0 1 {name=l67 lab=vlo}
-C {lab_pin.sym} 1320 800 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=Mcl l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Lower clamp fed from vdd, not vdd33, to avoid a path into a dead vdd33.} 1640 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 770 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1580 800 0 0 {name=l70 lab=vgn}
-C {lab_pin.sym} 1620 830 0 1 {name=l71 lab=ea_out}
-C {lab_pin.sym} 1620 800 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=Cww model=cparasitic C=30f spiceprefix=X}
 T {well wire} 1920 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 -30 0 0 {name=l73 lab=ea_out}
@@ -134,3 +102,102 @@ C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=Cwr model=cparasitic C=10f spicepre
 T {replica drain wire} 2120 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 -30 0 0 {name=l75 lab=rd}
 C {lab_pin.sym} 2100 30 0 0 {name=l76 lab=vss}
+T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1053.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.01 MOhm, with Rub sets vhi near VDD + 0.24 (vdd33 - VDD)} 20 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 970 0 0 {name=l101 lab=vdd33}
+C {lab_pin.sym} 0 1030 0 0 {name=l102 lab=vhi}
+C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rub w=0.5e-6 l=299.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.99 MOhm; 0.53 uA from vdd33 keeps the reference load shift small} 20 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1110 0 0 {name=l103 lab=vhi}
+C {lab_pin.sym} 0 1170 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=Mp3 l=40u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 0.15 uA from vdd33 at Vsg = vdd33 - VDD, present in power-down so the reference is settled before enable} 340 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 970 0 1 {name=l105 lab=vdd33}
+C {lab_pin.sym} 280 1000 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 320 1030 0 1 {name=l107 lab=pb}
+C {lab_pin.sym} 320 1000 0 1 {name=l108 lab=vdd33}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mpd l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode of the clamp bias} 340 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1110 0 1 {name=l109 lab=pb}
+C {lab_pin.sym} 280 1140 0 0 {name=l110 lab=pb}
+C {lab_pin.sym} 320 1170 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 320 1140 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=Mur l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of Mpd, reference current of Mud} 640 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1250 0 1 {name=l113 lab=su}
+C {lab_pin.sym} 580 1280 0 0 {name=l114 lab=pb}
+C {lab_pin.sym} 620 1310 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 620 1280 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1140 0 0 {name=Musc l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, keeps vgp off the lv sink} 640 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1110 0 1 {name=l117 lab=vgp}
+C {lab_pin.sym} 580 1140 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 620 1170 0 1 {name=l119 lab=su}
+C {lab_pin.sym} 620 1140 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mud l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference diode, matched to Muf} 640 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 970 0 1 {name=l121 lab=vhi}
+C {lab_pin.sym} 580 1000 0 0 {name=l122 lab=vgp}
+C {lab_pin.sym} 620 1030 0 1 {name=l123 lab=vgp}
+C {lab_pin.sym} 620 1000 0 1 {name=l124 lab=vhi}
+T {UPPER CLAMP} 900 940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Muf l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower from the well, same size and current as Mud; body on vhi so it leaks less below the knee} 940 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 970 0 1 {name=l125 lab=ea_out}
+C {lab_pin.sym} 880 1000 0 0 {name=l126 lab=vgp}
+C {lab_pin.sym} 920 1030 0 1 {name=l127 lab=dn}
+C {lab_pin.sym} 920 1000 0 1 {name=l128 lab=vhi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=Mub l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold current, equal to the current of Mud} 940 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1250 0 1 {name=l129 lab=dn}
+C {lab_pin.sym} 880 1280 0 0 {name=l130 lab=pb}
+C {lab_pin.sym} 920 1310 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 920 1280 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1280 0 0 {name=Mum l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {short, so dn is fast} 1240 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1250 0 1 {name=l133 lab=dn}
+C {lab_pin.sym} 1180 1280 0 0 {name=l134 lab=dn}
+C {lab_pin.sym} 1220 1310 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1220 1280 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Muk l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12 times the excess over the threshold, pulls the well down} 1540 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1250 0 1 {name=l137 lab=uk}
+C {lab_pin.sym} 1480 1280 0 0 {name=l138 lab=dn}
+C {lab_pin.sym} 1520 1310 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1520 1280 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1140 0 0 {name=Mue l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {opens the clamp with en33 low, where vhi falls below the tied well; its source follows the well, so the gate sees at most en33 - VDD + 0.35 V} 1540 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1110 0 1 {name=l141 lab=ea_out}
+C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=en33}
+C {lab_pin.sym} 1520 1170 0 1 {name=l143 lab=uk}
+C {lab_pin.sym} 1520 1140 0 1 {name=l144 lab=vss}
+T {LOWER CLAMP} 0 1440 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 1500 0 0 {name=Rld w=0.5e-6 l=151.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.47 MOhm, drop of one bias unit below VDD} 20 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1470 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 0 1530 0 0 {name=l146 lab=vlo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=Mls l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one bias unit, 0.5 uA} 40 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1630 0 1 {name=l147 lab=vlo}
+C {lab_pin.sym} -20 1660 0 0 {name=l148 lab=bn}
+C {lab_pin.sym} 20 1690 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 20 1660 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1500 0 0 {name=Mlf l=4u w=0.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {a quarter of Mud, feeds the lower reference diode} 340 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1470 0 1 {name=l151 lab=vhi}
+C {lab_pin.sym} 280 1500 0 0 {name=l152 lab=vgp}
+C {lab_pin.sym} 320 1530 0 1 {name=l153 lab=vgn}
+C {lab_pin.sym} 320 1500 0 1 {name=l154 lab=vhi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1660 0 0 {name=Mlo l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference diode, a quarter of Mcl, large for matching} 340 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1630 0 1 {name=l155 lab=vgn}
+C {lab_pin.sym} 280 1660 0 0 {name=l156 lab=vgn}
+C {lab_pin.sym} 320 1690 0 1 {name=l157 lab=vlo}
+C {lab_pin.sym} 320 1660 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1660 0 0 {name=Mcl l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower from vdd into the well} 640 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1630 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 580 1660 0 0 {name=l160 lab=vgn}
+C {lab_pin.sym} 620 1690 0 1 {name=l161 lab=ea_out}
+C {lab_pin.sym} 620 1660 0 1 {name=l162 lab=vss}
