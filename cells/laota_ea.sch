@@ -167,9 +167,9 @@ C {lab_pin.sym} 1480 1280 0 0 {name=l138 lab=dn}
 C {lab_pin.sym} 1520 1310 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1520 1280 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1140 0 0 {name=Mue l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {opens the clamp with en33 low, where vhi falls below the tied well; its source follows the well, so the gate sees at most en33 - VDD + 0.35 V} 1540 1180 0 0 0.2 0.2 {}
+T {Conducts only once vdd33 is a threshold above the well. While vdd33 is low, vhi falls below the tied well and the clamp would fight the tie. Its source follows the well, so the gate sees at most vdd33 - VDD + 0.35 V.} 1540 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1110 0 1 {name=l141 lab=ea_out}
-C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=en33}
+C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=vdd33}
 C {lab_pin.sym} 1520 1170 0 1 {name=l143 lab=uk}
 C {lab_pin.sym} 1520 1140 0 1 {name=l144 lab=vss}
 T {LOWER CLAMP} 0 1440 0 0 0.3 0.3 {}

@@ -166,3 +166,167 @@ Offset sigma above its limit
    0.8 um by 2 um (6.4 um^2 a side) and loads of 2 um by 4 um. The load's gm is close to the
    pair's, so both count alike. Attempt 1 doubled the gate area of both at the same W/L (pair
    units 1.12 um by 2.8 um, 12.5 um^2 a side; loads 2.8 um by 5.6 um) and gave 2.01 mV.
+
+Referenced well clamps
+----------------------
+
+The first clamps were an lv pMOS from the well to vdd with its gate on vdd (upper) and an hv
+follower from a divider of vdd (lower). The upper knee was the pMOS threshold, so it moved with
+process and temperature, and the lower reference current came from the copy mirror, so it fell
+to zero exactly when the lower clamp had to carry the full sink. Bench clamps (input common mode
+0.40 to 0.60 VDD, and the error amplifier alone with its replica input forced), run on the first
+cut's schematic at every corner, found that it let the well reach VDD + 0.56 V at fast_hot and VDD - 0.36 V at slow_cold, and the
+error amplifier alone pushed it to VDD + 0.71 V and VDD - 0.66 V.
+
+Both clamps are now referenced, and each knee is set where its own spread lands it inside the
+window at every corner.
+
+- Upper clamp. A rhigh divider from vdd33 to vdd (Rut, Rub) puts vhi at VDD + 0.221 (vdd33 - VDD).
+  The ratio is highest at fast_hot, which is also where the pair needs the well highest, so the
+  supply spread costs nothing where the clamp matters. An hv pMOS diode (Mud) on vhi and an equal
+  follower from the well (Muf) cancel the threshold. Muf's drain feeds a threshold sink (Mub) equal
+  to Mud's current, and only the excess reaches the mirror Mum/Muk, which pulls the well down with a
+  gain of 12. At fast_hot the clamped well moves 47 mV (+0.413 to +0.460 V) while the push grows
+  from 0.125 to 1.5 uA, where a plain follower would move about 95 mV. Muf's body is on vhi, so it leaks less
+  below the knee. Mue, with its gate on vdd33, passes the mirror's current only once vdd33 is a
+  threshold above the well (see below).
+- Clamp bias. Mp3 (an hv pMOS from vdd33 with its gate on vdd) and the diode Mpd set the reference
+  and threshold currents, about 74 nA. The bias needs no iref and is present in power-down, so vhi
+  and vgp are settled before enable.
+- Lower clamp. One bias unit (Mls) through Rld sets vlo a fixed drop below VDD instead of a ratio of
+  VDD. The drop is largest at wcs and cold, which is slow_cold, where the pair needs the well
+  lowest. An lv nMOS diode (Mlo) fed from vhi by Mlf and a follower four times its size (Mcl) from
+  vdd cancel the threshold.
+
+The margin left at each binding corner covers the device mismatch of the matched pairs (about
+3 mV sigma for Mud against Muf and for the threshold currents, 1.5 mV for Mlo against Mcl, from the
+kit's mismatch parameters) and the current range. It is 14 mV at the fast_hot start-up peak and
+9 mV at the lower clamp's full sink at slow_cold.
+
+Figures from the schematic, ``signoff sim signoff/laota.toml clamps --corner C --samples 0 -j 1``.
+The lower and upper levels are the error amplifier alone with its replica input at 0 and at 8 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - lower clamp, full sink (clamps.lower_v)
+     - -0.263 V
+     - -0.341 V
+     - -0.191 V
+   * - upper clamp, 1.5 uA push (clamps.upper_v)
+     - +0.417 V
+     - +0.393 V
+     - +0.460 V
+   * - well at 0.40 VDD input (clamps.well_040_v)
+     - +0.382 V
+     - +0.184 V
+     - +0.451 V
+   * - well at 0.60 VDD input (clamps.well_060_v)
+     - -0.217 V
+     - -0.326 V
+     - +0.093 V
+
+At slow_cold the well at 0.40 VDD and at fast_hot the well at 0.60 VDD are still held by the loop,
+not by a clamp, so the clamp levels there come from the error amplifier alone.
+
+Upper clamp fought the well tie with vdd33 low
+----------------------------------------------
+
+With vdd33 at 0 V the divider puts vhi below VDD, the clamp's knee falls below the tied well, and
+Muk pulled 6.5 uA against the tie. Bench sequencing showed the well at VDD - 0.14 V with vdd33
+absent. Mue now sits between the well and Muk with its gate on vdd33, so the mirror is cut until
+vdd33 is a threshold above the well, by which point vhi is above VDD. The well with vdd33 absent is
+back to -0.008 V at tt. A first version gated Mue with en33 and met the same rows, but the
+operating point of bench cm came out with the amplifier disabled in 2 of 30 mismatch samples at tt
+(samples 23 and 24, "x does not increase"). Those two samples converge with the gate on vdd33 and
+with the first cut's cell.
+
+Operating point of bench stb at slow_cold
+-----------------------------------------
+
+Bench stb searches the input common mode with a fresh ``op`` at each step. With the new cell some
+of those operating points at slow_cold settle with en_i, en33 and bn at 0 V and the outputs near
+vss, so the search does not find the well at VDD + 0.075 V and the bench fails there. The same
+deck with the input fixed at the first cut's shift (VDD/2 - 0.09 V, well at +0.073 V) gives
+pm_well 61.9 degrees and pm_cm 56.8 degrees at slow_cold. The bench's search needs a start that
+cannot land in the disabled state, for example a sweep from VDD/2 in place of separate operating
+points.
+
+Start-up overshoot sets the upper clamp
+---------------------------------------
+
+After enable at fast_hot the pair starts at twice its current with the well on vdd, and the copy
+pushes about 0.5 uA into the well, which rises at about 3 V/us. The threshold mirror needs tens of
+nanoseconds to swing its internal node, so the well overshoots the settled clamp by 65 to 85 mV
+(bench startup: +0.486 V peak against +0.418 V settled). The reference had to be moved down by this
+overshoot. Attempts that did not help:
+
+- A bn-derived reference current switched to a pre-bias in power-down glitched during the hand-over
+  and lifted vhi by 30 mV at enable. The clamp bias now runs from vdd33 in every state.
+- Capacitance on vhi and vgp (0.3 to 0.6 pF) held the reference but slowed the clamp.
+- 0.5 pF on the well cut the overshoot to 52 mV, but the slower well loop let the pair's
+  common-mode gain through and cut pm_cm at tt from 60 to 46 degrees.
+- lv devices in the threshold mirror swing less, but at fast_hot a short lv Muk leaks 50 nA into
+  the well.
+
+The clamps add 0.55 uA from vdd33 at tt (bench startup: 2.019 uA against 1.467 uA), most of it
+the divider, and take 0.27 uA less from vdd (31.468 uA against 31.736 uA), because the divider
+returns its current into vdd. In power-down the divider and Mp3 stay on, so bench powerdown gives
+1.01 uA from vdd33 at tt (0.36 uA before). With vdd33 held at 0 V the divider feeds 0.27 uA from vdd
+into the dead rail (bench sequencing, i_vdd33_absent_ua), where the first cut fed 6 pA.
+
+With the knee lowered by the overshoot, the tt knee (the ratio gives 5% less than at fast_hot)
+sits about 0.08 V above the well that tt needs at 0.47 VDD, and Muf's leakage there raises the pair
+current at 0.47 VDD from 4.126 to 4.182 uA.
+
+Pair-current row, second attempt
+--------------------------------
+
+Bench cm, from the schematic, ``signoff sim signoff/laota.toml cm --corner C --samples 0 -j 1``,
+before and after the referenced clamps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - i_dev_pct
+     - well_lo_v / well_hi_v
+     - i_cm at 0.47 / 0.50 / 0.53 VDD
+   * - tt, before
+     - 3.1%
+     - -0.064 / +0.313 V
+     - 4.126 / 4.027 / 4.025 uA
+   * - tt, after
+     - 4.5%
+     - -0.063 / +0.303 V
+     - 4.182 / 4.027 / 4.022 uA
+   * - slow_cold, before
+     - 26.1%
+     - -0.299 / -0.141 V
+     - 4.018 / 3.667 / 2.954 uA
+   * - slow_cold, after
+     - 25.6%
+     - -0.302 / -0.141 V
+     - 4.021 / 3.760 / 2.975 uA
+   * - fast_hot, before
+     - 66.3%
+     - +0.315 / +0.419 V
+     - 6.650 / 5.589 / 4.694 uA
+   * - fast_hot, after
+     - 65.9%
+     - +0.365 / +0.422 V
+     - 6.634 / 5.350 / 4.429 uA
+
+The row stays unmet at slow_cold and fast_hot, as expected. The clamps now hold at every corner and
+in every bench, but the pair gains almost nothing. At fast_hot the start-up overshoot holds the
+upper knee near VDD + 0.42 V. At slow_cold the lower clamp is a plain follower, and at 0.53 VDD the
+error amplifier pulls only about 0.13 uA, against the 0.5 uA that sets the clamp's floor, so the
+well stops 40 mV above the floor (-0.30 V against -0.34 V). A threshold mirror on the lower clamp
+would remove most of that. It does not fit under vdd, because the well sits only 0.35 V below it,
+so its mirror has to be on vdd33 with a blocking device for vdd33 absent. A faster upper clamp, or
+a slew limit on the error amplifier's push that leaves the output common-mode loop alone, would
+let the upper knee rise by the overshoot.
