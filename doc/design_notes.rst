@@ -175,8 +175,9 @@ follower from a divider of vdd (lower). The upper knee was the pMOS threshold, s
 process and temperature, and the lower reference current came from the copy mirror, so it fell
 to zero exactly when the lower clamp had to carry the full sink. Bench clamps (input common mode
 0.40 to 0.60 VDD, and the error amplifier alone with its replica input forced), run on the first
-cut's schematic at every corner, found that it let the well reach VDD + 0.56 V at fast_hot and VDD - 0.36 V at slow_cold, and the
-error amplifier alone pushed it to VDD + 0.71 V and VDD - 0.66 V.
+cut's schematic at every corner, found that it let the well reach VDD + 0.56 V at fast_hot and
+VDD - 0.36 V at slow_cold, and the error amplifier alone pushed it to VDD + 0.71 V and
+VDD - 0.66 V.
 
 Both clamps are now referenced, and each knee is set where its own spread lands it inside the
 window at every corner.
@@ -187,8 +188,8 @@ window at every corner.
   follower from the well (Muf) cancel the threshold. Muf's drain feeds a threshold sink (Mub) equal
   to Mud's current, and only the excess reaches the mirror Mum/Muk, which pulls the well down with a
   gain of 12. At fast_hot the clamped well moves 47 mV (+0.413 to +0.460 V) while the push grows
-  from 0.125 to 1.5 uA, where a plain follower would move about 95 mV. Muf's body is on vhi, so it leaks less
-  below the knee. Mue, with its gate on vdd33, passes the mirror's current only once vdd33 is a
+  from 0.125 to 1.5 uA, where a plain follower would move about 95 mV. Muf's body is on vhi, so it
+  leaks less below the knee. Mue, with its gate on vdd33, passes the mirror's current only once vdd33 is a
   threshold above the well (see below).
 - Clamp bias. Mp3 (an hv pMOS from vdd33 with its gate on vdd) and the diode Mpd set the reference
   and threshold currents, about 74 nA. The bias needs no iref and is present in power-down, so vhi
@@ -200,7 +201,7 @@ window at every corner.
 
 The margin left at each binding corner covers the device mismatch of the matched pairs (about
 3 mV sigma for Mud against Muf and for the threshold currents, 1.5 mV for Mlo against Mcl, from the
-kit's mismatch parameters) and the current range. It is 14 mV at the fast_hot start-up peak and
+kit's mismatch parameters) and the current range. It is 16 mV at the fast_hot start-up peak and
 9 mV at the lower clamp's full sink at slow_cold.
 
 Figures from the schematic, ``signoff sim signoff/laota.toml clamps --corner C --samples 0 -j 1``.
@@ -262,7 +263,7 @@ Start-up overshoot sets the upper clamp
 After enable at fast_hot the pair starts at twice its current with the well on vdd, and the copy
 pushes about 0.5 uA into the well, which rises at about 3 V/us. The threshold mirror needs tens of
 nanoseconds to swing its internal node, so the well overshoots the settled clamp by 65 to 85 mV
-(bench startup: +0.486 V peak against +0.418 V settled). The reference had to be moved down by this
+(bench startup: +0.484 V peak against +0.418 V settled). The reference had to be moved down by this
 overshoot. Attempts that did not help:
 
 - A bn-derived reference current switched to a pre-bias in power-down glitched during the hand-over
@@ -281,7 +282,9 @@ into the dead rail (bench sequencing, i_vdd33_absent_ua), where the first cut fe
 
 With the knee lowered by the overshoot, the tt knee (the ratio gives 5% less than at fast_hot)
 sits about 0.08 V above the well that tt needs at 0.47 VDD, and Muf's leakage there raises the pair
-current at 0.47 VDD from 4.126 to 4.182 uA.
+current at 0.47 VDD from 4.126 to 4.182 uA. Over 30 mismatch samples at tt the worst pair-current
+deviation is 9.45% (sample 20, ``signoff sim signoff/laota.toml cm --corner tt --samples 30 -j 2``),
+against 8.8% before, so the mismatch row is met with little margin.
 
 Pair-current row, second attempt
 --------------------------------
