@@ -13,14 +13,14 @@ C {ipin.sym} -300 -80 0 0 {name=p5 lab=bn}
 C {ipin.sym} -300 -50 0 0 {name=p6 lab=en33}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=ea_out}
 T {REPLICA DIODE AND COPY} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrd l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {four bias units, 2 uA} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrd l=16u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 uA; 64 um2 so that the copy ratio holds the pair current within 10% over mismatch} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=rd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rd}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mrc l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1:4 copy, 0.5 uA} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mrc l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:4 copy, 0.5 uA, same L as Mrd} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=c1}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=rd}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
@@ -32,8 +32,8 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=c1}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {HV PMOS MIRROR ON VDD33} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mp1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mp1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode, 32 um2 for the mirror's share of the pair-current mismatch} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vdd33}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=pd1}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=pd1}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 20 310 0 1 {name=l17 lab=pd1}
 C {lab_pin.sym} -20 340 0 0 {name=l18 lab=pd2}
 C {lab_pin.sym} 20 370 0 1 {name=l19 lab=pd2}
 C {lab_pin.sym} 20 340 0 1 {name=l20 lab=pd1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=Mp2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1:1, sources 0.5 uA into the well, long for matching} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=Mp2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1:1, sources 0.5 uA into the well, matches Mp1} 240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l21 lab=vdd33}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=pd1}
 C {lab_pin.sym} 220 230 0 1 {name=l23 lab=x1}
