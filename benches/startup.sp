@@ -40,7 +40,10 @@ set wr_vecnames
 save v(en) v(well) v(vdd) i(vpair) i(vdd) i(vdd33)
 
 * START-UP
-tran 10n 65u 0 20n
+* At ss, 0 C and 1.26 V a 20 ns step limit stops the run at the enable edge (timestep too small at
+* iref) while the pass device shares the reference diode's charge with the bias line. With 10 ns
+* and with 1 ns the run completes with the same single dip of iref.
+tran 10n 65u 0 10n
 let pair = i(vpair)
 let well_rel = v(well) - v(vdd)
 let enable = v(en)
