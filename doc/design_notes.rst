@@ -158,8 +158,9 @@ Mirror mismatch
 Output common-mode loop read at a clamped well
    At the corners where the well sits on a clamp the pair's common-mode gain is large, so the
    path from the outputs through rf to the untailed pair becomes a positive inner loop, and the
-   output common-mode loop read a meaningless margin at VDD/2. Bench stb now measures all three
-   loops with the well brought to mid-window.
+   output common-mode loop read a meaningless margin at VDD/2 with its break at the cmfb output.
+   The loop is now broken at the stage-2 outputs, where both paths pass, and bench stb measures
+   it at the three specified input common modes (see Output common-mode loop below).
 
 Offset sigma above its limit
    The first cut gave 3.29 mV sigma at the inputs over 30 samples at tt with pair units of
@@ -423,92 +424,72 @@ copy and clamp bias are up first, raised the lowest well at slow_cold start-up f
 The copy then enters the well at its full excess current. With 0.1 pF the peak was +0.485 V and
 the low -0.282 V, so the hold brought no margin where it is smallest and was removed.
 
-Mismatch runs at slow_cold and fast_hot
----------------------------------------
+Mismatch runs
+-------------
 
-Figures are from the schematic, by ``signoff sim signoff/laota.toml BENCH --corner CORNER
---samples 30 -j 2``. Every sample ran. The worst is the sample furthest towards the limit.
+Figures are from the schematic of the amplifier as it now stands, by ``signoff sim
+signoff/laota.toml cm stb offset --corner CORNER --samples 30 -j 7`` (and psrr at tt). Every
+one of the 270 runs of cm, stb and offset gave every figure. Each cell gives the worst sample (furthest
+towards the limit, or the largest magnitude for the offset), the mean and the sigma of 30
+samples, taken from each sample's post.log.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - slow_cold worst
-     - slow_cold mean
-     - slow_cold sigma
-     - fast_hot worst
-     - fast_hot mean
-     - fast_hot sigma
+     - tt
+     - slow_cold
+     - fast_hot
    * - cm.i_dev_pct (%)
-     - 27.78
-     - 26.28
-     - 0.75
-     - 68.12
-     - 66.03
-     - 1.04
+     - 7.948 / 3.29 / 1.59
+     - 38.05 / 35.28 / 1.36
+     - 39.95 / 38.34 / 0.545
    * - cm.well_lo_v (V)
-     - -0.308
-     - -0.298
-     - 0.005
-     - +0.290
-     - +0.317
-     - 0.009
+     - -0.1813 / -0.1527 / 0.0121
+     - -0.3355 / -0.3097 / 0.0101
+     - 0.2228 / 0.2737 / 0.0161
    * - cm.well_hi_v (V)
-     - -0.099
-     - -0.135
-     - 0.021
-     - +0.432
-     - +0.421
-     - 0.006
+     - 0.2385 / 0.1983 / 0.0205
+     - -0.1926 / -0.223 / 0.0145
+     - 0.4245 / 0.4166 / 0.00376
+   * - cm.out_cm_err_mv (mV)
+     - 13.51 / 6.466 / 3.24
+     - 22.8 / 15.28 / 3.96
+     - 18.96 / 11.19 / 2.94
    * - stb.pm_sig_deg
-     - 84.51
-     - 84.68
-     - 0.08
-     - 81.94
-     - 82.04
-     - 0.05
+     - 81.79 / 81.94 / 0.0645
+     - 82.75 / 82.89 / 0.0733
+     - 80.4 / 80.5 / 0.0535
    * - stb.pm_well_deg
-     - 61.13
-     - 62.07
-     - 0.36
-     - 57.98
-     - 58.72
-     - 0.27
+     - 77.92 / 78.17 / 0.154
+     - 82.81 / 98.39 / 13.4
+     - 79.65 / 91.76 / 6.16
    * - stb.pm_cm_deg
-     - 56.54
-     - 58.70
-     - 0.78
-     - 64.89
-     - 66.37
-     - 0.54
-   * - offset.vos_mv
-     - -5.60
-     - -0.41
-     - 2.18
-     - -5.38
-     - -0.42
-     - 2.15
+     - 87.4 / 91.32 / 1.45
+     - 79.51 / 82.83 / 1.28
+     - 87.02 / 90.95 / 1.48
+   * - stb.well_no_crossing_points
+     - 1 / 0.03333 / 0.183
+     - 2 / 2 / 0
+     - 2 / 2 / 0
+   * - offset.vos_mv (mV)
+     - -4.715 / -0.3331 / 1.82
+     - -4.646 / -0.3235 / 1.79
+     - -4.754 / -0.3453 / 1.82
 
-The pair-current figure misses its row at both corners in every sample, as the well window
-budget predicts. The added bias devices change the order in which the mismatch draws are taken,
-so these samples are new draws: per sample, vos_mv before and after the change correlate by -0.06.
-At tt the same run (``--corner tt --samples 30 -j 2``) gives an offset sigma of 2.19 mV (2.01 mV
-before), a lowest PSRR of 52.97 dB (55.6 dB before) and a worst pair-current deviation of 11.06%
-(8.8% before). That sample regulates a flat 4.42 uA over the whole common-mode range with the
-well inside its window, so its error is a ratio error of the reference, copy and replica mirrors,
-not a clamp. The pair-current mismatch row at tt is therefore marginal against the draw, and it
-misses with the present one.
+The pair-current figure misses its row at slow_cold and fast_hot in every sample, as the well
+window predicts, and the worst sample at tt is 7.95% against 10%. The offset sigma is 1.82 mV at
+tt and the lowest PSRR over the samples 57.0 dB. At slow_cold two of the three points leave the
+well loop without a crossing in every sample, because the lower clamp holds the well there.
 
-Open
-----
-
-- The start-up peak at fast_hot is +0.481 V and the fast power-on peak +0.488 V, 12 to 19 mV
-  inside the window. The upper clamp sets both.
-- With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
-  tie's threshold and reaches -0.398 V at slow_cold (bench fastramp, vdd near 0.6 V). The tie is
-  an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this state yet.
-- The lower clamp takes its bias from the replica copy, so it is weak whenever the replica is
-  starved. The vdd level detector keeps the tie on through that range, but the clamp would not.
+Pair-current mismatch row after the bias change
+   Devices added to laota_bias change the order in which the mismatch draws are taken, so the
+   samples became new draws, and with them the worst pair-current deviation at tt rose from 8.8%
+   to 11.06% (10.48% with the re-sized pair). The worst sample regulated a flat 4.42 uA over the
+   whole common-mode range with the well inside its window, so its error was a ratio error of
+   the reference chain, not a clamp. The replica copy mirror (Mrd, Mrc) and the hv pMOS mirror
+   (Mp1, Mp2) were each scaled by two in W and in L, which keeps their ratios and halves their
+   mismatch. The worst sample is now 7.95%.
 
 Well window analysis
 --------------------
@@ -630,16 +611,14 @@ operating point of bench cm came out with the amplifier disabled in 2 of 30 mism
 (samples 23 and 24, "x does not increase"). Those two samples converge with the gate on vdd33 and
 with the first cut's cell.
 
-Operating point of bench stb at slow_cold
------------------------------------------
+Operating points of bench stb at slow_cold
+------------------------------------------
 
-Bench stb searches the input common mode with a fresh ``op`` at each step. With the new cell some
-of those operating points at slow_cold settle with en_i, en33 and bn at 0 V and the outputs near
-vss, so the search does not find the well at VDD + 0.075 V and the bench fails there. The same
-deck with the input fixed at the first cut's shift (VDD/2 - 0.09 V, well at +0.073 V) gives
-pm_well 61.9 degrees and pm_cm 56.8 degrees at slow_cold. The bench's search needs a start that
-cannot land in the disabled state, for example a sweep from VDD/2 in place of separate operating
-points.
+While the clamps were designed, bench stb still searched the input common mode with a fresh
+``op`` at each step, and with the new cell some of those operating points at slow_cold settled
+with en_i, en33 and bn at 0 V. Bench stb now sets its three points directly, and every one of
+30 mismatch samples at slow_cold and at fast_hot gives every figure (see Mismatch
+runs).
 
 Start-up overshoot sets the upper clamp
 ---------------------------------------
@@ -717,3 +696,236 @@ would remove most of that. It does not fit under vdd, because the well sits only
 so its mirror has to be on vdd33 with a blocking device for vdd33 absent. A faster upper clamp, or
 a slew limit on the error amplifier's push that leaves the output common-mode loop alone, would
 let the upper knee rise by the overshoot.
+
+Pair-current row, third attempt
+-------------------------------
+
+The well-span sweep shows that, at a fixed L, the pair's width shifts the whole needed range up
+or down, and that longer devices have a slightly smaller span. The first-cut device (4.48u /
+2.8u) needed up to 0.47 V more well than the window gives at fast_hot and 0.07 V less at
+slow_cold, so the two corners missed by 66% and 26%. The main pair is now 7.84u / 5.6u in four
+fingers and the replica 1.96u / 5.6u, one finger of the same width. W/L falls from 1.6 to 1.4,
+which moves the need down, and the gate area grows from 12.5 to 43.9 um^2 a side. The replica
+matches the main pair's finger, so the 1:4 copy is kept.
+
+Bench cm from the schematic. The "first-cut clamps" figures are from the re-sized pair alone,
+``signoff sim signoff/laota.toml cm --corner CORNER --samples 0 -j 1`` on a copy of the project
+with the first-cut laota_ea. The others are from ``signoff run signoff/laota.toml`` with the
+referenced clamps and the enlarged copy mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - well needed at 0.47 / 0.50 / 0.53 VDD
+     - well held (lowest / highest)
+     - i_cm at 0.47 / 0.50 / 0.53 VDD
+     - i_dev_pct
+   * - tt, first-cut clamps
+     - +0.199 / +0.006 / -0.169 V
+     - -0.172 / +0.193 V
+     - 4.029 / 4.026 / 4.018 uA
+     - 0.7%
+   * - slow_cold, first-cut clamps
+     - -0.235 / -0.386 / -0.521 V
+     - -0.315 / -0.220 V
+     - 3.903 / 3.295 / 2.617 uA
+     - 34.6%
+   * - fast_hot, first-cut clamps
+     - +0.751 / +0.512 / +0.291 V
+     - +0.248 / +0.381 V
+     - 5.730 / 4.862 / 4.210 uA
+     - 43.3%
+   * - tt
+     - +0.199 / +0.006 / -0.169 V
+     - -0.156 / +0.194 V
+     - 4.026 / 4.020 / 3.918 uA
+     - 2.0%
+   * - slow_cold
+     - -0.235 / -0.386 / -0.521 V
+     - -0.310 / -0.227 V
+     - 3.945 / 3.354 / 2.590 uA
+     - 35.2%
+   * - fast_hot
+     - +0.751 / +0.512 / +0.291 V
+     - +0.271 / +0.417 V
+     - 5.535 / 4.588 / 4.097 uA
+     - 38.4%
+
+The needed well now passes the window by 0.17 V at slow_cold and by 0.25 V at fast_hot, and the
+two corners miss by about the same share (35% and 38%). The current changes by about 16% per
+0.1 V of well in forward bias and 11% in reverse bias, so a balanced share needs less shortfall
+at slow_cold than at fast_hot. The best figure of the row over the three attempts is 38.4%
+(fast_hot), against 66.3% for the first cut and 65.9% with the referenced clamps on the
+first-cut pair.
+
+.. list-table:: The three recorded attempts at the pair-current row (worst of tt, slow_cold, fast_hot)
+   :header-rows: 1
+
+   * - attempt
+     - what was tried
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1
+     - first cut, 4.48u / 2.8u pair, threshold clamps
+     - 3.1%
+     - 26.1%
+     - 66.3%
+   * - 2
+     - referenced clamps that use the whole window, same pair
+     - 4.5%
+     - 25.6%
+     - 65.9%
+   * - 3
+     - pair re-sized to 7.84u / 5.6u so that the two corners miss alike, referenced clamps
+     - 2.0%
+     - 35.2%
+     - 38.4%
+
+The re-size also moved other figures (``signoff run signoff/laota.toml``, schematic): offset
+sigma 1.82 mV (2.01 mV before, with new mismatch draws), bandwidth 450, 380 and 509 kHz at tt,
+slow_cold and fast_hot (469, 419 and 609 kHz), and the well loop crosses near 420 kHz at tt
+instead of 1.06 MHz, because the larger pair adds well capacitance.
+
+Input noise attempt
+-------------------
+
+A hand run of bench noise's deck on the first cut, with .noise summarised per device at 10 kHz
+(tt, schematic), split the 693 nV/rtHz at the output (178 nV/rtHz at the inputs, gain 3.895)
+as follows, per device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - output noise at 10 kHz
+   * - pair, flicker
+     - 390 nV/rtHz
+   * - pair, thermal
+     - 121 nV/rtHz
+   * - pair, gate current
+     - 57 nV/rtHz
+   * - load M2, flicker
+     - 221 nV/rtHz
+   * - load M2, thermal
+     - 91 nV/rtHz
+   * - load M2, gate current
+     - 44 nV/rtHz
+   * - ri (30 kOhm)
+     - 86 nV/rtHz
+   * - rf (160 kOhm)
+     - 51 nV/rtHz
+
+The attempt is the pair re-size above, which raises the pair's gate area by 3.5 times. Bench
+noise gives 137.9, 131.8 and 147.9 nV/rtHz at tt, slow_cold and fast_hot (178, 169 and 197
+before). A second step, the load at twice the area (3.96u / 7.92u), gave 123.8 nV/rtHz at tt but
+cut pm_cm to 35.4 degrees and pm_well to 48 degrees with the output common-mode amplifier of that
+time, because the larger M2 gates slow the cmid node. It was not kept.
+
+The row is out of reach in this architecture. ri and rf alone give 36 nV/rtHz at the inputs, so
+the amplifier may add at most 48 nV/rtHz. The thermal and gate-current noise of the pair and the
+load alone come to about 61 nV/rtHz at the inputs at 4 uA per device, before any flicker noise.
+Meeting the row would need about twice the pair's gm per current, which means weak inversion and
+a W/L near ten times today's, and that needs the well about 1 V higher at fast_hot, far outside
+the window. The alternative, about 2.5 times the pair current, takes stage 2 with it and passes
+the 36 uA supply limit. Flicker noise would then still need about ten times the gate area of the
+pair and the load.
+
+Crossings
+---------
+
+``make crossings`` runs benches cm, stb, startup and sine once at four crossings of the
+specification's ranges (configuration signoff/sweeps/crossings.toml, outside CI): ss, 0 C and
+1.26 V with wcs passives (slow_cold_high); ff, 70 C and 1.14 V with bcs (fast_hot_low); ss, 0 C
+and 1.14 V with bcs (slow_cold_bcs); ff, 70 C and 1.26 V with wcs (fast_hot_wcs). vdd33 follows
+the core supply's 5%. Figures from the schematic, the run of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - sine.gain
+     - -4.001
+     - -3.753
+     - -3.750
+     - -3.994
+   * - sine.thd_dbc
+     - -86.9
+     - -80.6
+     - -84.3
+     - -83.9
+   * - cm.i_dev_pct (%)
+     - 5.1
+     - 5.4
+     - 49.1
+     - 44.8
+   * - cm.well_lo_v / well_hi_v (V)
+     - -0.255 / +0.091
+     - -0.011 / +0.309
+     - -0.195 / -0.158
+     - +0.259 / +0.370
+   * - cm.out_cm_err_mv
+     - 6.6
+     - 4.0
+     - 19.3
+     - 12.3
+   * - stb.pm_sig_deg / pm_cm_deg
+     - 83.5 / 90.4
+     - 80.3 / 91.8
+     - 80.4 / 76.9 (printed, bench fails)
+     - 83.2 / 91.4
+   * - stb.pm_well_deg (points without a crossing)
+     - 78.9 (1)
+     - 76.7 (0)
+     - none (3)
+     - 109.9 (2)
+   * - startup.settle_us
+     - 1.88
+     - 1.15
+     - 0.74
+     - 1.05
+   * - startup.well_low_v / well_peak_v (V)
+     - -0.288 / +0.269
+     - -0.130 / +0.273
+     - -0.219 / +0.116
+     - -0.125 / +0.436
+
+The function, THD, margins, settling and every well extreme hold at all four crossings. Two
+cases fail:
+
+Start-up stopped at the enable edge at slow_cold_high
+   The startup bench stopped with "timestep too small" at node iref, 3 ns into the enable edge,
+   while the pass device shares the reference diode's charge with the discharged bias line. Runs
+   of the same deck with a 10 ns and a 1 ns step limit complete, and the 1 ns run shows one dip
+   of iref to 0.26 V that recovers in about 0.2 us with no oscillation. The bench's step limit is
+   now 10 ns. The case is kept as the crossing's startup run.
+
+Lower clamp set by the resistor corner at slow_cold_bcs
+   The lower clamp sits one bias-unit current through Rld below vdd. iref does not follow the
+   resistor corner, so with bcs resistors the drop shrinks and the clamp holds the well at
+   -0.16 to -0.20 V over the whole common-mode range, where the pair needs -0.24 to -0.52 V. The
+   well loop is then on the clamp at every point (no crossing), the pair current is 49% low at
+   0.53 VDD, and bench stb fails. The well stays inside its window, so this is a lost
+   regulation, not a hazard. The mend is a lower level set by a resistor ratio, as the upper
+   clamp's is (for example a drop proportional to vdd33 - VDD), and it is listed as open.
+   The same spread moves the upper clamp at fast_hot_wcs to +0.37 V, 0.05 V below fast_hot.
+
+Open
+----
+
+- The pair-current row misses at slow_cold (35.2%) and fast_hot (38.4%) after three attempts.
+  A width trim of the pair at enable, or a second actuator on the pair's gate common mode, is
+  the path beyond the window.
+- The start-up peak at fast_hot is +0.478 V and the fast power-on peak +0.491 V (bench
+  fastramp), 22 and 9 mV inside the window. The upper clamp's overshoot sets both.
+- With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
+  tie's threshold and reaches -0.420 V at slow_cold and -0.345 V at tt (bench fastramp, vdd near
+  0.6 V). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
+  state.
+- The lower clamp's level follows the resistor corner (see Crossings).
+- The stretch noise row is out of reach (see Input noise attempt).
