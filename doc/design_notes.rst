@@ -924,8 +924,8 @@ Open
 - The start-up peak at fast_hot is +0.478 V and the fast power-on peak +0.491 V (bench
   fastramp), 22 and 9 mV inside the window. The upper clamp's overshoot sets both.
 - With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
-  tie's threshold and reaches -0.420 V at slow_cold and -0.345 V at tt (bench fastramp, vdd near
-  0.6 V). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
+  tie's threshold. It reaches -0.420 V at slow_cold, with vdd near 0.6 V, and -0.345 V at tt
+  (bench fastramp). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
   state.
 - The lower clamp's level follows the resistor corner (see Crossings).
 - The stretch noise row is out of reach (see Input noise attempt).
