@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work, and read a second time later. Each finding is listed
-below with its failing case, severity, fix and the test or run that covers it. Results are from
-``signoff run signoff/laota.toml`` on 2026-12-25 on the schematic netlists unless a row says
-otherwise. "Bench X" means the deck benches/X.sp and its post script, run by that command at every
-corner.
+The plan was reviewed before design work, read a second time later, and the first cut was
+reviewed against its netlists and waveforms. Each finding is listed below with its failing case,
+severity, fix and the test or run that covers it. All results are from the schematic netlists.
+Rows R1 to R11 and S1 give the first cut's figures, from ``signoff run signoff/laota.toml`` at
+commit 81d3ea3. Rows S2 and F1 to F7 give the present design's, from the same command on the
+commit that adds this text, unless a row names another run. "Bench X" means the deck
+benches/X.sp and its post script, run by that command at every corner.
 
 Findings of the review
 ----------------------
@@ -124,9 +126,93 @@ Cases from the second reading
    * - S2
      - At slow_cold and fast_hot the well sits on a clamp at VDD/2, so the well loop has almost
        no gain and pm_well has no crossing.
-     - Bench stb moves the input common mode at each corner until the well sits at VDD + 0.075 V,
-       and measures every loop there. Its post script fails if the well is not brought there or
-       the loop has no unity-gain crossing.
-     - Bench stb: the well is brought to +0.075 V at all three corners, with crossings at 1.06,
-       1.03 and 1.09 MHz and 60.1, 62.0 and 58.7 degrees at tt, slow_cold and fast_hot. Tests
-       in tests/test_loop_measure.py cover the failing cases.
+     - First fixed by moving the input common mode until the well sat mid-window. That point lies
+       outside the specification's range, so the search was replaced (F3).
+     - See F3.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 22 41
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - F1
+     - The upper clamp was an lv pMOS diode from the well to vdd, so its knee followed the
+       threshold. At fast_hot it held the well near +0.39 to +0.42 V, and over the range it could
+       let the well pass +0.5 V.
+     - misses a row
+     - A referenced clamp: vhi from a rhigh ratio of vdd33 - VDD above vdd, a matched hv pMOS
+       diode and follower that cancel the threshold, and a threshold mirror that pulls the well
+       down with a gain of 12 beyond the knee.
+     - Bench clamps prints each clamp's level against the error amplifier's full push: upper
+       +0.417, +0.394 and +0.460 V at tt, slow_cold and fast_hot (own row clamp_upper_level).
+       With the input at 0.40 VDD the well is at +0.376, +0.051 and +0.427 V (own row
+       well_clamped_high). The start-up peak is +0.478 V at fast_hot (own row
+       well_startup_peak).
+   * - F2
+     - The lower clamp stopped the well at -0.30 V at slow_cold, 50 mV short of the window.
+     - degrades margin
+     - The lower level is one bias-unit current through Rld below vdd, with a matched lv nMOS
+       diode and follower.
+     - Bench clamps: lower level -0.263, -0.341 and -0.191 V against the full sink (own row
+       clamp_lower_level); bench cm at slow_cold: well_lo_v -0.310 V. At the crossing
+       slow_cold_bcs the level rises to about -0.20 V because it follows the resistor corner
+       (make crossings; listed open).
+   * - F3
+     - Bench stb moved the input common mode until the well sat mid-window, by up to 0.13 V,
+       outside the specification's range, and failed at fast_hot with the input at 0.47 VDD.
+     - misses a row
+     - Bench stb sets the pair's gates at 0.47, 0.50 and 0.53 VDD at every corner and judges the
+       worst margin of each loop. A well loop whose gain stays below 1 at a point is counted and
+       has no margin there, and the bench fails when no point gives it a crossing.
+     - Bench stb: worst pm_sig 81.9, 82.9 and 80.5 degrees, pm_well 78.2, 98.1 and 89.5 degrees
+       (0, 2 and 2 points without a crossing), pm_cm 91.3, 82.7 and 91.0 degrees at tt,
+       slow_cold and fast_hot. Tests in tests/test_loop_measure.py cover the failing cases.
+   * - F4
+     - With the well on a clamp the untailed pair has its full common-mode gain, and the path
+       through rf, the pair and M5 back to the outputs is positive feedback. The output common
+       mode fell to 0.41 VDD at fast_hot and 0.47 VDD.
+     - blocks the design
+     - The output common-mode loop is broken at the stage-2 outputs, where both paths pass. The
+       cmfb amplifier has cross-coupled loads (gain times 3) and balances at 10.7 uA, mid-way
+       in the stage-2 current range.
+     - Bench stb: output common-mode loop gain at least 28 dB at every point and corner. Bench
+       cm: output common mode within 5.5, 15.1 and 10.3 mV of VDD/2 at tt, slow_cold and
+       fast_hot (own row out_cm_error, limit 80 mV from the swing that THD needs).
+   * - F5
+     - Some mismatch samples of cm and stb stopped with 'timestep too small' at node iref, or
+       failed the cm post script's sweep check, away from tt.
+     - degrades margin
+     - The bias-ok detector no longer gates the bias line's pass device, which had closed a loop
+       through iref that oscillated when ngspice fell back to a transient operating point. The
+       bias line follows en alone.
+     - cm, stb and offset with 30 samples at slow_cold and fast_hot (``signoff sim
+       signoff/laota.toml cm stb offset --corner CORNER --samples 30``): every one of 180 runs
+       gave its figures (doc/design_notes.rst, Mismatch runs). Bench fastramp (own row
+       fast_power_on_settling) covers the oscillation.
+   * - F6
+     - No size of the pair device holds the pair current within 10% at slow_cold and fast_hot
+       inside the window.
+     - misses a row
+     - ``make well-span`` sweeps 34 sizes alone over five processes, three supplies, three
+       temperatures and three common modes. Three attempts (threshold clamps, referenced
+       clamps, re-sized pair) are recorded.
+     - make well-span: smallest span 0.933 V against the 0.85 V window; drawn device -0.498 to
+       +0.774 V, of which process 0.536 V. Bench cm: 2.0, 35.2 and 38.4% at tt, slow_cold and
+       fast_hot (row cm_current, pending as out of reach).
+   * - F7
+     - The well was only checked in fault states, not through a normal start-up, both enable
+       edges, a vdd ramp with en high, or an input common mode outside the range.
+     - degrades margin
+     - Own rows on every such state. A vdd level detector holds the tie until vdd is high
+       enough, and the pair switches open about 100 ns after the tie engages.
+     - Benches startup, enableoff, vddramp and clamps: lowest well -0.333, -0.311, -0.319 and
+       -0.327 V (slow_cold), highest +0.478, +0.478, +0.385 and +0.427 V (fast_hot), all met.
+       A 1 us ramp of every supply (bench fastramp) takes the well to -0.420 V at slow_cold,
+       with no row (listed open).
