@@ -1,8 +1,10 @@
 Design notes
 ============
 
-These notes keep what the first cut taught us. Figures are from the schematic netlists and from
-``signoff run signoff/laota.toml`` on 2026-12-25 unless a note names another run.
+These notes keep what the design taught us. Every figure is from the schematic netlists. The
+sections from Body factor of the pair to Design failures describe the first cut, with figures
+from ``signoff run signoff/laota.toml`` at commit 81d3ea3. The later sections give the figures of
+the design as it now stands, from the runs that each names.
 
 Body factor of the pair
 -----------------------
