@@ -571,7 +571,9 @@ The margin left at each binding corner covers the device mismatch of the matched
 kit's mismatch parameters) and the current range. It is 16 mV at the fast_hot start-up peak and
 9 mV at the lower clamp's full sink at slow_cold.
 
-Figures from the schematic, ``signoff sim signoff/laota.toml clamps --corner C --samples 0 -j 1``.
+Figures from the schematic with the first-cut pair, ``signoff sim signoff/laota.toml clamps --corner C
+--samples 0 -j 1``. With the re-sized pair the clamp levels are unchanged, and the well at 0.40 and
+0.60 VDD is in the results table of the README.
 The lower and upper levels are the error amplifier alone with its replica input at 0 and at 8 uA.
 
 .. list-table::
