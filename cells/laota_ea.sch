@@ -173,8 +173,8 @@ C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=vdd33}
 C {lab_pin.sym} 1520 1170 0 1 {name=l143 lab=uk}
 C {lab_pin.sym} 1520 1140 0 1 {name=l144 lab=vss}
 T {LOWER CLAMP} 0 1440 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1500 0 0 {name=Rld w=0.5e-6 l=151.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.47 MOhm, drop of one bias unit below VDD} 20 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1500 0 0 {name=Rld w=0.5e-6 l=146.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.46 MOhm, drop of one bias unit below VDD, 22 mV above -0.35 V at slow_cold for mismatch} 20 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1470 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 0 1530 0 0 {name=l146 lab=vlo}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=Mls l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -199,10 +199,14 @@ window at every corner.
   lowest. An lv nMOS diode (Mlo) fed from vhi by Mlf and a follower four times its size (Mcl) from
   vdd cancel the threshold.
 
-The margin left at each binding corner covers the device mismatch of the matched pairs (about
-3 mV sigma for Mud against Muf and for the threshold currents, 1.5 mV for Mlo against Mcl, from the
-kit's mismatch parameters) and the current range. It is 16 mV at the fast_hot start-up peak and
-9 mV at the lower clamp's full sink at slow_cold.
+Bench clamps over 30 mismatch samples (``--samples 30 -j 2``) shows a larger spread than the
+kit's threshold mismatch of the matched pairs alone suggests. The lower clamp's full-sink level
+spreads by 7.4 mV sigma at slow_cold, about half from Mlo, Mcl and Mlf and half from the bias mirror
+that sets both the drop and the sink. The upper clamp spreads by 13.6 mV sigma at fast_hot, most of
+it from the short mirror Mum/Muk and from Mud against Muf. The lower clamp now sits 18 mV inside the
+window at slow_cold for this spread (a first setting 9 mV inside put 5 of 30 samples below
+-0.35 V). The upper clamp keeps the nominal margin of 17 mV at the fast_hot start-up peak, which
+covers about one sigma; see the open points below.
 
 Figures from the schematic, ``signoff sim signoff/laota.toml clamps --corner C --samples 0 -j 1``.
 The lower and upper levels are the error amplifier alone with its replica input at 0 and at 8 uA.
@@ -215,9 +219,9 @@ The lower and upper levels are the error amplifier alone with its replica input 
      - slow_cold
      - fast_hot
    * - lower clamp, full sink (clamps.lower_v)
-     - -0.263 V
-     - -0.341 V
-     - -0.191 V
+     - -0.256 V
+     - -0.332 V
+     - -0.186 V
    * - upper clamp, 1.5 uA push (clamps.upper_v)
      - +0.417 V
      - +0.393 V
@@ -227,8 +231,8 @@ The lower and upper levels are the error amplifier alone with its replica input 
      - +0.184 V
      - +0.451 V
    * - well at 0.60 VDD input (clamps.well_060_v)
-     - -0.217 V
-     - -0.326 V
+     - -0.212 V
+     - -0.318 V
      - +0.093 V
 
 At slow_cold the well at 0.40 VDD and at fast_hot the well at 0.60 VDD are still held by the loop,
@@ -284,7 +288,8 @@ With the knee lowered by the overshoot, the tt knee (the ratio gives 5% less tha
 sits about 0.08 V above the well that tt needs at 0.47 VDD, and Muf's leakage there raises the pair
 current at 0.47 VDD from 4.126 to 4.182 uA. Over 30 mismatch samples at tt the worst pair-current
 deviation is 9.45% (sample 20, ``signoff sim signoff/laota.toml cm --corner tt --samples 30 -j 2``),
-against 8.8% before, so the mismatch row is met with little margin.
+against 8.8% before, so the mismatch row is met with little margin. That run preceded the last
+3% trim of Rld, which moves the nominal tt figure by less than 0.01%.
 
 Pair-current row, second attempt
 --------------------------------
@@ -306,15 +311,15 @@ before and after the referenced clamps.
    * - tt, after
      - 4.5%
      - -0.063 / +0.303 V
-     - 4.182 / 4.027 / 4.022 uA
+     - 4.182 / 4.027 / 4.021 uA
    * - slow_cold, before
      - 26.1%
      - -0.299 / -0.141 V
      - 4.018 / 3.667 / 2.954 uA
    * - slow_cold, after
-     - 25.6%
-     - -0.302 / -0.141 V
-     - 4.021 / 3.760 / 2.975 uA
+     - 26.8%
+     - -0.294 / -0.141 V
+     - 4.020 / 3.722 / 2.926 uA
    * - fast_hot, before
      - 66.3%
      - +0.315 / +0.419 V
@@ -325,11 +330,14 @@ before and after the referenced clamps.
      - 6.634 / 5.350 / 4.429 uA
 
 The row stays unmet at slow_cold and fast_hot, as expected. The clamps now hold at every corner and
-in every bench, but the pair gains almost nothing. At fast_hot the start-up overshoot holds the
+in every bench, but the pair gains nothing, and at tt and slow_cold it loses a little. At fast_hot the start-up overshoot holds the
 upper knee near VDD + 0.42 V. At slow_cold the lower clamp is a plain follower, and at 0.53 VDD the
 error amplifier pulls only about 0.13 uA, against the 0.5 uA that sets the clamp's floor, so the
-well stops 40 mV above the floor (-0.30 V against -0.34 V). A threshold mirror on the lower clamp
+well stops 40 mV above the floor (-0.29 V against -0.33 V). A threshold mirror on the lower clamp
 would remove most of that. It does not fit under vdd, because the well sits only 0.35 V below it,
 so its mirror has to be on vdd33 with a blocking device for vdd33 absent. A faster upper clamp, or
 a slew limit on the error amplifier's push that leaves the output common-mode loop alone, would
-let the upper knee rise by the overshoot.
+let the upper knee rise by the overshoot. Both clamps also need their mismatch cut: longer and
+larger Mum/Muk and Mlf halve it, but in a first try the larger mirror raised the start-up
+overshoot from 66 to 83 mV. The start-up bench has not been run over mismatch samples. With the
+spread above, some samples at fast_hot will peak above +0.5 V.
