@@ -430,10 +430,11 @@ Mismatch runs
 -------------
 
 Figures are from the schematic of the amplifier as it now stands, by ``signoff sim
-signoff/laota.toml cm stb offset --corner CORNER --samples 30 -j 7`` (and psrr at tt). Every
-one of the 270 runs of cm, stb and offset gave every figure. Each cell gives the worst sample (furthest
-towards the limit, or the largest magnitude for the offset), the mean and the sigma of 30
-samples, taken from each sample's post.log.
+signoff/laota.toml cm stb offset startup --corner CORNER --samples 30 -j 7`` at slow_cold and
+fast_hot, and from ``signoff run signoff/laota.toml`` (cm, offset, psrr) and the same command
+(stb, startup) at tt. Each cell gives the worst sample (furthest towards the limit, or the
+largest magnitude for the offset), the mean and the sigma of 30 samples, taken from each
+sample's post.log. Every run gave its figures except one.
 
 .. list-table::
    :header-rows: 1
@@ -443,46 +444,69 @@ samples, taken from each sample's post.log.
      - slow_cold
      - fast_hot
    * - cm.i_dev_pct (%)
-     - 7.948 / 3.29 / 1.59
-     - 38.05 / 35.28 / 1.36
+     - 7.95 / 3.596 / 1.52
+     - 39.07 / 36.38 / 1.31
      - 39.95 / 38.34 / 0.545
    * - cm.well_lo_v (V)
-     - -0.1813 / -0.1527 / 0.0121
-     - -0.3355 / -0.3097 / 0.0101
-     - 0.2228 / 0.2737 / 0.0161
+     - -0.1771 / -0.1501 / 0.0116
+     - -0.3266 / -0.3015 / 0.00987
+     - 0.2224 / 0.2733 / 0.0161
    * - cm.well_hi_v (V)
      - 0.2385 / 0.1983 / 0.0205
-     - -0.1926 / -0.223 / 0.0145
-     - 0.4245 / 0.4166 / 0.00376
+     - -0.1918 / -0.2207 / 0.0138
+     - 0.4245 / 0.4166 / 0.00377
    * - cm.out_cm_err_mv (mV)
-     - 13.51 / 6.466 / 3.24
-     - 22.8 / 15.28 / 3.96
+     - 13.61 / 6.557 / 3.26
+     - 23.11 / 15.61 / 3.96
      - 18.96 / 11.19 / 2.94
    * - stb.pm_sig_deg
-     - 81.79 / 81.94 / 0.0645
-     - 82.75 / 82.89 / 0.0733
+     - 81.79 / 81.94 / 0.0642
+     - 82.73 / 82.87 / 0.0734 (29 samples)
      - 80.4 / 80.5 / 0.0535
    * - stb.pm_well_deg
-     - 77.92 / 78.17 / 0.154
-     - 82.81 / 98.39 / 13.4
-     - 79.65 / 91.76 / 6.16
+     - 77.93 / 78.21 / 0.176
+     - 84.93 / 103.5 / 12 (29 samples)
+     - 79.64 / 91.64 / 6.1
    * - stb.pm_cm_deg
-     - 87.4 / 91.32 / 1.45
-     - 79.51 / 82.83 / 1.28
-     - 87.02 / 90.95 / 1.48
+     - 87.3 / 91.2 / 1.44
+     - 79.17 / 82.44 / 1.28 (29 samples)
+     - 87.04 / 90.97 / 1.48
    * - stb.well_no_crossing_points
-     - 1 / 0.03333 / 0.183
-     - 2 / 2 / 0
+     - 1 / 0.1667 / 0.379
+     - 2 / 2 / 0 (29 samples)
      - 2 / 2 / 0
    * - offset.vos_mv (mV)
      - -4.715 / -0.3331 / 1.82
-     - -4.646 / -0.3235 / 1.79
+     - -4.646 / -0.3234 / 1.79
      - -4.754 / -0.3453 / 1.82
+   * - startup.well_peak_v (V)
+     - 0.29 / 0.2664 / 0.015
+     - 0.115 / 0.1133 / 0.000832
+     - 0.4865 / 0.4783 / 0.00467
+   * - startup.well_low_v (V)
+     - -0.2211 / -0.2037 / 0.0066
+     - -0.3487 / -0.3245 / 0.00952
+     - -0.103 / -0.0942 / 0.00375
+   * - startup.settle_us
+     - 1.57 / 1.547 / 0.0161
+     - 1.555 / 1.344 / 0.168
+     - 0.9161 / 0.7475 / 0.0336
 
 The pair-current figure misses its row at slow_cold and fast_hot in every sample, as the well
 window predicts, and the worst sample at tt is 7.95% against 10%. The offset sigma is 1.82 mV at
-tt and the lowest PSRR over the samples 57.0 dB. At slow_cold two of the three points leave the
-well loop without a crossing in every sample, because the lower clamp holds the well there.
+tt and the lowest PSRR over the samples 57.0 dB. The start-up peak at fast_hot reaches +0.487 V
+and the start-up low at slow_cold -0.349 V in the worst samples, both inside the window with
+little margin.
+
+Sample 14 at slow_cold fails bench stb
+   Its well loop has no unity-gain crossing at any of the three points (gain -0.9, -15.2 and
+   -21.4 dB), so the post script fails, as it must. The lower clamp is a follower against the
+   error amplifier's high output resistance, and it conducts enough to load the well about
+   0.1 V before its full-sink level. Even the nominal circuit has only 6.8 dB of well-loop gain
+   at 0.47 VDD at slow_cold, with the well at -0.224 V. In sample 14 the reference chain's ratio
+   error moves the well to -0.252 V, where the clamp takes the rest. The loop is not unstable
+   there but held by the clamp. The sample stays in as a listed miss. A lower clamp with a
+   threshold mirror, like the upper one, would give a sharp knee.
 
 Pair-current mismatch row after the bias change
    Devices added to laota_bias change the order in which the mismatch draws are taken, so the
@@ -751,22 +775,22 @@ referenced clamps and the enlarged copy mirrors.
      - 43.3%
    * - tt
      - +0.199 / +0.006 / -0.169 V
-     - -0.156 / +0.194 V
-     - 4.026 / 4.020 / 3.918 uA
-     - 2.0%
+     - -0.153 / +0.194 V
+     - 4.026 / 4.020 / 3.901 uA
+     - 2.5%
    * - slow_cold
      - -0.235 / -0.386 / -0.521 V
-     - -0.310 / -0.227 V
-     - 3.945 / 3.354 / 2.590 uA
-     - 35.2%
+     - -0.302 / -0.224 V
+     - 3.929 / 3.309 / 2.546 uA
+     - 36.3%
    * - fast_hot
      - +0.751 / +0.512 / +0.291 V
-     - +0.271 / +0.417 V
-     - 5.535 / 4.588 / 4.097 uA
+     - +0.270 / +0.417 V
+     - 5.535 / 4.589 / 4.099 uA
      - 38.4%
 
 The needed well now passes the window by 0.17 V at slow_cold and by 0.25 V at fast_hot, and the
-two corners miss by about the same share (35% and 38%). The current changes by about 16% per
+two corners miss by about the same share (36% and 38%). The current changes by about 16% per
 0.1 V of well in forward bias and 11% in reverse bias, so a balanced share needs less shortfall
 at slow_cold than at fast_hot. The best figure of the row over the three attempts is 38.4%
 (fast_hot), against 66.3% for the first cut and 65.9% with the referenced clamps on the
@@ -792,12 +816,12 @@ first-cut pair.
      - 65.9%
    * - 3
      - pair re-sized to 7.84u / 5.6u so that the two corners miss alike, referenced clamps
-     - 2.0%
-     - 35.2%
+     - 2.5%
+     - 36.3%
      - 38.4%
 
 The re-size also moved other figures (``signoff run signoff/laota.toml``, schematic): offset
-sigma 1.82 mV (2.01 mV before, with new mismatch draws), bandwidth 450, 380 and 509 kHz at tt,
+sigma 1.82 mV (2.01 mV before, with new mismatch draws), bandwidth 450, 377 and 509 kHz at tt,
 slow_cold and fast_hot (469, 419 and 609 kHz), and the well loop crosses near 420 kHz at tt
 instead of 1.06 MHz, because the larger pair adds well capacitance.
 
@@ -865,7 +889,7 @@ the core supply's 5%. Figures from the schematic, the run of 2026-12-25.
    * - sine.gain
      - -4.001
      - -3.753
-     - -3.750
+     - -3.749
      - -3.994
    * - sine.thd_dbc
      - -86.9
@@ -873,40 +897,40 @@ the core supply's 5%. Figures from the schematic, the run of 2026-12-25.
      - -84.3
      - -83.9
    * - cm.i_dev_pct (%)
-     - 5.1
+     - 6.0
      - 5.4
-     - 49.1
+     - 49.6
      - 44.8
    * - cm.well_lo_v / well_hi_v (V)
-     - -0.255 / +0.091
+     - -0.249 / +0.091
      - -0.011 / +0.309
-     - -0.195 / -0.158
+     - -0.190 / -0.153
      - +0.259 / +0.370
    * - cm.out_cm_err_mv
-     - 6.6
+     - 6.9
      - 4.0
-     - 19.3
+     - 19.5
      - 12.3
    * - stb.pm_sig_deg / pm_cm_deg
-     - 83.5 / 90.4
+     - 83.5 / 90.2
      - 80.3 / 91.8
-     - 80.4 / 76.9 (printed, bench fails)
+     - 80.4 / 76.7 (printed, bench fails)
      - 83.2 / 91.4
    * - stb.pm_well_deg (points without a crossing)
-     - 78.9 (1)
+     - 79.0 (1)
      - 76.7 (0)
      - none (3)
-     - 109.9 (2)
+     - 109.8 (2)
    * - startup.settle_us
      - 1.88
      - 1.15
-     - 0.74
+     - 0.72
      - 1.05
    * - startup.well_low_v / well_peak_v (V)
-     - -0.288 / +0.269
-     - -0.130 / +0.273
-     - -0.219 / +0.116
-     - -0.125 / +0.436
+     - -0.282 / +0.267
+     - -0.127 / +0.272
+     - -0.214 / +0.116
+     - -0.124 / +0.436
 
 The function, THD, margins, settling and every well extreme hold at all four crossings. Two
 cases fail:
@@ -921,8 +945,8 @@ Start-up stopped at the enable edge at slow_cold_high
 Lower clamp set by the resistor corner at slow_cold_bcs
    The lower clamp sits one bias-unit current through Rld below vdd. iref does not follow the
    resistor corner, so with bcs resistors the drop shrinks and the clamp holds the well at
-   -0.16 to -0.20 V over the whole common-mode range, where the pair needs -0.24 to -0.52 V. The
-   well loop is then on the clamp at every point (no crossing), the pair current is 49% low at
+   -0.15 to -0.19 V over the whole common-mode range, where the pair needs -0.24 to -0.52 V. The
+   well loop is then on the clamp at every point (no crossing), the pair current is 50% low at
    0.53 VDD, and bench stb fails. The well stays inside its window, so this is a lost
    regulation, not a hazard. The mend is a lower level set by a resistor ratio, as the upper
    clamp's is (for example a drop proportional to vdd33 - VDD), and it is listed as open.
@@ -931,11 +955,11 @@ Lower clamp set by the resistor corner at slow_cold_bcs
 Open
 ----
 
-- The pair-current row misses at slow_cold (35.2%) and fast_hot (38.4%) after three attempts.
+- The pair-current row misses at slow_cold (36.3%) and fast_hot (38.4%) after three attempts.
   A width trim of the pair at enable, or a second actuator on the pair's gate common mode, is
   the path beyond the window.
-- The start-up peak at fast_hot is +0.478 V and the fast power-on peak +0.491 V (bench
-  fastramp), 22 and 9 mV inside the window. The upper clamp's overshoot sets both.
+- The start-up peak at fast_hot is +0.478 V and the fast power-on peak +0.493 V (bench
+  fastramp), 22 and 7 mV inside the window. The upper clamp's overshoot sets both.
 - With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
   tie's threshold. It reaches -0.420 V at slow_cold, with vdd near 0.6 V, and -0.345 V at tt
   (bench fastramp). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this

@@ -151,7 +151,7 @@ Findings of the review of the first cut
        diode and follower that cancel the threshold, and a threshold mirror that pulls the well
        down with a gain of 12 beyond the knee.
      - Bench clamps prints each clamp's level against the error amplifier's full push: upper
-       +0.417, +0.394 and +0.460 V at tt, slow_cold and fast_hot (own row clamp_upper_level).
+       +0.417, +0.394 and +0.461 V at tt, slow_cold and fast_hot (own row clamp_upper_level).
        With the input at 0.40 VDD the well is at +0.376, +0.051 and +0.427 V (own row
        well_clamped_high). The start-up peak is +0.478 V at fast_hot (own row
        well_startup_peak).
@@ -160,10 +160,12 @@ Findings of the review of the first cut
      - degrades margin
      - The lower level is one bias-unit current through Rld below vdd, with a matched lv nMOS
        diode and follower.
-     - Bench clamps: lower level -0.263, -0.341 and -0.191 V against the full sink (own row
-       clamp_lower_level); bench cm at slow_cold: well_lo_v -0.310 V. At the crossing
-       slow_cold_bcs the level rises to about -0.20 V because it follows the resistor corner
-       (make crossings; listed open).
+     - Bench clamps: lower level -0.256, -0.332 and -0.186 V against the full sink (own row
+       clamp_lower_level), 18 mV inside the window at slow_cold for its 7.4 mV mismatch sigma.
+       Bench cm at slow_cold: well_lo_v -0.302 V. At the crossing slow_cold_bcs the level rises
+       to about -0.19 V because it follows the resistor corner (make crossings, listed open).
+       The clamp is soft, so one of 30 mismatch samples at slow_cold leaves the well loop with
+       no crossing (listed open).
    * - F3
      - Bench stb moved the input common mode until the well sat mid-window, by up to 0.13 V,
        outside the specification's range, and failed at fast_hot with the input at 0.47 VDD.
@@ -171,8 +173,8 @@ Findings of the review of the first cut
      - Bench stb sets the pair's gates at 0.47, 0.50 and 0.53 VDD at every corner and judges the
        worst margin of each loop. A well loop whose gain stays below 1 at a point is counted and
        has no margin there, and the bench fails when no point gives it a crossing.
-     - Bench stb: worst pm_sig 81.9, 82.9 and 80.5 degrees, pm_well 78.2, 98.1 and 89.5 degrees
-       (0, 2 and 2 points without a crossing), pm_cm 91.3, 82.7 and 91.0 degrees at tt,
+     - Bench stb: worst pm_sig 81.9, 82.9 and 80.5 degrees, pm_well 78.2, 105.6 and 89.4 degrees
+       (0, 2 and 2 points without a crossing), pm_cm 91.2, 82.4 and 91.0 degrees at tt,
        slow_cold and fast_hot. Tests in tests/test_loop_measure.py cover the failing cases.
    * - F4
      - With the well on a clamp the untailed pair has its full common-mode gain, and the path
@@ -183,7 +185,7 @@ Findings of the review of the first cut
        cmfb amplifier has cross-coupled loads (gain times 3) and balances at 10.7 uA, mid-way
        in the stage-2 current range.
      - Bench stb: output common-mode loop gain at least 28 dB at every point and corner. Bench
-       cm: output common mode within 5.5, 15.1 and 10.3 mV of VDD/2 at tt, slow_cold and
+       cm: output common mode within 5.6, 15.4 and 10.3 mV of VDD/2 at tt, slow_cold and
        fast_hot (own row out_cm_error, limit 80 mV from the swing that THD needs).
    * - F5
      - Some mismatch samples of cm and stb stopped with 'timestep too small' at node iref, or
@@ -193,8 +195,9 @@ Findings of the review of the first cut
        through iref that oscillated when ngspice fell back to a transient operating point. The
        bias line follows en alone.
      - cm, stb and offset with 30 samples at slow_cold and fast_hot (``signoff sim
-       signoff/laota.toml cm stb offset --corner CORNER --samples 30``): every one of 180 runs
-       gave its figures (doc/design_notes.rst, Mismatch runs). Bench fastramp (own row
+       signoff/laota.toml cm stb offset --corner CORNER --samples 30``): 179 of 180 runs gave
+       their figures. Stb sample 14 at slow_cold has no well-loop crossing because the lower
+       clamp loads the well, and is listed (design notes, Mismatch runs). Bench fastramp (own row
        fast_power_on_settling) covers the oscillation.
    * - F6
      - No size of the pair device holds the pair current within 10% at slow_cold and fast_hot
@@ -204,7 +207,7 @@ Findings of the review of the first cut
        temperatures and three common modes. Three attempts (threshold clamps, referenced
        clamps, re-sized pair) are recorded.
      - make well-span: smallest span 0.933 V against the 0.85 V window; drawn device -0.498 to
-       +0.774 V, of which process 0.536 V. Bench cm: 2.0, 35.2 and 38.4% at tt, slow_cold and
+       +0.774 V, of which process 0.536 V. Bench cm: 2.5, 36.3 and 38.4% at tt, slow_cold and
        fast_hot (row cm_current, pending as out of reach).
    * - F7
      - The well was only checked in fault states, not through a normal start-up, both enable
@@ -212,7 +215,7 @@ Findings of the review of the first cut
      - degrades margin
      - Own rows on every such state. A vdd level detector holds the tie until vdd is high
        enough, and the pair switches open about 100 ns after the tie engages.
-     - Benches startup, enableoff, vddramp and clamps: lowest well -0.333, -0.311, -0.319 and
-       -0.327 V (slow_cold), highest +0.478, +0.478, +0.385 and +0.427 V (fast_hot), all met.
+     - Benches startup, enableoff, vddramp and clamps: lowest well -0.325, -0.303, -0.312 and
+       -0.319 V (slow_cold), highest +0.478, +0.478, +0.384 and +0.427 V (fast_hot), all met.
        A 1 us ramp of every supply (bench fastramp) takes the well to -0.420 V at slow_cold,
        with no row (listed open).

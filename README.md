@@ -39,14 +39,14 @@ Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.991 | -3.764 | met, schematic |
-| pair CM current from nominal, 0.47 to 0.53 VDD (%) | at most 10 | 2.0 | 35.2 | 38.4 | missed at slow_cold and fast_hot after three attempts, schematic |
+| pair CM current from nominal, 0.47 to 0.53 VDD (%) | at most 10 | 2.5 | 36.3 | 38.4 | missed at slow_cold and fast_hot after three attempts, schematic |
 | the same over 30 mismatch samples (%) | at most 10 | 7.9 worst | | | met, schematic |
-| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.156 to 0.194 | -0.310 to -0.227 | 0.271 to 0.417 | met, schematic |
-| closed-loop -3 dB bandwidth (kHz) | at least 200 | 450 | 380 | 509 | met, schematic |
+| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.153 to 0.194 | -0.302 to -0.224 | 0.270 to 0.417 | met, schematic |
+| closed-loop -3 dB bandwidth (kHz) | at least 200 | 450 | 377 | 509 | met, schematic |
 | signal loop phase margin (deg) | at least 55 | 81.9 | 82.9 | 80.5 | met, schematic |
-| well loop phase margin (deg) | at least 45 | 78.2 | 98.1 | 89.5 | met, schematic |
-| output CM loop phase margin (deg) | at least 45 | 91.3 | 82.7 | 91.0 | met, schematic |
-| pair current settling after enable (us) | at most 20 | 1.55 | 1.48 | 0.74 | met, schematic |
+| well loop phase margin (deg) | at least 45 | 78.2 | 105.6 | 89.4 | met, schematic |
+| output CM loop phase margin (deg) | at least 45 | 91.2 | 82.4 | 91.0 | met, schematic |
+| pair current settling after enable (us) | at most 20 | 1.55 | 1.16 | 0.74 | met, schematic |
 | THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.3 | met, schematic |
 | input offset sigma, 30 samples (mV) | at most 3 | 1.82 | | | met, schematic |
 | current from vdd (uA) | at most 36 | 31.7 | | | met, schematic |
@@ -57,7 +57,7 @@ Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota
 
 At slow_cold and fast_hot two of the three common-mode points hold the well on a clamp, where the well loop's gain stays below 1. The well margin there is the worst of the points where the loop crosses unity.
 
-The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.478 V) and the start-up low at slow_cold (VDD - 0.333 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.1 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.478 V) and the start-up low at slow_cold (VDD - 0.325 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.4 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
 
 ## Use
 
