@@ -601,8 +601,8 @@ covers about one sigma; see the open points below.
 
 Figures from the schematic with the first-cut pair, ``signoff sim signoff/laota.toml clamps --corner C
 --samples 0 -j 1``. With the re-sized pair (``signoff run signoff/laota.toml``) the clamp levels are unchanged, and the
-highest and lowest well over the 0.40 to 0.60 VDD sweep are +0.376 and -0.228 V at tt, +0.051 and
--0.327 V at slow_cold, +0.427 and -0.040 V at fast_hot.
+highest and lowest well over the 0.40 to 0.60 VDD sweep are +0.376 and -0.221 V at tt, +0.051 and
+-0.319 V at slow_cold, +0.427 and -0.039 V at fast_hot.
 The lower and upper levels are the error amplifier alone with its replica input at 0 and at 8 uA.
 
 .. list-table::
