@@ -1,37 +1,12 @@
-import os
-import subprocess
-import sys
-import tempfile
 import unittest
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
-        for row in np.column_stack([np.asarray(columns[name], dtype=float) for name in names]):
-            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+from test_loop_measure import run_post as run_script
 
 
 def run_post(files, raw=None):
-    with tempfile.TemporaryDirectory() as folder:
-        for name, columns in files.items():
-            write_wrdata(os.path.join(folder, name), columns)
-        for name, text in (raw or {}).items():
-            with open(os.path.join(folder, name), "w") as handle:
-                handle.write(text)
-        result = subprocess.run([sys.executable, os.path.join("benches", "post_clamps.py")], cwd=ROOT,
-                                env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures
+    return run_script("post_clamps.py", {**files, **(raw or {})})
 
 
 def clamp(position, upper, lower, slope=5.0):
