@@ -61,6 +61,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l58 lab=okn}
 C {lab_pin.sym} 1120 30 0 1 {name=l59 lab=ok}
 C {lab_pin.sym} 1120 0 0 1 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 140 0 0 {name=Mokin l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter, weak pull-down} 1140 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 110 0 1 {name=l61 lab=ok}
 C {lab_pin.sym} 1080 140 0 0 {name=l62 lab=okn}
 C {lab_pin.sym} 1120 170 0 1 {name=l63 lab=vss}
@@ -97,6 +98,7 @@ C {lab_pin.sym} 180 200 0 0 {name=l22 lab=enbf}
 C {lab_pin.sym} 220 230 0 1 {name=l23 lab=en_i}
 C {lab_pin.sym} 220 200 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=Mi2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 240 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 310 0 1 {name=l25 lab=en_i}
 C {lab_pin.sym} 180 340 0 0 {name=l26 lab=enbf}
 C {lab_pin.sym} 220 370 0 1 {name=l27 lab=vss}
@@ -128,6 +130,7 @@ C {lab_pin.sym} -20 960 0 0 {name=l42 lab=en33}
 C {lab_pin.sym} 20 990 0 1 {name=l43 lab=lsb}
 C {lab_pin.sym} 20 960 0 1 {name=l44 lab=vdd33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 960 0 0 {name=Mpb l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matches Mpa, cross-coupled} 240 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 930 0 1 {name=l45 lab=vdd33}
 C {lab_pin.sym} 180 960 0 0 {name=l46 lab=lsb}
 C {lab_pin.sym} 220 990 0 1 {name=l47 lab=en33}
@@ -217,6 +220,7 @@ C {lab_pin.sym} 2380 60 0 0 {name=l301 lab=en}
 C {lab_pin.sym} 2420 90 0 1 {name=l302 lab=boff}
 C {lab_pin.sym} 2420 60 0 1 {name=l303 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=Mbin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 2440 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 170 0 1 {name=l304 lab=boff}
 C {lab_pin.sym} 2380 200 0 0 {name=l305 lab=en}
 C {lab_pin.sym} 2420 230 0 1 {name=l306 lab=vss}
@@ -228,6 +232,7 @@ C {lab_pin.sym} 2580 60 0 0 {name=l309 lab=boff}
 C {lab_pin.sym} 2620 90 0 1 {name=l310 lab=bon}
 C {lab_pin.sym} 2620 60 0 1 {name=l311 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=Mbon l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 2640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2620 170 0 1 {name=l312 lab=bon}
 C {lab_pin.sym} 2580 200 0 0 {name=l313 lab=boff}
 C {lab_pin.sym} 2620 230 0 1 {name=l314 lab=vss}
@@ -277,6 +282,7 @@ C {lab_pin.sym} 3080 1040 0 0 {name=l375 lab=gob}
 C {lab_pin.sym} 3120 1070 0 1 {name=l376 lab=go}
 C {lab_pin.sym} 3120 1040 0 1 {name=l377 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1180 0 0 {name=Mgin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 3140 1220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3120 1150 0 1 {name=l378 lab=go}
 C {lab_pin.sym} 3080 1180 0 0 {name=l379 lab=gob}
 C {lab_pin.sym} 3120 1210 0 1 {name=l380 lab=vss}

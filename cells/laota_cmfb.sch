@@ -34,6 +34,7 @@ T {VDD/2 divider, 0.6 uA} 820 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vref}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=Rvb w=0.5e-6 l=338e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {matches Rvt, VDD/2} 1020 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=vref}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=vss}
 T {ERROR AMPLIFIER} 0 140 0 0 0.3 0.3 {}

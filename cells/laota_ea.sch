@@ -70,6 +70,7 @@ C {lab_pin.sym} 680 200 0 0 {name=l34 lab=vdd33}
 C {lab_pin.sym} 720 230 0 1 {name=l35 lab=blk}
 C {lab_pin.sym} 720 200 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 340 0 0 {name=Mbn l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {inverter pull-down with Mbp} 740 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 310 0 1 {name=l37 lab=blk}
 C {lab_pin.sym} 680 340 0 0 {name=l38 lab=vdd33}
 C {lab_pin.sym} 720 370 0 1 {name=l39 lab=vss}
