@@ -1,10 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := laota_pair laota_ea laota_load laota_stage2 laota_cmfb laota_bias laota_rnet
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist sim-sine test signoff well-span crossings clean
+.PHONY: all netlist layout sim-sine test signoff well-span crossings clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -15,6 +17,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/cells -N $*.spice $*.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic runs in a folder of its own for each cell, and the script writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl"; tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 sim-sine: netlist
 	signoff sim signoff/laota.toml sine --corner tt

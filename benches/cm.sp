@@ -46,7 +46,7 @@ Rgp2 cm2 gate2_p 10k
 Rgn2 cm2 gate2_n 10k
 xbias2 vdd vss vdd33 en iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Vpair2 vsw2 vsp2 0
-xpair2 vdd vsp2 enb2 gate2_p gate2_n gate2_p gate2_n d2a d2b rd2 well2 laota_pair
+xpair2 vdd vsp2 enb2 gate2_p gate2_n gate2_p gate2_n d2a d2b rd2 well2 vss laota_pair
 xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 laota_ea
 Rea2 ea2 vdd 1G
 xload2 vss d2a d2b laota_load

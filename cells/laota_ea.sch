@@ -95,14 +95,6 @@ C {lab_pin.sym} 720 630 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 680 660 0 0 {name=l50 lab=en33}
 C {lab_pin.sym} 720 690 0 1 {name=l51 lab=ea_out}
 C {lab_pin.sym} 720 660 0 1 {name=l52 lab=ea_out}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=Cww model=cparasitic C=30f spiceprefix=X}
-T {well wire} 1920 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1900 -30 0 0 {name=l73 lab=ea_out}
-C {lab_pin.sym} 1900 30 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=Cwr model=cparasitic C=10f spiceprefix=X}
-T {replica drain wire} 2120 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2100 -30 0 0 {name=l75 lab=rd}
-C {lab_pin.sym} 2100 30 0 0 {name=l76 lab=vss}
 T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1053.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {3.01 MOhm, with Rub sets vhi near VDD + 0.24 (vdd33 - VDD)} 20 1040 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {opin.sym} -300 10 0 0 {name=p8 lab=d1a}
 C {opin.sym} -300 40 0 0 {name=p9 lab=d1b}
 C {opin.sym} -300 70 0 0 {name=p10 lab=rd}
 C {iopin.sym} -300 100 0 0 {name=p11 lab=well}
+C {iopin.sym} -300 130 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1a l=5.6u w=7.84u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {four units of 1.96u x 5.6u, W*L 43.9 um2 for offset and flicker noise; W/L 1.4 puts the well that slow_cold and fast_hot need equally far outside the window} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vsp}
@@ -46,7 +47,3 @@ C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=vsr}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cwsp model=cparasitic C=10f spiceprefix=X}
-T {source line from the power switch, returned to vdd as the cell has no vss pin} 1020 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=vsp}
-C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=vdd}

@@ -21,5 +21,6 @@ B 5 77.5 -42.5 82.5 -37.5 {name=d1a dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=d1b dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=rd dir=out}
 B 5 -2.5 117.5 2.5 122.5 {name=well dir=inout}
+B 5 -42.5 117.5 -37.5 122.5 {name=vss dir=inout}
 T {@symname} -60 60 0 0 0.3 0.3 {}
 T {@name} -60 -150 0 0 0.3 0.3 {}

@@ -12,7 +12,7 @@ xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
 
 * INPUT PAIR AND REPLICA
 * The replica gates follow the main pair's gates.
-xpair vdd vsp enb sum_p sum_n sum_p sum_n d1a d1b rd well laota_pair
+xpair vdd vsp enb sum_p sum_n sum_p sum_n d1a d1b rd well vss laota_pair
 
 * WELL LOOP
 xea vdd vss vdd33 rd bn en33 ea_out laota_ea
