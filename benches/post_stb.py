@@ -11,11 +11,11 @@ OUTPUT_BREAK = (["v(drv_p)", "v(drv_n)"], ["v(out_p)", "v(out_n)"], ["i(vretcp)"
 WELL_BREAK = (["v(ea_out)"], ["v(well)"], ["i(vretw)"], ["i(vinjw)"])
 
 
-def loop_gain(folder, name, returned, driven, return_meters, inject_meters, common=False):
+def loop_gain(folder, name, returned, driven, return_meters, inject_meters, common=False, prefix="stb"):
     """Return ratio of one loop. With two nodes a side the break is differential (p minus n), or
     common mode (p plus n) where common is set."""
-    voltages = lm.read_wrdata(os.path.join(folder, f"stb_{name}_v.dat"), ["frequency", *returned, *driven])
-    currents = lm.read_wrdata(os.path.join(folder, f"stb_{name}_i.dat"), ["frequency", *return_meters, *inject_meters])
+    voltages = lm.read_wrdata(os.path.join(folder, f"{prefix}_{name}_v.dat"), ["frequency", *returned, *driven])
+    currents = lm.read_wrdata(os.path.join(folder, f"{prefix}_{name}_i.dat"), ["frequency", *return_meters, *inject_meters])
     frequency = voltages["frequency"].real
     if len(frequency) != len(currents["frequency"]) or not np.allclose(frequency, currents["frequency"].real):
         raise lm.MeasureError(f"the {name} loop's two runs have different frequencies")
