@@ -1,7 +1,6 @@
 LAOTA supply sequencing with vdd33 held at 0 V and then ramped
 
 .include ../spice/laota_ota.spice
-.include ../spice/laota.spice
 
 * SUPPLIES
 * vdd33 is driven to 0 V rather than left open, so a well that discharges into the dead rail shows
@@ -27,18 +26,22 @@ Rsn sig_n in_n 10k
 Clp out_p vss 5p
 Cln out_n vss 5p
 
-xdut vdd vss vdd33 en iref in_p in_n out_p out_n laota
+* AMPLIFIER
+* The amplifier as laota joins it, with Vpair reading the main pair's current from the power
+* switch into its sources.
+xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well laota_ota
+Vpair vsw vsp 0
 
 .control
 set num_threads=1
-save v(xdut.well) v(vdd) v(vdd33) i(vdd) i(vdd33)
-save @n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[ids] @n.xdut.xota.xpair.xm1b.nsg13_lv_pmos[ids]
+save v(well) v(vdd) v(vdd33) i(vdd) i(vdd33) i(vpair)
 tran 0.1u 70u 0 0.2u
-let well = v(xdut.well) - v(vdd)
+let well = v(well) - v(vdd)
 let rail33 = v(vdd33)
 let idd = -i(vdd)
 let i_vdd33 = i(vdd33)
-let i_pair = (@n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[ids] + @n.xdut.xota.xpair.xm1b.nsg13_lv_pmos[ids]) / 2
+let i_pair = i(vpair) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata sequencing.dat well rail33 idd i_vdd33 i_pair
