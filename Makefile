@@ -28,6 +28,14 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl"; tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+.PHONY: layout-rules layout-png
+
+layout-rules: layout
+	python3 layout/rule_margins.py $(LAYOUTS:%=build/layout/%.gds)
+
+layout-png: layout
+	python3 layout/render.py $(LAYOUTS:%=build/layout/%.gds) --out doc
+
 sim-sine: netlist
 	signoff sim signoff/laota.toml sine --corner tt
 
