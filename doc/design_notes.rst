@@ -952,6 +952,86 @@ Lower clamp set by the resistor corner at slow_cold_bcs
    clamp's is (for example a drop proportional to vdd33 - VDD), and it is listed as open.
    The same spread moves the upper clamp at fast_hot_wcs to +0.37 V, 0.05 V below fast_hot.
 
+Kit rule margins
+----------------
+
+``make layout-rules`` measures two kit rules on the drawn core with our own KLayout script
+(layout/rule_margins.py), beside the kit's DRC. It prints each figure as ``cell.name = value``,
+then PASS or FAIL per cell and for the run, and exits non-zero on a failure or on a file that is
+missing or cannot be read. The layers are those of the SG13G2 KLayout layer table, and the
+derivations follow the kit's DRC deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - GDS
+     - use
+   * - Activ.drawing
+     - 1/0
+     - active area
+   * - pSD.drawing
+     - 14/0
+     - P+ implant, so a tie is Activ and pSD
+   * - nSD.block
+     - 7/21
+     - left out of N+, which is Activ without pSD
+   * - NWell.drawing, PWell.block
+     - 31/0, 46/21
+     - removed from the chip extent to give the p-well
+   * - DigiSub.drawing
+     - 60/0
+     - its 1 nm edge is removed from the p-well
+   * - Metal1 to Metal5
+     - 8/0, 10/0, 30/0, 50/0, 67/0
+     - wide-line spacing
+   * - TopMetal2.drawing, IND.drawing
+     - 134/0, 27/0
+     - wide-line spacing, inductors left out of the wide lines
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rule
+     - limit
+   * - lu_b_max_um
+     - LU.b, any part of N+ Activ in the p-well to the nearest tie
+     - at most 20 um
+   * - m1_e_space_um
+     - Metal1 wider than 0.3 um, run above 1 um
+     - at least 0.22 um
+   * - m2_e_space_um to m5_e_space_um
+     - Metal2 to Metal5 wider than 0.39 um, run above 1 um
+     - at least 0.24 um
+   * - m1_f_space_um to m5_f_space_um
+     - Metal1 to Metal5 wider than 10 um, run above 10 um
+     - at least 0.6 um
+   * - tm2_br_space_um
+     - TopMetal2 wider than 5 um, run above 50 um
+     - at least 5 um
+
+Each figure comes with its rule and margin (``_rule_um``, ``_margin_um``), and a positive margin
+passes.
+
+- LU.b is found by bisection on the distance at which the ties, dilated by a 128-sided polygon
+  inscribed in a circle, cover every N+ area. It is Euclidean and slightly pessimistic, and it
+  stops within 5 nm. The kit's deck flags an N+ shape only when no part of it comes within 20 um
+  of a tie, so a long N+ strip can pass there and fail here.
+- A cell with ties but no N+ in the p-well (the pMOS-only pair can be one) prints that LU.b has
+  nothing to measure and is not failed. A cell with neither fails.
+- Wide lines are found as in the kit's deck, by shrinking and regrowing by half the width, and
+  are checked against every shape on the same layer over a run above the rule's. The smallest
+  space is searched out to five times the rule, and a wider space is printed as a finding
+  without a figure. The kit runs TM2.bR only among its recommended rules.
+- A class with no wide line prints that finding instead of a figure.
+
+The script has not yet run on the drawn cells. Its tests draw their own cases in a temporary
+folder and also compare the layer numbers and rule values with the kit's own tables.
+
+``make layout-png`` writes doc/laota_pair.png and doc/laota_ea.png, 800 px wide, with the kit's
+layer properties, and fails on a picture above 200 kB.
+
 Open
 ----
 
