@@ -966,3 +966,122 @@ Open
   state.
 - The lower clamp's level follows the resistor corner (see Crossings).
 - The stretch noise row is out of reach (see Input noise attempt).
+
+Drawn pair
+----------
+
+The main pair and the replica are one array of fourteen sg13_lv_pmos units of 1.96/5.6 um from
+the kit's Magic generator, in two rows of seven at a 7.4 um pitch. Every unit has its drain at
+the left and its source at the right. The layout is built by ``make build/layout/laota_pair.gds``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - columns 0 to 6
+   * - upper
+     - dummy, A, B, Ra, B, A, dummy
+   * - lower
+     - dummy, B, A, Rb, A, B, dummy
+
+A (M1a) and B (M1b) share their centroid with the replica at the array's centre. Each has two
+units beside a dummy and two inside, one pair of each in each row, so the row edges load A and B
+alike and we added no dummy rows. The dummies have gate, source and drain tied to the well by a
+Metal1 frame, and LVS drops them.
+
+The upper row takes its gates up and its sources and drains down, the lower row the reverse.
+Each terminal rises on a Metal2 stub to a Metal3 track that spans the whole array. The two
+tracks of one net are joined by a Metal2 column outside the tap ring, with A's nets on the left
+and B's mirrored on the right (vsp on both sides). The track order swaps d1a with d1b and sum_n
+with sum_p from row to row, so that A's and B's stubs have the same lengths and cross the same
+tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel
+     - tracks, top to bottom
+   * - above the upper row
+     - gr_n, sum_p, sum_n
+   * - between the rows
+     - vsp, d1a, d1b, rd, vsr, rd, d1a, d1b, vsp
+   * - below the lower row
+     - sum_p, sum_n, gr_p
+
+An n-well tap ring on well (0.5 um of n+ active, one contact row and Metal1) surrounds the units
+at 1 um, inside one n-well of 55.1 x 15.8 um. Mswr (1.0/0.13 um) sits at the right end of the vsr
+track in its own n-well on vdd with its own tap, 2.1 um from the shared well, where NW.b1 asks for
+1.8 um. A substrate-tie ring on vss encloses both wells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - label
+   * - well, vss
+     - Metal1 of the tap ring and of the substrate-tie ring, left side
+   * - vdd, enb
+     - Metal1 of Mswr's tap and of its gate contact
+   * - vsp, d1a, sum_n
+     - Metal2 joins on the left
+   * - d1b, sum_p
+     - Metal2 joins on the right
+   * - gr_n, gr_p
+     - Metal3 tracks, left end
+   * - rd
+     - Metal3 track, right end
+
+``signoff run signoff/laota_core.toml --only drc,lvs,pex`` on the extracted layout finds no DRC
+error and an LVS match of 5 devices and 12 ports. The cell is 63.96 x 18.26 um (1167.9 um^2).
+The capacitances below are the sums of every capacitor on a net in the pex netlist of that run,
+which is wiring only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted capacitance
+   * - well
+     - 39.25 fF
+   * - vsp
+     - 26.95 fF
+   * - d1a
+     - 38.63 fF
+   * - d1b
+     - 38.63 fF
+   * - sum_n
+     - 41.56 fF
+   * - sum_p
+     - 41.52 fF
+   * - gr_n, gr_p
+     - 14.03 fF each
+
+d1a and d1b match exactly and have the same neighbours: 17.28 fF to each other, 9.64 fF to vsp,
+8.62 fF to rd, 1.51 fF to the well and 1.10 fF to their own gate net. sum_n and sum_p differ by
+0.04 fF (0.1%), which comes from the switch's wiring at the right end. In the amplifier gr_n is
+sum_n and gr_p is sum_p, so each summing node carries about 55 fF of the pair's wiring.
+
+The well's 39.25 fF is wiring alone. Magic's extraction rules for IHP leave the n-well junction
+to a diode model and extract none, so the junction of the 870.6 um^2, 141.8 um n-well to the
+substrate is missing from the netlist. With the zero-bias coefficients of the kit's only n-well
+to substrate diode, the outer junction of its isolation box (70.1 aF/um^2 and 471 aF/um), it is
+128 fF, and less at the well's reverse bias. A well-loop bench on the extracted netlist has to
+add it.
+
+Switch gate pad under the Metal1 area rule
+------------------------------------------
+
+The generator's lower gate contact on the 1.0/0.13 um switch carries a Metal1 pad of
+0.26 x 0.16 um (0.042 um^2), and the kit's deck flagged it under M1.d (0.09 um^2) in
+``signoff run signoff/laota_core.toml --only drc,lvs,pex``. Metal1 is now extended 0.2 um below
+the pad in the top cell.
+
+Unequal drain neighbours in the first draw
+------------------------------------------
+
+The first draw had a single rd track between the two halves of the middle channel, so d1b ran
+beside rd and d1a beside vsr over the whole array. ``signoff extract signoff/laota_core.toml
+laota_pair`` on that layout gave 8.61 fF from d1b to rd and 8.78 fF from d1a to vsr. The totals
+matched, but a step on rd reached d1b alone. rd now runs on both sides of vsr and the replica's
+drain stubs join across vsr, so both drains have rd as a neighbour (8.62 fF each). The cell grew
+by 0.5 um.

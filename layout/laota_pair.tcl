@@ -45,17 +45,21 @@ set unit [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.96 l 5.6 nf 1 guard 0
 set switch [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.0 l 0.13 nf 1 guard 0 viagate 0 doports 0]
 
 set pitch 7.4
-set row_y {7.0 0.0}
+set row_y {7.5 0.0}
 set row_units {{D A B Ra B A D} {D B A Rb A B D}}
 set nets {A {d1a sum_n vsp} B {d1b sum_p vsp} Ra {rd gr_n vsr} Rb {rd gr_p vsr}}
 
 # Tracks on Metal3. Row 1 reaches its gates above and its sources and drains below, row 2 the
 # reverse. d1a and d1b, and sum_n and sum_p, swap their order from row to row, so A and B
-# see the same stub lengths and crossings.
+# see the same stub lengths and crossings. rd runs on both sides of vsr, so d1a and d1b also
+# have the same neighbours.
 set track {
-    0 {sum_n 10.1 sum_p 10.6 gr_n 11.1 vsp 6.6 d1a 6.1 d1b 5.6 rd 5.1 vsr 4.6}
-    1 {sum_p -0.4 sum_n -0.9 gr_p -1.4 vsp 3.1 d1b 3.6 d1a 4.1 rd 5.1 vsr 4.6}
+    0 {gr_n 11.6 sum_p 11.1 sum_n 10.6 vsp 7.1 d1a 6.6 d1b 6.1 rd 5.6 vsr 5.1}
+    1 {vsr 5.1 rd 4.6 d1a 4.1 d1b 3.6 vsp 3.1 sum_p -0.4 sum_n -0.9 gr_p -1.4}
 }
+
+# Joins are Metal2 columns outside the tap ring, A's on the left and B's mirrored on the right
+set join {vsp -2.4 vsp 53.7 d1a -2.9 d1b 54.2 sum_n -3.4 sum_p 54.7}
 
 set x_left -3.7
 set x_right 55.0
@@ -108,16 +112,28 @@ for {set row 0} {$row < 2} {incr row} {
     }
 }
 
+# The replica's drain stubs meet across the vsr track
+vwire m2 [expr {3 * $pitch + 0.46}] 4.6 5.6
+
 # TRACKS AND JOINS
-# Joins are Metal2 columns outside the tap ring, A's on the left and B's mirrored on the right
 
-foreach y {10.1 10.6 11.1 6.6 6.1 5.6 5.1 3.6 4.1 3.1 -0.4 -0.9 -1.4} {
-    hwire m3 $y $x_left $x_right
+set track_list [concat [dict get $track 0] [dict get $track 1]]
+foreach {net y} $track_list {
+    if {$net eq "vsr"} {
+        hwire m3 $y $x_left 56.2
+    } else {
+        hwire m3 $y $x_left $x_right
+    }
 }
-hwire m3 4.6 $x_left 56.2
 
-foreach {x ys} {-2.4 {6.6 3.1} 53.7 {6.6 3.1} -2.9 {6.1 4.1} 54.2 {5.6 3.6} -3.4 {10.1 -0.9} 54.7 {10.6 -0.4}} {
-    vwire m2 $x [expr {[lindex $ys 0] + 0.145}] [expr {[lindex $ys 1] - 0.145}]
+foreach {net x} $join {
+    set ys {}
+    foreach {name y} $track_list {
+        if {$name eq $net} {
+            lappend ys $y
+        }
+    }
+    vwire m2 $x [expr {[tcl::mathfunc::max {*}$ys] + 0.145}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
     foreach y $ys {
         via via2 m2 m3 $x $y
     }
@@ -127,38 +143,39 @@ foreach {x ys} {-2.4 {6.6 3.1} 53.7 {6.6 3.1} -2.9 {6.1 4.1} 54.2 {5.6 3.6} -3.4
 # In its own n-well on vdd, at the height of the vsr track
 
 set x_switch 55.6
-set y_switch 3.73
+set y_switch 4.23
 box values ${x_switch}um ${y_switch}um ${x_switch}um ${y_switch}um
 getcell $switch
 identify Mswr
-via via2 m2 m3 [expr {$x_switch + 0.46}] 4.6
+via via2 m2 m3 [expr {$x_switch + 0.46}] 5.1
 rect nwell [expr {$x_switch - 0.3}] [expr {$y_switch - 0.3}] [expr {$x_switch + 2.3}] [expr {$y_switch + 2.04}]
 rect nsd [expr {$x_switch + 1.6}] [expr {$y_switch + 0.37}] [expr {$x_switch + 1.96}] [expr {$y_switch + 1.37}]
 rect nsc [expr {$x_switch + 1.7}] [expr {$y_switch + 0.5}] [expr {$x_switch + 1.86}] [expr {$y_switch + 1.24}]
 rect m1 [expr {$x_switch + 0.82}] [expr {$y_switch + 0.44}] [expr {$x_switch + 1.91}] [expr {$y_switch + 1.3}]
 rect m1 [expr {$x_switch + 0.585}] [expr {$y_switch + 1.51}] [expr {$x_switch + 0.845}] [expr {$y_switch + 2.2}]
+# The generator's lower gate pad alone is under the Metal1 area rule (M1.d)
 rect m1 [expr {$x_switch + 0.585}] [expr {$y_switch - 0.2}] [expr {$x_switch + 0.845}] [expr {$y_switch + 0.23}]
 
 # WELL AND RINGS
 
-rect nwell -1.9 -2.8 53.2 12.5
-ring nsd nsc -1.5 -2.4 52.8 12.1
-ring psd psc -4.8 -4.0 59.1 13.7
+rect nwell -1.9 -2.8 53.2 13.0
+ring nsd nsc -1.5 -2.4 52.8 12.6
+ring psd psc -4.8 -4.0 59.1 14.2
 
 # PORTS
 
 pin vdd m1 [expr {$x_switch + 1.4}] [expr {$y_switch + 0.87}]
 pin enb m1 [expr {$x_switch + 0.715}] [expr {$y_switch + 2.0}]
-pin vsp m2 -2.4 4.85
+pin vsp m2 -2.4 5.1
 pin d1a m2 -2.9 5.1
-pin d1b m2 54.2 4.6
+pin d1b m2 54.2 4.85
 pin sum_n m2 -3.4 8.0
 pin sum_p m2 54.7 8.0
-pin gr_n m3 -3.6 11.1
+pin gr_n m3 -3.6 11.6
 pin gr_p m3 -3.6 -1.4
-pin rd m3 54.9 5.1
-pin well m1 -1.4 4.85
-pin vss m1 -4.7 4.85
+pin rd m3 54.9 5.6
+pin well m1 -1.4 5.1
+pin vss m1 -4.7 5.1
 
 select top cell
 gds write laota_pair
