@@ -28,6 +28,15 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl"; tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+# Magic writes rhigh without nSD and EXTBlock, so a fix-up adds them to its GDS
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+build/layout/laota_ea.gds: layout/laota_ea.tcl layout/laota_ea_marks.py
+	@mkdir -p build/layout/laota_ea
+	cd build/layout/laota_ea && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/laota_ea.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/laota_ea_marks.py build/layout/laota_ea/laota_ea.gds $@
+
 sim-sine: netlist
 	signoff sim signoff/laota.toml sine --corner tt
 
