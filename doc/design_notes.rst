@@ -966,3 +966,188 @@ Open
   state.
 - The lower clamp's level follows the resistor corner (see Crossings).
 - The stretch noise row is out of reach (see Input noise attempt).
+
+Drawn error amplifier
+---------------------
+
+The error amplifier and its clamps (laota_ea) are drawn by a Magic script, layout/laota_ea.tcl,
+which places the kit's own device and rhigh generators and paints every wire. ``make
+build/layout/laota_ea.gds`` runs it and then layout/laota_ea_marks.py, which adds the nSD and
+EXTBlock layers that Magic leaves off rhigh. The cell is 87.5 um by 70.0 um inside its vss
+substrate ring.
+
+Floorplan
+~~~~~~~~~
+
+From the bottom up the cell holds the resistor array, a routing channel, a band of nMOS, a
+second channel and the pMOS wells. The thin-oxide nMOS sit on the left of their band and the
+thick-oxide nMOS on the right, more than 6 um apart, so Magic's ThickGateOx marker covers whole
+groups and no edge of it crosses a device. Metal1 stays inside the devices, Metal2 runs
+vertically and Metal3 horizontally in the channels. Metal4 carries vdd, vdd33 and vhi from the
+resistor channel over the nMOS band.
+
+Matched devices are drawn as equal units in one column, with their gate strips joined in Metal1.
+Parallel units merge in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - unit W/L (um)
+     - units, bottom to top
+   * - Mcl, Mlo (lv)
+     - 2 / 4
+     - Mcl Mcl Mlo Mcl Mcl
+   * - Mrd, Mrc (lv)
+     - 1 / 16
+     - Mrd Mrd Mrc Mrd Mrd
+   * - Mpd, Mur, Mub (lv)
+     - 0.15 / 16
+     - Mpd Mur Mub Mpd, above Ms and Mls (0.5 / 8)
+   * - Mrcc, Msc, Musc (hv)
+     - 1 / 1
+     - one column with the gates on vdd
+   * - Mum, Muk (hv)
+     - 0.5 / 0.45
+     - two columns, six Muk on each side of Mum in the first and six Muk in the second
+   * - Mbn, Mue (hv)
+     - 0.3 and 2 / 0.45
+     - one column with the gates on vdd33
+   * - Mp1, Mp2 (hv)
+     - 2 / 8
+     - Mp1 Mp2 Mp2 Mp1, above Mp3
+   * - Mud, Muf, Mlf (hv)
+     - 0.5 / 4 (Mlf 0.25 / 4)
+     - Mlf Mud Muf Muf Mud
+
+Wells
+~~~~~
+
+Every pMOS body net has one n-well with its own tap in thick-oxide N+ diffusion, and every nMOS
+body is the substrate. The wells are 1.8 um apart and enclose their taps by 0.62 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - well net
+     - devices
+     - taps
+   * - vdd33
+     - Mp1, Mp2, Mp3
+     - one beside the mirror, one under Mp3
+   * - pd1
+     - Mp1c
+     - beside its source
+   * - x1
+     - Mp2c
+     - beside its source
+   * - ea_out
+     - Mblk, Mtie
+     - between the two drains
+   * - vdd
+     - Mbp
+     - beside its source
+   * - vhi
+     - Mud, Muf, Mlf
+     - beside the column
+
+Substrate ties run between the nMOS columns as well as in the ring, so that no N+ diffusion is
+more than 20 um from a tie.
+
+Resistor array
+~~~~~~~~~~~~~~
+
+All three resistors are straight rhigh segments of 0.5 um width at a pitch of 0.98 um, joined in
+series on metal. Rut and Rub share one segment length of 17.59 um. Rub's 17 segments are spread
+evenly among Rut's 60 and are placed symmetrically about the middle of the group, so the ratio
+that sets the upper clamp tracks across the array. Rld is eight segments of 18.34 um at the left
+end. A dummy segment on vss closes each end of the array, and LVS drops it as shorted. The Rut
+and Rub links run on their own Metal3 tracks above and below the array. Rld's links are Metal1
+between neighbouring heads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - schematic l (um)
+     - drawn
+     - l seen by LVS (um)
+   * - Rut
+     - 1053.9
+     - 60 x 17.59
+     - 1055.40
+   * - Rub
+     - 299.0
+     - 17 x 17.59
+     - 299.03
+   * - Rld
+     - 146.7
+     - 8 x 18.34
+     - 146.72
+
+The drawn ratio Rut/Rub is 3.529 against 3.525, which moves the upper reference about 0.5 mV
+lower for vdd33 - VDD = 2.1 V. Note that each segment brings its own two contact heads, while
+the schematic device has one pair. The extracted resistors are therefore slightly larger than
+the schematic's, by the same fraction for Rut and Rub.
+
+Figures
+~~~~~~~
+
+Figures from the extracted layout, by ``signoff run signoff/laota_core.toml --only drc,lvs,pex``
+after ``make build/layout/laota_ea.gds``. The capacitance of a net is the sum of the wiring
+capacitors on it in build/extracted/laota_ea.spice, written by ``signoff extract
+signoff/laota_core.toml laota_ea``. The resistor lengths above are the series sums in that
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - KLayout DRC
+     - no violation
+   * - LVS
+     - 30 devices and 7 ports match
+   * - laota_ea.area_um2 (bounding box, with the implant overhang)
+     - 6134.5
+   * - laota_ea.wiring_fF (all wiring capacitance)
+     - 405.1 fF
+   * - ea_out
+     - 24.7 fF, of which 6.6 fF to vdd33, 4.9 fF to vss, 2.9 fF to blk and 2.6 fF to vgp
+   * - rd
+     - 21.5 fF, of which 18.7 fF to vss
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mp3 beyond the latch-up distance
+   The 40 um channel of Mp3 left P+ diffusion more than 20 um from the vdd33 well's only tap
+   (LU.a). A second tap runs under Mp3 and is tied to vdd33 through the Mbp gate line that
+   passes over it.
+
+Gaps in the rhigh marks
+   nSD and EXTBlock copied segment by segment left 0.12 um gaps, below the 0.31 um EXTBlock space
+   (EXTB.b). The fix-up now covers the array's merged pSD, which is what the kit's multi-stripe
+   rhigh does.
+
+Short gate strips below the Metal1 area
+   Without gate vias the generator's unused gate strip on a 0.45 um gate has 0.066 um^2 of
+   Metal1, below the 0.09 um^2 minimum (M1.d). The script widens the unused end strips of every
+   gate shorter than 0.8 um.
+
+Tap enclosure in thick oxide
+   A well enclosure of 0.6 um around the vdd33 side tap failed NW.e1, which asks 0.62 um for an
+   N+ tie inside ThickGateOx.
+
+Muf drain left open
+   The dn spine in the vhi well started at the lower Muf unit and ran down, so the upper unit's
+   drain had no metal. LVS showed it as a twelfth pMOS. Every spine that leaves a column now
+   starts at the unit farthest from its channel.
+
+Open
+~~~~
+
+- The core bench that simulates the extracted netlist does not exist yet, so no loop or clamp
+  figure has been taken from the drawn cell.
+- The right-hand third of the nMOS and pMOS bands is empty, because the width is set by the
+  resistor array. About 1000 um^2 could be saved by folding the array into two rows.

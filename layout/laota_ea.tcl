@@ -1,5 +1,7 @@
 drc off
 load laota_ea
+set width 87.5
+set height 70.0
 
 # HELPERS
 
@@ -138,15 +140,18 @@ for {set k 0} {$k < 17} {incr k} {lappend rub [expr {int(($k+0.5)*77/17.0)}]}
 for {set j 0} {$j < 77} {incr j} {lappend seq [expr {$j in $rub ? "rub" : "rut"}]}
 lappend seq dummy
 
+proc hx {i} {expr {1.6 + $i*$::pitch}}
+proc hy {i end} {expr {$::yr + $end*$::head($i)}}
+
 set chain(rut) {}; set chain(rub) {}; set chain(rld) {}
 set i 0
 foreach kind $seq {
-    set x [expr {1.6 + $i*$pitch}]
+    set x [hx $i]
     set l [expr {$kind eq "rld" || $i == 0 ? $ul : $ua}]
     place rhigh r$i $x $yr w 0.5 l $l nx 1 bar 0 guard 0 vias 0
     set head($i) [expr {$l/2.0 + 0.24}]
     if {$kind eq "dummy"} {
-        set ring [expr {$i == 0 ? 0.3 : 87.2}]
+        set ring [expr {$i == 0 ? 0.3 : $width - 0.3}]
         foreach end {-1 1} {
             set y [expr {$yr + $end*$head($i)}]
             rect m1 $ring [expr {$y-0.145}] $x [expr {$y+0.145}]
@@ -159,8 +164,6 @@ foreach kind $seq {
 
 # Series links alternate ends. Rut and Rub links run on M3 tracks above and below the
 # array, Rld links are M1 between neighbouring heads.
-proc hx {i} {expr {1.6 + $i*$::pitch}}
-proc hy {i end} {expr {$::yr + $end*$::head($i)}}
 foreach {kind first outer} {rut 1 0.0 rub -1 0.6} {
     set end [expr {-$first}]
     set ids $chain($kind)
@@ -350,8 +353,6 @@ spine dn c1 51.07 63.625
 spine vgn c1 51.67 59.37
 
 # SUBSTRATE RING
-set width 87.5
-set height 70.0
 foreach {x1 y1 x2 y2} [list 0 0 $width 0.6 0 [expr {$height-0.6}] $width $height \
                            0 0 0.6 $height [expr {$width-0.6}] 0 $width $height] {
     tap psd psc $x1 $y1 $x2 $y2
