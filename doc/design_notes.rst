@@ -981,8 +981,8 @@ Floorplan
 
 From the bottom up the cell holds the resistor array, a routing channel, a band of nMOS, a
 second channel and the pMOS wells. The thin-oxide nMOS sit on the left of their band and the
-thick-oxide nMOS on the right, more than 6 um apart, so Magic's ThickGateOx marker covers whole
-groups and no edge of it crosses a device. Metal1 stays inside the devices, Metal2 runs
+thick-oxide nMOS on the right, more than 6 um apart, so the ThickGateOx marker that Magic grows
+around each thick-oxide device never reaches a thin-oxide one. Metal1 stays inside the devices, Metal2 runs
 vertically and Metal3 horizontally in the channels. Metal4 carries vdd, vdd33 and vhi from the
 resistor channel over the nMOS band.
 
@@ -1009,7 +1009,7 @@ Parallel units merge in LVS.
      - one column with the gates on vdd
    * - Mum, Muk (hv)
      - 0.5 / 0.45
-     - two columns, six Muk on each side of Mum in the first and six Muk in the second
+     - two columns, three Muk on each side of Mum in the first and six Muk in the second
    * - Mbn, Mue (hv)
      - 0.3 and 2 / 0.45
      - one column with the gates on vdd33
@@ -1149,5 +1149,5 @@ Open
 
 - The core bench that simulates the extracted netlist does not exist yet, so no loop or clamp
   figure has been taken from the drawn cell.
-- The right-hand third of the nMOS and pMOS bands is empty, because the width is set by the
-  resistor array. About 1000 um^2 could be saved by folding the array into two rows.
+- The right-hand part of the nMOS and pMOS bands is empty, because the resistor array sets the
+  width of the cell.
