@@ -45,9 +45,9 @@ proc place {cell name x y args} {
     select clear
 }
 
-# Units stacked upwards from base, each {name w left_net right_net}; ends maps a net to
-# {x via}: the M1 tail of each source and drain runs out to x, with a via there for a spine.
-# Facing gate strips are joined in M1 and one tab takes the gate out.
+# Units are stacked upwards from base, each as {name w left_net right_net}. ends maps a net to
+# {x via}, and the M1 tail of each source and drain runs out to that x, with a via there for a
+# spine. Facing gate strips are joined in M1 and one tab takes the gate out.
 proc stack {type l x base units ends {tab top} {tabx {}}} {
     set gx [expr {$l/2.0 - 0.02}]
     set y $base
