@@ -3,6 +3,9 @@ LAOTA input noise referred to in_p and in_n
 .include ../spice/laota_ota.spice
 .include ../spice/laota.spice
 
+* KLU breaks .noise, so this deck keeps the Sparse solver.
+.options sparse
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -35,16 +38,6 @@ set wr_vecnames
 
 * OPERATING POINT
 op
-* The schematic's devices by name. An extracted netlist names them otherwise, so each figure
-* prints only where its devices are found.
-if length(@n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[gm]) > 0
-  let gm1_us = @n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[gm] * 1e6
-  let gmb1_us = @n.xdut.xota.xpair.xm1a.nsg13_lv_pmos[gmb] * 1e6
-  let body_factor = gmb1_us / gm1_us
-  echo "gm1_us = $&gm1_us"
-  echo "gmb1_us = $&gmb1_us"
-  echo "body_factor = $&body_factor"
-end
 let gm2_us = @n.xdut.xota.xload.xm2a.nsg13_lv_nmos[gm] * 1e6
 let gm5_us = @n.xdut.xota.xstage2.xm5a.nsg13_lv_nmos[gm] * 1e6
 echo "gm2_us = $&gm2_us"

@@ -64,24 +64,9 @@ let pair_op = i(vpair)
 wrdata startup_op.dat idd_op idd33_op pair_op
 
 * VDD33 BRANCHES
-* The schematic's devices on vdd33, by name. An extracted netlist names them otherwise, so each
-* prints only where it is found, and i33_named_pct gives the share of the total that was found.
+* The bias cell's devices on vdd33, by name. The error amplifier is extracted and its devices are
+* renamed, so i33_named_pct gives the share of the total that these branches carry.
 setplot const
-if length(@n.xota.xea.xmp1.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xea.xmp1.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_copy_diode_ua = $&branch"
-end
-if length(@n.xota.xea.xmp2.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xea.xmp2.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_copy_out_ua = $&branch"
-end
-if length(@n.xota.xea.xmp3.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xea.xmp3.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_clamp_bias_ua = $&branch"
-end
 if length(@n.xota.xbias.xmpa.nsg13_hv_pmos[ids]) > 0
   let branch = @n.xota.xbias.xmpa.nsg13_hv_pmos[ids] * 1e6
   let const.named = named + branch

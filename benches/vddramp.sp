@@ -2,6 +2,10 @@ LAOTA vdd ramp with en tied high and vdd33 present
 
 .include ../spice/laota_ota.spice
 
+* With vdd at 0 V the operating point needs ngspice's transient fallback, which stops on a
+* singular matrix under KLU, so this deck keeps the Sparse solver.
+.options sparse
+
 * SUPPLIES
 * vdd ramps from 0 V to its corner value in 10 us, starting at 1 us. vdd33 is up throughout.
 Vdd vdd 0 PWL(0 0 1u 0 11u {vdd})

@@ -32,7 +32,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=c1}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {HV PMOS MIRROR ON VDD33} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mp1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=Mp1 l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {diode, 32 um2 for the mirror's share of the pair-current mismatch} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vdd33}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=pd1}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 310 0 1 {name=l17 lab=pd1}
 C {lab_pin.sym} -20 340 0 0 {name=l18 lab=pd2}
 C {lab_pin.sym} 20 370 0 1 {name=l19 lab=pd2}
 C {lab_pin.sym} 20 340 0 1 {name=l20 lab=pd1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=Mp2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=Mp2 l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1:1, sources 0.5 uA into the well, matches Mp1} 240 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l21 lab=vdd33}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=pd1}
@@ -96,12 +96,12 @@ C {lab_pin.sym} 680 660 0 0 {name=l50 lab=en33}
 C {lab_pin.sym} 720 690 0 1 {name=l51 lab=ea_out}
 C {lab_pin.sym} 720 660 0 1 {name=l52 lab=ea_out}
 T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1053.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.01 MOhm, with Rub sets vhi near VDD + 0.24 (vdd33 - VDD)} 20 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1073.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.17 MOhm, with Rub sets vhi near VDD + 0.21 (vdd33 - VDD); 61 drawn segments} 20 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 970 0 0 {name=l101 lab=vdd33}
 C {lab_pin.sym} 0 1030 0 0 {name=l102 lab=vhi}
-C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rub w=0.5e-6 l=299.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.99 MOhm; 0.53 uA from vdd33 keeps the reference load shift small} 20 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rub w=0.5e-6 l=281.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.83 MOhm, 16 segments interleaved with Rut; 0.53 uA from vdd33 keeps the reference load shift small} 20 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1110 0 0 {name=l103 lab=vhi}
 C {lab_pin.sym} 0 1170 0 0 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=Mp3 l=40u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 320 970 0 1 {name=l105 lab=vdd33}
 C {lab_pin.sym} 280 1000 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 320 1030 0 1 {name=l107 lab=pb}
 C {lab_pin.sym} 320 1000 0 1 {name=l108 lab=vdd33}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mpd l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mpd l=16u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {diode of the clamp bias} 340 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1110 0 1 {name=l109 lab=pb}
 C {lab_pin.sym} 280 1140 0 0 {name=l110 lab=pb}
@@ -128,14 +128,14 @@ C {lab_pin.sym} 620 1110 0 1 {name=l117 lab=vgp}
 C {lab_pin.sym} 580 1140 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 620 1170 0 1 {name=l119 lab=su}
 C {lab_pin.sym} 620 1140 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mud l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mud l=4u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reference diode, matched to Muf} 640 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 970 0 1 {name=l121 lab=vhi}
 C {lab_pin.sym} 580 1000 0 0 {name=l122 lab=vgp}
 C {lab_pin.sym} 620 1030 0 1 {name=l123 lab=vgp}
 C {lab_pin.sym} 620 1000 0 1 {name=l124 lab=vhi}
 T {UPPER CLAMP} 900 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Muf l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Muf l=4u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {follower from the well, same size and current as Mud; body on vhi so it leaks less below the knee} 940 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 970 0 1 {name=l125 lab=ea_out}
 C {lab_pin.sym} 880 1000 0 0 {name=l126 lab=vgp}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1220 1250 0 1 {name=l133 lab=dn}
 C {lab_pin.sym} 1180 1280 0 0 {name=l134 lab=dn}
 C {lab_pin.sym} 1220 1310 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 1280 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Muk l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Muk l=0.45u w=6u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {12 times the excess over the threshold, pulls the well down} 1540 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1250 0 1 {name=l137 lab=uk}
 C {lab_pin.sym} 1480 1280 0 0 {name=l138 lab=dn}
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=vdd33}
 C {lab_pin.sym} 1520 1170 0 1 {name=l143 lab=uk}
 C {lab_pin.sym} 1520 1140 0 1 {name=l144 lab=vss}
 T {LOWER CLAMP} 0 1440 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1500 0 0 {name=Rld w=0.5e-6 l=146.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.46 MOhm, drop of one bias unit below VDD, 22 mV above -0.35 V at slow_cold for mismatch} 20 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1500 0 0 {name=Rld w=0.5e-6 l=129.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.39 MOhm, drop of one bias unit below VDD; eight drawn segments, so the clamp sits about 20 mV above -0.35 V at slow_cold with the drawn Mcl units} 20 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1470 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 0 1530 0 0 {name=l146 lab=vlo}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=Mls l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 320 1630 0 1 {name=l155 lab=vgn}
 C {lab_pin.sym} 280 1660 0 0 {name=l156 lab=vgn}
 C {lab_pin.sym} 320 1690 0 1 {name=l157 lab=vlo}
 C {lab_pin.sym} 320 1660 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1660 0 0 {name=Mcl l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1660 0 0 {name=Mcl l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower from vdd into the well} 640 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1630 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 580 1660 0 0 {name=l160 lab=vgn}

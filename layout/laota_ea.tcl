@@ -127,16 +127,16 @@ proc riser {net x y1 y2 channels} {
 }
 
 # RESISTOR ARRAY
-# Rut (60) and Rub (17) are 17.59 um segments interleaved with Rub spread evenly, Rld is
-# eight 18.34 um segments at the left end, and a dummy on vss closes each end.
+# Rut (61) and Rub (16) are 17.59 um segments interleaved with Rub spread evenly, Rld is
+# eight 16.2 um segments at the left end, and a dummy on vss closes each end.
 set yr 12.3
 set pitch 0.98
 set ua 17.59
-set ul 18.34
+set ul 16.2
 set seq [list dummy]
 for {set i 0} {$i < 8} {incr i} {lappend seq rld}
 set rub {}
-for {set k 0} {$k < 17} {incr k} {lappend rub [expr {int(($k+0.5)*77/17.0)}]}
+for {set k 0} {$k < 16} {incr k} {lappend rub [expr {int(($k+0.5)*77/16.0)}]}
 for {set j 0} {$j < 77} {incr j} {lappend seq [expr {$j in $rub ? "rub" : "rut"}]}
 lappend seq dummy
 
@@ -164,7 +164,7 @@ foreach kind $seq {
 
 # Series links alternate ends. Rut and Rub links run on M3 tracks above and below the
 # array, Rld links are M1 between neighbouring heads.
-foreach {kind first outer} {rut 1 0.0 rub -1 0.6} {
+foreach {kind first outer} {rut 1 0.0 rub 1 0.6} {
     set end [expr {-$first}]
     set ids $chain($kind)
     for {set n 0} {$n < [llength $ids] - 1} {incr n} {
@@ -187,14 +187,23 @@ for {set n 0} {$n < 7} {incr n} {
 }
 
 # terminals
-foreach {net k end} [list vdd33 [lindex $chain(rut) 0] 1 vhi [lindex $chain(rut) end] 1 \
+foreach {net k end} [list vdd33 [lindex $chain(rut) 0] 1 \
                          vhi [lindex $chain(rub) end] 1 vdd [lindex $chain(rld) 0] 1 \
                          vlo [lindex $chain(rld) end] 1] {
     via 1 [hx $k] [hy $k $end]
     spine $net c0 [hx $k] [hy $k $end]
 }
-set k [lindex $chain(rub) 0]
+# Rut's odd count leaves its last free end at the bottom, so it rises to vhi on Metal4
+set k [lindex $chain(rut) end]
 set y [hy $k -1]
+via 1 [hx $k] $y
+via 2 [hx $k] $y
+via 3 [hx $k] $y
+pad m2 [hx $k] $y
+pad m3 [hx $k] $y
+riser vhi [hx $k] $y [track c0 vhi] {c0}
+set k [lindex $chain(rub) 0]
+set y [hy $k 1]
 via 1 [hx $k] $y
 via 2 [hx $k] $y
 via 3 [hx $k] $y

@@ -13,10 +13,10 @@ xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
 * INPUT PAIR AND REPLICA
 * The replica gates follow the main pair's gates.
 xpair vdd vsp enb sum_p sum_n sum_p sum_n d1a d1b rd well vss laota_pair
-xpairwell well vss laota_pair_well
 
 * WELL LOOP
 xea vdd vss vdd33 rd bn en33 ea_out laota_ea
+xwells well ea_out vss laota_core_wells
 
 * STAGE 1 LOAD
 xload vss d1a d1b laota_load
@@ -30,8 +30,11 @@ xcmfb vdd vss out_p out_n bn en_i cmfb laota_cmfb
 .ends laota_ota
 
 * N-WELL JUNCTIONS
-* Magic's extraction on this kit leaves out an n-well's junction to the substrate, so each drawn
-* well on the well loop's node carries it here, as the kit's n-well diode at the drawn size.
-.subckt laota_pair_well well vss
-xjunction well vss ddnwpsub w=55.1u l=15.8u
-.ends laota_pair_well
+* Magic's extraction on this kit leaves out an n-well's junction to the substrate, so the drawn
+* wells on the well loop's nodes carry it here, as the kit's n-well diode at the drawn size: the
+* pair's shared well, and the error amplifier's well under Mblk and Mtie. The amplifier's other
+* wells sit on supplies or on nodes whose gate loads are ten times larger.
+.subckt laota_core_wells well ea_out vss
+xpair well vss ddnwpsub w=55.1u l=15.8u
+xea ea_out vss ddnwpsub w=4.73u l=2.24u
+.ends laota_core_wells
