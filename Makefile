@@ -51,8 +51,9 @@ sim-sine: netlist
 test: netlist
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/laota.toml
+	signoff run signoff/laota_core.toml
 
 # The pair device alone at every process, supply, temperature and gate common mode; outside CI.
 JOBS ?= 2

@@ -952,6 +952,55 @@ Lower clamp set by the resistor corner at slow_cold_bcs
    clamp's is (for example a drop proportional to vdd33 - VDD), and it is listed as open.
    The same spread moves the upper clamp at fast_hot_wcs to +0.37 V, 0.05 V below fast_hot.
 
+The same run with the extracted core in the loop (``make crossings``, 2026-12-25, after the drawn
+core went into signoff/laota.toml) gives the same picture. The start-up run at slow_cold_high now
+completes, and slow_cold_bcs again has no well-loop crossing. idd reaches 36.4 uA at fast_hot_wcs,
+where the specification does not hold it (its row is at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, extracted core
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - sine.gain
+     - -4.001
+     - -3.753
+     - -3.751
+     - -3.993
+   * - cm.i_dev_pct (%)
+     - 6.0
+     - 4.8
+     - 48.4
+     - 44.3
+   * - cm.well_lo_v / well_hi_v (V)
+     - -0.249 / +0.091
+     - -0.011 / +0.314
+     - -0.202 / -0.163
+     - +0.267 / +0.374
+   * - stb.pm_sig_deg / pm_cm_deg
+     - 82.9 / 89.7
+     - 79.7 / 91.3
+     - 79.7 / 76.9 (printed, bench fails)
+     - 82.7 / 90.7
+   * - stb.pm_well_deg (points without a crossing)
+     - 82.6 (1)
+     - 80.1 (0)
+     - none (3)
+     - 102.6 (2)
+   * - startup.settle_us
+     - 2.08
+     - 1.09
+     - 0.79
+     - 1.05
+   * - startup.well_low_v / well_peak_v (V)
+     - -0.254 / +0.203
+     - -0.124 / +0.202
+     - -0.231 / +0.089
+     - -0.087 / +0.468
+
 Kit rule margins
 ----------------
 
@@ -1026,26 +1075,14 @@ passes.
   without a figure. The kit runs TM2.bR only among its recommended rules.
 - A class with no wide line prints that finding instead of a figure.
 
-The script has not yet run on the drawn cells. Its tests draw their own cases in a temporary
-folder and also compare the layer numbers and rule values with the kit's own tables.
+Its tests draw their own cases in a temporary folder and also compare the layer numbers and
+rule values with the kit's own tables. On the drawn core (``make layout-rules``) LU.b is 13.83 um
+at worst in laota_ea, and the pair has no N+ outside its wells. The smallest space beside a wide
+Metal1 line is 0.45 um in laota_ea (rule 0.22 um), and no other class of wide line comes within
+its search distance of a neighbour or exists in either cell.
 
 ``make layout-png`` writes doc/laota_pair.png and doc/laota_ea.png, 800 px wide, with the kit's
 layer properties, and fails on a picture above 200 kB.
-
-Open
-----
-
-- The pair-current row misses at slow_cold (36.3%) and fast_hot (38.4%) after three attempts.
-  A width trim of the pair at enable, or a second actuator on the pair's gate common mode, is
-  the path beyond the window.
-- The start-up peak at fast_hot is +0.478 V and the fast power-on peak +0.493 V (bench
-  fastramp), 22 and 7 mV inside the window. The upper clamp's overshoot sets both.
-- With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
-  tie's threshold. It reaches -0.420 V at slow_cold, with vdd near 0.6 V, and -0.345 V at tt
-  (bench fastramp). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
-  state.
-- The lower clamp's level follows the resistor corner (see Crossings).
-- The stretch noise row is out of reach (see Input noise attempt).
 
 Drawn pair
 ----------
@@ -1257,10 +1294,10 @@ Resistor array
 ~~~~~~~~~~~~~~
 
 All three resistors are straight rhigh segments of 0.5 um width at a pitch of 0.98 um, joined in
-series on metal. Rut and Rub share one segment length of 17.59 um. Rub's 17 segments are spread
-evenly among Rut's 60 and are placed symmetrically about the middle of the group, so the ratio
-that sets the upper clamp tracks across the array. Rld is eight segments of 18.34 um at the left
-end. A dummy segment on vss closes each end of the array, and LVS drops it as shorted. The Rut
+series on metal. Rut and Rub share one segment length of 17.59 um. Rub's 16 segments are spread
+evenly among Rut's 61, so the ratio that sets the upper clamp tracks across the array. Rld is
+eight segments of 16.2 um at the left end. Rut's odd count leaves its last free end at the bottom
+of the array, and it rises to vhi on Metal4. A dummy segment on vss closes each end of the array, and LVS drops it as shorted. The Rut
 and Rub links run on their own Metal3 tracks above and below the array. Rld's links are Metal1
 between neighbouring heads.
 
@@ -1272,22 +1309,24 @@ between neighbouring heads.
      - drawn
      - l seen by LVS (um)
    * - Rut
-     - 1053.9
-     - 60 x 17.59
-     - 1055.40
+     - 1073.0
+     - 61 x 17.59
+     - 1072.99
    * - Rub
-     - 299.0
-     - 17 x 17.59
-     - 299.03
+     - 281.4
+     - 16 x 17.59
+     - 281.44
    * - Rld
-     - 146.7
-     - 8 x 18.34
-     - 146.72
+     - 129.6
+     - 8 x 16.2
+     - 129.60
 
-The drawn ratio Rut/Rub is 3.529 against 3.525, which moves the upper reference about 0.5 mV
-lower for vdd33 - VDD = 2.1 V. Note that each segment brings its own two contact heads, while
-the schematic device has one pair. The extracted resistors are therefore slightly larger than
-the schematic's, by the same fraction for Rut and Rub.
+The first draw had 60 and 17 segments of 17.59 um for Rut and Rub and eight of 18.34 um for Rld,
+the schematic's lengths at the time. The extracted core then moved both clamps, and the counts
+and lengths above are the ones that hold the well in its window (see Extracted core in the
+loop). The schematic now carries the drawn lengths. Note that each segment brings its own two
+contact heads (160 Ohm each in the kit's model), while the schematic device has one pair, so the
+extracted resistors are larger by about 0.6%, by the same fraction for Rut and Rub.
 
 Figures
 ~~~~~~~
@@ -1310,7 +1349,7 @@ netlist.
    * - laota_ea.area_um2 (bounding box, with the implant overhang)
      - 6134.5
    * - laota_ea.wiring_fF (all wiring capacitance)
-     - 405.1 fF
+     - 403.0 fF
    * - ea_out
      - 24.7 fF, of which 6.6 fF to vdd33, 4.9 fF to vss, 2.9 fF to blk and 2.6 fF to vgp
    * - rd
@@ -1346,7 +1385,154 @@ Muf drain left open
 Open
 ~~~~
 
-- The core bench that simulates the extracted netlist does not exist yet, so no loop or clamp
-  figure has been taken from the drawn cell.
 - The right-hand part of the nMOS and pMOS bands is empty, because the resistor array sets the
   width of the cell.
+
+Extracted core in the loop
+--------------------------
+
+signoff/laota.toml gives laota_pair and laota_ea their layout keys, so every bench of the
+amplifier simulates the netlists that Magic extracts from the drawn GDS (capacitance only), and
+every other cell its schematic. The cap_cpara wire loads are gone from both schematics. The core
+has its own configuration, signoff/laota_core.toml, with DRC, LVS and bench core (the pair, the
+replica and the error amplifier alone, fed by laota_bias and loaded by laota_load, with the gates
+at the common mode through 10 kOhm).
+
+Well junctions
+~~~~~~~~~~~~~~
+
+Magic's extraction on this kit has no n-well junction, so the extracted pair carries only 39 fF
+of wiring on the well. The shared well is 55.1 um by 15.8 um, which the kit's n-well diode
+(ddnwpsub) puts near 128 fF at 0 V. laota_ota therefore instantiates laota_core_wells, the kit's
+diode at the drawn size of the pair's well and of the error amplifier's well under Mblk and Mtie,
+and bench core does the same. The other wells of the error amplifier sit on supplies, on vhi, or
+on the cascode nodes pd1 and x1, whose gate loads are about ten times their junctions.
+
+Solver
+~~~~~~
+
+The extracted core brings about 1,000 coupling capacitors, which fill in Sparse 1.3's matrix. A
+hand run of bench cm at tt took 120 s with them, 12 s with them left out and 9 s with KLU. Both
+configurations now give ngspice ``klu``. Bench noise keeps Sparse because KLU breaks .noise, and
+bench vddramp keeps it because its operating point at vdd = 0 V needs the transient fallback,
+which stopped on a singular matrix under KLU. A whole ``signoff run signoff/laota.toml`` takes
+about 3 minutes.
+
+Probes by device name
+~~~~~~~~~~~~~~~~~~~~~
+
+Extracted devices are renamed, and ngspice reports an unknown device as an error even behind a
+``length()`` test, which voids the run. Bench sequencing now reads the pair current through a
+0 V source between vsw and vsp, as cm does. Bench noise no longer prints the pair's gm and gmb,
+and bench startup names only the bias cell's vdd33 branches (17.7% of idd33 at tt).
+
+Lower clamp moved by the drawn units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run on the extracted core put the lower clamp 35 to 39 mV lower at every corner, at
+VDD - 0.365 V at slow_cold, outside the window (rows clamp_lower_level and well_clamped_low).
+Mcl is drawn as four 2 um units and Mlo as one, where the schematic had one 8 um device. The
+narrow units have a higher threshold, and a hand run of the error amplifier alone at slow_cold
+showed Mcl's gate-source voltage 28 mV larger than the schematic's. The schematic now gives every
+unitized device its drawn finger count (Mp1, Mp2, Mpd, Mud and Muf ng=2, Mcl ng=4, Muk ng=12),
+and Rld is shortened from 146.7 to 129.6 um (eight 16.2 um segments). Hand runs with 18.34, 17.0,
+16.6 and 16.2 um segments gave -0.365, -0.344, -0.337 and -0.331 V at slow_cold.
+
+Start-up peak raised by the extracted wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run put the well's start-up peak at fast_hot at VDD + 0.506 V and the falling-enable
+peak at + 0.504 V, above the window (rows well_startup_peak and well_enable_off_peak). The
+schematic with the drawn finger counts gives + 0.469 V against a static upper clamp of + 0.443 V,
+so the extracted wiring adds about 18 mV of overshoot. The upper clamp responds through dn, which
+carries 14.8 fF of wiring beside Muk's gates. Rut and Rub are now 61 and 16 segments of 17.59 um
+(60 and 17 before), which lowers vhi by about 1.3% of vdd33 - VDD. The static upper clamp at
+fast_hot falls from + 0.468 to + 0.442 V, and the peaks to + 0.487 and + 0.485 V. The price is
+the pair-current row at fast_hot, 39.6% against 36.2%, which is already out of reach.
+
+Offset
+~~~~~~
+
+The offset sigma over the same 30 samples is 2.68 mV on the extracted core, against 1.82 mV on
+the schematic. The kit's mismatch model draws a width and length error for every device, not
+scaled by area, so four drawn 1.96 um units of each pair device carry more width error than one
+7.84 um device of ng=4. The row holds (limit 3 mV).
+
+Figures
+~~~~~~~
+
+From ``signoff run signoff/laota.toml`` (extracted core, other cells from their schematics) and
+``signoff run signoff/laota_core.toml`` on 2026-12-25. The schematic column is the last run on
+the schematic netlists, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic, tt
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bandwidth (kHz)
+     - 450
+     - 456
+     - 381
+     - 513
+   * - pm_sig / pm_well / pm_cm (deg)
+     - 81.9 / 78.2 / 91.2
+     - 81.3 / 81.1 / 90.9
+     - 82.3 / 110.4 / 82.0
+     - 79.8 / 90.4 / 90.4
+   * - cm_current (%)
+     - 2.5
+     - 1.8
+     - 36.5
+     - 39.6
+   * - start-up peak, well minus VDD (V)
+     - 
+     - +0.200
+     - +0.089
+     - +0.487
+   * - lower / upper clamp, well minus VDD (V)
+     - -0.256 / +0.417
+     - -0.266 / +0.400
+     - -0.331 / +0.368
+     - -0.207 / +0.442
+   * - core.pm_well_deg
+     - 
+     - 78.6
+     - 106.3
+     - 90.6
+   * - core.well_forward_v (V)
+     - 
+     - 0.154
+     - 0.298
+     - -0.277
+   * - core.well_reverse_v (V)
+     - 
+     - 0.198
+     - -0.220
+     - 0.412
+
+The forward and reverse figures are the largest source-to-well and well-to-source voltages of
+the pair over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source
+node. Forward bias peaks at 0.53 VDD, where the well is lowest, and reverse bias at 0.47 VDD. At
+slow_cold the pair's source junctions are forward biased by 0.22 to 0.30 V over the whole range,
+and at fast_hot reverse biased by 0.28 to 0.41 V.
+
+Open
+----
+
+- The pair-current row misses at slow_cold (36.5%) and fast_hot (39.6%) with the extracted core,
+  after three attempts (best 38.4% at fast_hot on the schematic). A width trim of the pair at
+  enable, or a second actuator on the pair's gate common mode, is the path beyond the window.
+- The start-up and falling-enable peaks at fast_hot are + 0.487 and + 0.485 V, and the fast
+  power-on peak + 0.487 V (bench fastramp), 13 to 15 mV inside the window. The upper clamp's
+  overshoot sets all three.
+- With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
+  tie's threshold. It reaches -0.402 V at slow_cold and -0.346 V at tt (bench fastramp, extracted
+  core). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
+  state.
+- The lower clamp's level follows the resistor corner (see Crossings).
+- The stretch noise row is out of reach (see Input noise attempt).
+- The error amplifier's cell leaves the right-hand part of its device bands empty.

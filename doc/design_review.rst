@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, read a second time later, and the first cut was
 reviewed against its netlists and waveforms. Each finding is listed below with its failing case,
-severity, fix and the test or run that covers it. All results are from the schematic netlists.
+severity, fix and the test or run that covers it. Rows R1 to F7 are from the schematic netlists,
+and rows L1 to L6 from the extracted core.
 Rows R1 to R11 and S1 give the first cut's figures, from ``signoff run signoff/laota.toml`` at
 commit 81d3ea3. Rows S2 and F1 to F7 give the present design's, from the same command on the
 commit that adds this text, unless a row names another run. "Bench X" means the deck
@@ -219,3 +220,75 @@ Findings of the review of the first cut
        -0.319 V (slow_cold), highest +0.478, +0.478, +0.384 and +0.427 V (fast_hot), all met.
        A 1 us ramp of every supply (bench fastramp) takes the well to -0.420 V at slow_cold,
        with no row (listed open).
+
+Review of the drawn core
+------------------------
+
+The drawn core (laota_pair and laota_ea, Magic scripts in layout/) was read against its
+extracted netlists and the closed-loop benches. Figures come from ``signoff run
+signoff/laota.toml`` and ``signoff run signoff/laota_core.toml`` on the commit that adds this
+text, with the core extracted and every other cell from its schematic, unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 22 41
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - L1
+     - Magic's extraction on this kit carries no n-well junction, so the well loop would be
+       judged without the shared well's own capacitance (870.6 um2 and 141.8 um of edge, about
+       128 fF at 0 V against 39 fF of wiring).
+     - hides a fault
+     - laota_ota (and the core bench) carry each drawn well on the loop's nodes as the kit's
+       n-well diode at its drawn size: the pair's shared well and the error amplifier's well
+       under Mblk and Mtie.
+     - Bench core, row pm_well_core: 78.6, 106.3 and 90.6 degrees at tt, slow_cold and fast_hot.
+       Bench stb in the amplifier: pm_well 81.1, 110.4 and 90.4 degrees, with the well loop
+       crossing at 226 to 271 kHz at tt (near 420 kHz on the schematic without the junction).
+   * - L2
+     - The pair, its replica and their wiring must match. A single rd track first ran beside
+       d1b only, so a step on rd reached one side of the signal path.
+     - degrades margin
+     - A, B and the replica units form one common-centroid array (A B Ra B A over B A Rb A B)
+       with end dummies, one orientation, and rd drawn on both sides of vsr.
+     - Extraction: d1a and d1b 38.63 fF each with the same neighbours, sum_n and sum_p 41.56
+       and 41.52 fF. Offset sigma 2.68 mV over 30 samples (row offset, limit 3 mV), and the
+       pair-current mismatch row 7.87% at worst.
+   * - L3
+     - Latch-up: N+ must lie within 20 um of a substrate tie (LU.b), and the kit's LU.a found
+       the 40 um channel of Mp3 too far from its well tap.
+     - blocks the design
+     - Substrate-tie rings on vss around both cells, and a second vdd33 tap under Mp3.
+     - The kit's DRC through signoff: no violation in either cell. ``make layout-rules``:
+       LU.b 13.83 um at worst in laota_ea (the pair has no N+ outside its wells), and the
+       wide-line spaces meet their rules (0.45 um beside wide Metal1 in laota_ea).
+   * - L4
+     - The drawn mirror units are narrower than the schematic's single devices (Mcl as four
+       2 um units, Muk as twelve 0.5 um units). The narrow units moved the lower clamp 35 mV
+       down at every corner, to VDD - 0.365 V at slow_cold, outside the window.
+     - misses a row
+     - The schematic gives each unitized device its drawn finger count, and Rld is shortened
+       from 146.7 to 129.6 um (eight 16.2 um segments).
+     - Bench clamps, row clamp_lower_level: -0.266, -0.331 and -0.207 V at tt, slow_cold and
+       fast_hot. Row well_clamped_low: -0.318 V at slow_cold.
+   * - L5
+     - With the extracted wiring the upper clamp responds more slowly, and the well's start-up
+       and falling-enable peaks reached VDD + 0.506 and + 0.504 V at fast_hot.
+     - misses a row
+     - Rut and Rub are 61 and 16 segments of 17.59 um (60 and 17 before), which lowers vhi by
+       about 1.3% of vdd33 - VDD. The upper clamp's static level at fast_hot falls from +0.468
+       to +0.442 V.
+     - Rows well_startup_peak and well_enable_off_peak: +0.487 and +0.485 V at fast_hot. The
+       pair-current row at fast_hot moves from 36.2 to 39.6% (pending, out of reach).
+   * - L6
+     - The drawn replica's drain strap could be left out, which leaves one replica unit
+       draining into a floating track.
+     - blocks the design
+     - Planted fault replica_drain_strap_missing (tests/faults/), a patch of the pair's script.
+     - signoff/laota_core.toml's faults check: LVS of laota_pair fails on the patched copy
+       (14 nets in the layout, 13 in the schematic) and passes on the clean one.

@@ -2,7 +2,7 @@
 
 LAOTA is a fully differential inverting gain stage of -4 for 1.2 V chips on IHP SG13G2. Its sg13_lv pMOS input pair has no tail device, so a mid-supply input keeps the pair in saturation down to 1.14 V. A scaled replica of the pair and an sg13_hv error amplifier on the 3.3 V rail hold the pair's common-mode current by driving the shared n-well of the pair. A Miller-compensated common-source stage drives 5 pF per side, and a resistive-sensing loop holds the output common mode at VDD/2.
 
-Every block is on transistors, and the corners, the specification's crossings and the mismatch runs are closed on the schematic. The pair-current row misses at slow_cold and fast_hot, where the well the pair needs lies outside its window for any size of the pair (three recorded attempts, see doc/design_notes.rst). The layout, the real-number model and the datasheet are not built yet (see signoff/pending).
+Every block is on transistors, and the corners, the specification's crossings and the mismatch runs are closed. The input core (the main pair with its replica, and the error amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The pair-current row misses at slow_cold and fast_hot, where the well the pair needs lies outside its window for any size of the pair (three recorded attempts, see doc/design_notes.rst). The real-number model and the datasheet are not built yet (see signoff/pending).
 
 ## Block diagram
 
@@ -34,34 +34,57 @@ The gain is rf/(ri + rs) = 160k/(30k + 10k) = 4 with the 10 kOhm source, and the
 
 ## Results
 
-Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota/spec/table.md). Every figure comes from the schematic netlists (xschem cells with estimated wire loads), none from an extracted layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. Loop margins are the worst over pair gate common modes of 0.47, 0.50 and 0.53 VDD.
+Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota/spec/table.md). laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode). Every other cell is simulated from its xschem schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. Loop margins are the worst over pair gate common modes of 0.47, 0.50 and 0.53 VDD.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.991 | -3.764 | met, schematic |
-| pair CM current from nominal, 0.47 to 0.53 VDD (%) | at most 10 | 2.5 | 36.3 | 38.4 | missed at slow_cold and fast_hot after three attempts, schematic |
-| the same over 30 mismatch samples (%) | at most 10 | 7.9 worst | | | met, schematic |
-| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.153 to 0.194 | -0.302 to -0.224 | 0.270 to 0.417 | met, schematic |
-| closed-loop -3 dB bandwidth (kHz) | at least 200 | 450 | 377 | 509 | met, schematic |
-| signal loop phase margin (deg) | at least 55 | 81.9 | 82.9 | 80.5 | met, schematic |
-| well loop phase margin (deg) | at least 45 | 78.2 | 105.6 | 89.4 | met, schematic |
-| output CM loop phase margin (deg) | at least 45 | 91.2 | 82.4 | 91.0 | met, schematic |
-| pair current settling after enable (us) | at most 20 | 1.55 | 1.16 | 0.74 | met, schematic |
-| THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.3 | met, schematic |
-| input offset sigma, 30 samples (mV) | at most 3 | 1.82 | | | met, schematic |
-| current from vdd (uA) | at most 36 | 31.7 | | | met, schematic |
-| current from vdd33 (uA) | at most 4 | 2.02 | | | met, schematic |
+| closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.990 | -3.764 | met, extracted core |
+| pair CM current from nominal, 0.47 to 0.53 VDD (%) | at most 10 | 1.8 | 36.5 | 39.6 | missed at slow_cold and fast_hot after three attempts, extracted core |
+| the same over 30 mismatch samples (%) | at most 10 | 7.9 worst | | | met, extracted core |
+| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.157 to 0.194 | -0.301 to -0.224 | 0.274 to 0.408 | met, extracted core |
+| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 381 | 513 | met, extracted core |
+| signal loop phase margin (deg) | at least 55 | 81.3 | 82.3 | 79.8 | met, extracted core |
+| well loop phase margin (deg) | at least 45 | 81.1 | 110.4 | 90.4 | met, extracted core |
+| output CM loop phase margin (deg) | at least 45 | 90.9 | 82.0 | 90.4 | met, extracted core |
+| pair current settling after enable (us) | at most 20 | 1.69 | 1.51 | 0.75 | met, extracted core |
+| THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.3 | met, extracted core |
+| input offset sigma, 30 samples (mV) | at most 3 | 2.68 | | | met, extracted core |
+| current from vdd (uA) | at most 36 | 31.7 | | | met, extracted core |
+| current from vdd33 (uA) | at most 4 | 2.01 | | | met, extracted core |
 | model bandwidth against transistors (%) | at most 10 | | | | not built |
-| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 57.0 worst | | | met, schematic |
-| input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed, schematic |
+| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 54.1 worst | | | met, extracted core |
+| input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed, extracted core |
 
 At slow_cold and fast_hot two of the three common-mode points hold the well on a clamp, where the well loop's gain stays below 1. The well margin there is the worst of the points where the loop crosses unity.
 
-The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.478 V) and the start-up low at slow_cold (VDD - 0.325 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.4 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.487 V and + 0.485 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+
+## Drawn core
+
+The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units and its resistors as one array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run gave SIGNOFF PASS.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| well loop phase margin, core alone (deg), limit at least 45 | 78.6 | 106.3 | 90.6 |
+| worst forward bias, pair source above well (V) | 0.154 at 0.53 VDD | 0.298 at 0.53 VDD | -0.277 at 0.53 VDD |
+| worst reverse bias, well above pair source (V) | 0.198 at 0.47 VDD | -0.220 at 0.47 VDD | 0.412 at 0.47 VDD |
+
+The bias figures are the largest source-to-well and well-to-source voltages over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source node, from the extracted core. A negative figure means that the junction never reaches that direction at that corner: at slow_cold the sources stay at least 0.220 V above the well, and at fast_hot at least 0.277 V below it.
+
+| cell | size (um) | DRC | LVS | wiring (fF) |
+|---|---|---|---|---|
+| laota_pair | 64.0 x 18.3 | no violation | 5 devices, 12 ports | 160 |
+| laota_ea | 87.5 x 70.0 | no violation | 30 devices, 7 ports | 403 |
+
+![laota_pair](doc/laota_pair.png)
+
+![laota_ea](doc/laota_ea.png)
+
+`make layout-rules` measures LU.b and the wide-line spacing on the drawn GDS with the project's own KLayout script: the largest distance from N+ to a substrate tie is 13.83 um (rule 20 um, laota_ea), and the smallest space beside a wide line is 0.45 um on Metal1 (rule 0.22 um).
 
 ## Use
 
-The sign-off needs `signoff`, the project's sign-off command, on the PATH, together with ngspice, xschem and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The sign-off needs `signoff`, the project's sign-off command, on the PATH, together with ngspice, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 To build the cell netlists and run the main job, the sine bench at tt:
 
@@ -69,13 +92,16 @@ To build the cell netlists and run the main job, the sine bench at tt:
 make sim-sine
 ```
 
-To run the tests of the project's own measurement scripts:
+To draw the core and measure its rule margins, and to run the tests of the project's own scripts:
 
 ```
+make layout        # build/layout/laota_pair.gds and laota_ea.gds from layout/*.tcl
+make layout-rules  # LU.b and the wide-line spacing on the drawn GDS
+make layout-png    # doc/laota_pair.png and doc/laota_ea.png
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. Two longer runs stay outside CI, and their results are recorded in doc/design_notes.rst:
+`make signoff` runs the whole sign-off of both configurations, signoff/laota.toml (the amplifier) and signoff/laota_core.toml (the drawn core), and `bash .ci/run` is what CI runs. Two longer runs stay outside CI, and their results are recorded in doc/design_notes.rst:
 
 ```
 make well-span     # the pair device alone over process, supply, temperature and common mode
@@ -87,9 +113,10 @@ make crossings     # cm, stb, startup and sine at the specification's crossings
 | path | contents |
 |---|---|
 | cells/ | the seven leaf cells as xschem schematics and symbols |
+| layout/ | Magic scripts of the drawn core, the resistor-mark fix-up, the rule-margin script and the picture script |
 | spice/ | laota_ota and laota, the hand-written assemblies |
 | benches/ | ngspice decks, their post scripts and the measurement library |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | signoff/sweeps/ | configurations of the runs outside CI (well span, crossings) |
 | tests/ | tests of the measurement scripts, and the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the layout pictures |
