@@ -1182,8 +1182,8 @@ The well's 39.25 fF is wiring alone. Magic's extraction rules for IHP leave the 
 to a diode model and extract none, so the junction of the 870.6 um^2, 141.8 um n-well to the
 substrate is missing from the netlist. With the zero-bias coefficients of the kit's only n-well
 to substrate diode, the outer junction of its isolation box (70.1 aF/um^2 and 471 aF/um), it is
-128 fF, and less at the well's reverse bias. A well-loop bench on the extracted netlist has to
-add it.
+128 fF, and less at the well's reverse bias. The assembly adds it (see Extracted core in the
+loop).
 
 Switch gate pad under the Metal1 area rule
 ------------------------------------------
