@@ -1528,7 +1528,11 @@ Open
   enable, or a second actuator on the pair's gate common mode, is the path beyond the window.
 - The start-up and falling-enable peaks at fast_hot are + 0.487 and + 0.485 V, and the fast
   power-on peak + 0.487 V (bench fastramp), 13 to 15 mV inside the window. The upper clamp's
-  overshoot sets all three.
+  overshoot sets all three. Over 30 mismatch samples (``signoff sim signoff/laota.toml stb
+  startup --corner slow_cold,fast_hot --samples 30``, extracted core) the start-up peak at
+  fast_hot reaches + 0.498 V and the start-up low at slow_cold - 0.343 V, 2 and 7 mV inside.
+  The same run gives stb margins of at least 79.7 (signal), 79.7 (output common mode) and
+  82.4 degrees (well), and sample 15 at slow_cold has no well-loop crossing (listed open).
 - With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
   tie's threshold. It reaches -0.402 V at slow_cold and -0.346 V at tt (bench fastramp, extracted
   core). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
