@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist layout sim-sine test signoff well-span crossings clean
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings clean
 
 all: netlist layout
 
@@ -27,8 +27,6 @@ build/layout/%.gds: layout/%.tcl
 	    < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl"; tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds $@
-
-.PHONY: layout-rules layout-png
 
 layout-rules: layout
 	python3 layout/rule_margins.py $(LAYOUTS:%=build/layout/%.gds)

@@ -1416,7 +1416,7 @@ hand run of bench cm at tt took 120 s with them, 12 s with them left out and 9 s
 configurations now give ngspice ``klu``. Bench noise keeps Sparse because KLU breaks .noise, and
 bench vddramp keeps it because its operating point at vdd = 0 V needs the transient fallback,
 which stopped on a singular matrix under KLU. A whole ``signoff run signoff/laota.toml`` takes
-about 3 minutes.
+about 2 minutes on 8 cores, and all of .ci/run about 3.
 
 Probes by device name
 ~~~~~~~~~~~~~~~~~~~~~
