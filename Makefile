@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings clean
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings tail-compare clean
 
 all: netlist layout
 
@@ -71,6 +71,15 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: netlist
 	signoff sim signoff/sweeps/crossings.toml cm stb startup sine --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings | tee build/crossings.txt
+
+# A long-tailed pair against LAOTA's pair over the supply, and the picture; outside CI.
+TAIL_SUPPLIES := 1.0,1.05,1.1,1.15,1.2,1.25,1.3,1.35,1.4,1.45,1.5
+TAIL_CORNERS  := tt,slow_cold,fast_hot
+
+tail-compare: netlist layout
+	signoff sim signoff/sweeps/tailcompare.toml tailed paircurrent --corner $(TAIL_CORNERS) \
+	    --at vdd=$(TAIL_SUPPLIES) -j $(JOBS) --out build/tail-compare > build/tail-compare.txt
+	python3 benches/tail_compare.py build/tail-compare --out doc/tail_compare.png
 
 clean:
 	rm -rf build
