@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings clean
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings datasheet clean
 
 all: netlist layout
 
@@ -71,6 +71,15 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: netlist
 	signoff sim signoff/sweeps/crossings.toml cm stb startup sine --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings | tee build/crossings.txt
+
+# The datasheet's figures at the typical corner and both extremes; outside CI.
+# signoff sim exits 1 when a row misses, and cm_current misses at slow_cold and fast_hot (pending),
+# so only a worse exit stops here. The plots then fail on any missing or garbled run file.
+datasheet: netlist layout
+	signoff sim signoff/laota.toml ac cm startup sine model --corner tt,slow_cold,fast_hot --samples 0 \
+	    -j $(JOBS) --out build/datasheet > build/datasheet.log; \
+	    status=$$?; cat build/datasheet.log; [ $$status -le 1 ] || exit $$status
+	python3 doc/datasheet_plots.py build/datasheet --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+* laota_ea, stand-in for the extracted netlist

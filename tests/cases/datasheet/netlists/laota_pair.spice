@@ -1,0 +1,1 @@
+* laota_pair, stand-in for the extracted netlist
