@@ -4,7 +4,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings tail-compare clean
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings tail-compare datasheet clean
+
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings datasheet clean
 
 all: netlist layout
 
@@ -80,6 +82,15 @@ tail-compare: netlist layout
 	signoff sim signoff/sweeps/tailcompare.toml tailed paircurrent --corner $(TAIL_CORNERS) \
 	    --at vdd=$(TAIL_SUPPLIES) -j $(JOBS) --out build/tail-compare > build/tail-compare.txt
 	python3 benches/tail_compare.py build/tail-compare --out doc/tail_compare.png
+
+# The datasheet's figures at the typical corner and both extremes; outside CI.
+# signoff sim exits 1 when a row misses, and cm_current misses at slow_cold and fast_hot (pending),
+# so only a worse exit stops here. The plots then fail on any missing or garbled run file.
+datasheet: netlist layout
+	signoff sim signoff/laota.toml ac cm startup sine model --corner tt,slow_cold,fast_hot --samples 0 \
+	    -j $(JOBS) --out build/datasheet > build/datasheet.log; \
+	    status=$$?; cat build/datasheet.log; [ $$status -le 1 ] || exit $$status
+	python3 doc/datasheet_plots.py build/datasheet --out doc
 
 clean:
 	rm -rf build
