@@ -4,7 +4,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings clean
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings \
+        model-params model-tb model-test model-thd model-cm clean
 
 all: netlist layout
 
@@ -71,6 +72,33 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: netlist
 	signoff sim signoff/sweeps/crossings.toml cm stb startup sine --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings | tee build/crossings.txt
+
+# MODEL
+# The model bench writes laota_params.svh into a folder for each corner, and any folder holding one will do.
+MODEL_PARAMS ?= build/model-test/spec/model/tt
+
+model-params:
+	@test -f $(MODEL_PARAMS)/laota_params.svh || { echo "no laota_params.svh in $(MODEL_PARAMS)"; exit 1; }
+
+model-tb: model-params
+	@mkdir -p build/model-tb
+	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-tb/laota_tb.vvp model/laota.sv model/laota_tb.sv
+	vvp -n build/model-tb/laota_tb.vvp +check +response=build/model-tb/model_response.txt
+
+model-test:
+	signoff sim signoff/laota.toml model --corner tt --samples 0 --out build/model-test
+	$(MAKE) model-tb
+
+# THD against amplitude and the whole common-mode range, outside CI
+model-thd: model-params
+	@mkdir -p build/model-records
+	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-records/laota_thd_tb.vvp model/laota.sv model/laota_thd_tb.sv
+	vvp -n build/model-records/laota_thd_tb.vvp +table=build/model-records/thd.txt
+
+model-cm: model-params
+	@mkdir -p build/model-records
+	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-records/laota_cm_tb.vvp model/laota.sv model/laota_cm_tb.sv
+	vvp -n build/model-records/laota_cm_tb.vvp +table=build/model-records/cm.txt
 
 clean:
 	rm -rf build

@@ -1,0 +1,24 @@
+// Typical set, near the schematic at tt
+localparam real rin_kohm = 30.0;
+localparam real rf_kohm = 160.0;
+localparam real rs_kohm = 10.0;
+localparam real a0 = 1000.0;
+localparam real gbw_mhz = 2.0;
+localparam real p2_mhz = 6.0;
+localparam real gm_exponent = 0.5;
+localparam real ocm_mv = 3.9;
+localparam real ocm_slope = 0.2;
+localparam real sat_lo_v = 0.15;
+localparam real sat_hi_v = 0.15;
+localparam real vos_mv = 0.0;
+localparam real i_nom_ua = 4.0;
+localparam real well_mid_v = 0.0;
+localparam real well_slope = -6.0;
+localparam real well_min_v = -0.27;
+localparam real well_max_v = 0.40;
+localparam real i_well_slope = 1.5;
+localparam real t_on_us = 1.7;
+localparam real pd_gain = 1.0;
+localparam real pd_ocm_mv = 0.0;
+localparam real vdd_v = 1.2;
+localparam real vdd33_v = 3.3;
