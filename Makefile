@@ -4,9 +4,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := laota_pair laota_ea
 
-.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings tail-compare datasheet clean
-
-.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings datasheet clean
+.PHONY: all netlist layout layout-rules layout-png sim-sine test signoff well-span crossings \
+        tail-compare datasheet model-params model-tb model-test model-thd model-cm clean
 
 all: netlist layout
 
@@ -91,6 +90,33 @@ datasheet: netlist layout
 	    -j $(JOBS) --out build/datasheet > build/datasheet.log; \
 	    status=$$?; cat build/datasheet.log; [ $$status -le 1 ] || exit $$status
 	python3 doc/datasheet_plots.py build/datasheet --out doc
+
+# MODEL
+# The model bench writes laota_params.svh into a folder for each corner, and any folder holding one will do.
+MODEL_PARAMS ?= build/model-test/spec/model/tt
+
+model-params:
+	@test -f $(MODEL_PARAMS)/laota_params.svh || { echo "no laota_params.svh in $(MODEL_PARAMS)"; exit 1; }
+
+model-tb: model-params
+	@mkdir -p build/model-tb
+	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-tb/laota_tb.vvp model/laota.sv model/laota_tb.sv
+	vvp -n build/model-tb/laota_tb.vvp +check +response=build/model-tb/model_response.txt
+
+model-test: netlist layout
+	signoff sim signoff/laota.toml model --corner tt --samples 0 --out build/model-test
+	$(MAKE) model-tb
+
+# THD against amplitude and the whole common-mode range, outside CI
+model-thd: model-params
+	@mkdir -p build/model-records
+	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-records/laota_thd_tb.vvp model/laota.sv model/laota_thd_tb.sv
+	vvp -n build/model-records/laota_thd_tb.vvp +table=build/model-records/thd.txt
+
+model-cm: model-params
+	@mkdir -p build/model-records
+	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-records/laota_cm_tb.vvp model/laota.sv model/laota_cm_tb.sv
+	vvp -n build/model-records/laota_cm_tb.vvp +table=build/model-records/cm.txt
 
 clean:
 	rm -rf build
