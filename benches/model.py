@@ -101,7 +101,13 @@ def parameters(folder):
     start = read(folder, "model_startup.dat", ["time", "pair", "enable", "rail"])
     found["t_on_us"] = fit.turn_on_us(start["time"], start["pair"], start["enable"], rail)
 
-    found.update({key: loop[key] for key in ("a0", "gbw_mhz", "p2_mhz")})
+    # The loop was measured at the bench's own pair current, which the model scales from nominal
+    # where the well sits on a clamp, so the gain and GBW are referred back to nominal current.
+    scale = fit.gm_scale(float(point["gate_cm"][0]) - rail / 2, found, GM_EXPONENT)
+    found["a0"] = loop["a0"] / scale
+    found["gbw_mhz"] = loop["gbw_mhz"] / scale
+    found["p2_mhz"] = loop["p2_mhz"]
+    transistor["gm_scale_op"] = scale
     transistor.update({key: loop[key] for key in ("loop_dc_db", "loop_unity_khz", "loop_pm_deg")})
     transistor["tr_well_v"] = float(point["well_rel"][0])
     transistor["tr_i_dev_ua"] = float(point["pair"][0]) / 2 * 1e6
@@ -185,7 +191,7 @@ def measure(folder):
     yield from transistor.items()
     yield from ((name, found[name]) for name in PARAMETERS)
     figures = run_model(folder)
-    yield from figures.items()
+    yield from ((f"tb_{name}", value) for name, value in figures.items())
     yield "bw_err_pct", fit.error_pct(figures["bw_khz"], transistor["tr_bw_khz"])
 
 

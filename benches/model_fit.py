@@ -133,6 +133,17 @@ def common_mode_output(gate_cm, out_cm, rail):
     return {"ocm_mv": (middle - rail / 2) * 1e3, "ocm_slope": float(slope)}
 
 
+def gm_scale(gate_cm, found, exponent):
+    """The model's pair gm against its nominal at a gate common mode (from VDD/2): the well the
+    pair needs, clamped, sets the current, and gm follows the current to the given power."""
+    need = found["well_mid_v"] + found["well_slope"] * gate_cm
+    well = min(max(need, found["well_min_v"]), found["well_max_v"])
+    current = 1 + found["i_well_slope"] * (need - well)
+    if current <= 0:
+        raise lm.MeasureError(f"the model's pair is off at a gate common mode of {gate_cm:+.4f} V")
+    return current ** exponent
+
+
 def joined_sweep(down, up):
     """One sweep in rising order from two halves that each start at the middle."""
     names = list(down)

@@ -1520,6 +1520,81 @@ node. Forward bias peaks at 0.53 VDD, where the well is lowest, and reverse bias
 slow_cold the pair's source junctions are forward biased by 0.22 to 0.30 V over the whole range,
 and at fast_hot reverse biased by 0.28 to 0.41 V.
 
+Real-number model
+-----------------
+
+model/laota.sv is the amplifier for chip-level simulation in Icarus. Its pins are laota's, with
+the supplies, iref and the signals as reals and en as logic. Every step it divides each summing
+node between its input (behind the 10 kOhm source and rin) and its output (through rf), takes the
+gate difference through a DC gain a0 with a first pole at gbw/a0 and a second pole p2, and
+limits each output softly between vss + sat_lo and vdd - sat_hi around an output common mode of
+VDD/2 + ocm + ocm_slope times the gate common mode. The well the pair needs follows
+well_mid + well_slope times the gate common mode and is clamped to well_min and well_max. The
+shortfall against the clamp moves the pair current by i_well_slope per volt, and the pair's gm,
+and with it a0 and the GBW, follows the current to the power gm_exponent. en, iref and vdd33 gate
+the pair current, which rises with t_on. With en low the outputs follow the inputs through the
+resistors (pd_gain, pd_ocm).
+
+Bench model (benches/model.py, one command bench in signoff/laota.toml) fits every parameter at
+the corner from two ngspice runs of the cells, with the extracted core:
+
+- model_amp: the gain network alone (rin, rf), the closed loop at the sources' VDD/2 (offset,
+  output common mode, and the closed-loop response that the model is judged against), a
+  differential sweep past the swing (sat_lo, sat_hi), a common-mode sweep, the input stage on a
+  driven well (the well that holds 4 uA at 0.47, 0.50 and 0.53 VDD, and the current's slope
+  against the well there), the error amplifier alone at full pull and push (the clamps), en low
+  (pd_gain, pd_ocm) and a start-up transient (t_on).
+- model_loop: the signal loop by double injection at the pair's gates, at the sources' VDD/2.
+  a0 is the loop's DC gain over the feedback factor, and the two poles are those that give the
+  loop's DC gain, unity crossing and phase margin.
+
+The closed-loop bandwidth of the model is therefore a prediction from the loop, not a copy of
+the closed-loop run. gm_exponent is not fitted and stays 0.5.
+
+The first fit missed by 6.7% at slow_cold (model 355 kHz against 380.7 kHz) and 3.8% at fast_hot.
+There the well sits on a clamp at VDD/2, so the loop was measured at a pair current below (above)
+nominal, and the model scaled the gm by the clamp shortfall a second time. The fit now refers a0
+and the GBW back to nominal current with the model's own gm scale at the bench's operating point
+(0.940 at slow_cold, 1.037 at fast_hot).
+
+``signoff sim signoff/laota.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out
+build/model3`` (model against extracted core) then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - transistors, closed-loop bandwidth (kHz)
+     - 456.0
+     - 380.7
+     - 513.4
+   * - model, closed-loop bandwidth (kHz)
+     - 455.3
+     - 380.7
+     - 510.8
+   * - model.bw_err_pct
+     - 0.15
+     - 0.003
+     - 0.51
+   * - a0 / gbw_mhz / p2_mhz
+     - 235 / 1.86 / 2.12
+     - 285 / 1.73 / 2.13
+     - 170 / 1.89 / 1.89
+
+The planted fault miller_capacitors_oversized (both Miller capacitors at four times their area)
+moves gbw_mhz at tt from 1.86 to 0.479 and the transistors' bandwidth to 98.0 kHz. The model
+follows (98.1 kHz, 0.17% off) and ``make model-test`` fails with ``FAIL bandwidth 98.1393 kHz,
+limit at least 200 kHz``.
+
+The model's THD comes only from its soft output limit, whose knee is far softer than the output
+stage's. At 0.8 Vpp it gives -71.4 dBc at tt where the transistors give -84.6 dBc (see Model
+records), so the model's THD is a pessimistic bound, not a figure of the circuit. Outside the
+common-mode window the model holds no limit on the pair's headroom, so its pair current rises
+without bound below the window.
+
 Open
 ----
 

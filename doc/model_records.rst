@@ -11,13 +11,13 @@ whole source common-mode range.
 Parameter set
 -------------
 
-The model bench does not exist yet, so no parameters from the corner benches were available for
-these records. Every figure below comes from the model with the typical test case
-(tests/cases/model/typical). Its values are set by hand near the schematic at tt (a0 of 1000, GBW
-of 2 MHz, second pole at 6 MHz, offset 0, well clamps at -0.27 and +0.40 V from VDD, t_on of
-1.7 us, 1.2 V and 3.3 V supplies). They are not extracted from transistors, and none of these
-figures says anything about the circuit. The records must be run again once the model bench
-writes ``build/model-test/spec/model/tt``.
+Every figure below comes from the model with the parameters that bench model fits at tt from
+the cells, with the extracted core in the loop (``make model-test``, which runs ``signoff sim
+signoff/laota.toml model --corner tt --samples 0 --out build/model-test`` and writes
+build/model-test/spec/model/tt/laota_params.svh). At tt they are a0 of 235, a GBW of 1.86 MHz
+and a second pole at 2.12 MHz, outputs limited at 0.051 V above vss and 0.047 V below vdd, the
+well's need line at +0.006 V from VDD with a slope of -5.11, clamps at -0.266 and +0.400 V, and a
+t_on of 1.69 us. The figures are the model's, not the circuit's.
 
 Self-checking testbench
 -----------------------
@@ -88,7 +88,7 @@ which is a straight line for a single pole. On the analytic test case (a0 of 1e5
 1 GHz, where the bandwidth is 0.2 times the GBW of 2 MHz) it gives 400.5 kHz, and 802.3 kHz with
 twice the GBW.
 
-Results of ``make model-tb MODEL_PARAMS=tests/cases/model/typical`` (MODEL TEST PASS):
+Results of ``make model-test`` at tt (MODEL TEST PASS):
 
 .. list-table::
    :header-rows: 1
@@ -102,23 +102,22 @@ Results of ``make model-tb MODEL_PARAMS=tests/cases/model/typical`` (MODEL TEST 
      - well_lo_v, well_hi_v
      - settle_us
      - pd_out_v
-   * - -3.980
-     - 430.5
+   * - -3.906
+     - 455.3
      - 0
      - 0.000
-     - 0.6041
+     - 0.6040
      - 0.00
-     - -0.185, +0.175
+     - -0.146, +0.150
      - 1.70
      - 0.600
 
-``make model-test`` was not run to the end. Its first step stops with "there is no bench model",
-because the model bench is not in this tree.
+The transistors give -3.892 and 456.0 kHz in the same bench.
 
 THD against amplitude
 ---------------------
 
-``make model-thd MODEL_PARAMS=tests/cases/model/typical`` runs laota_thd_tb and writes
+``make model-thd`` runs laota_thd_tb on the tt parameters and writes
 ``build/model-records/thd.txt``. A 1 kHz differential sine is scaled by the measured small-signal
 gain to each target output amplitude. After 200 us the differential output of one period is
 correlated with harmonics 1 to 9. The model steps every 10 ns here, so that a period is 1e5 steps.
@@ -133,48 +132,45 @@ The run takes about 25 s.
      - output range (V)
    * - 0.1
      - 0.1000
-     - -112.7
+     - -108.4
      - 0.579 to 0.629
    * - 0.4
-     - 0.4000
-     - -88.3
+     - 0.3999
+     - -84.1
      - 0.504 to 0.704
    * - 0.8
-     - 0.7998
-     - -75.2
-     - 0.403 to 0.803
+     - 0.7994
+     - -71.4
+     - 0.404 to 0.804
    * - 1.2
-     - 1.1991
-     - -66.0
-     - 0.303 to 0.902
+     - 1.1979
+     - -63.1
+     - 0.304 to 0.903
    * - 1.6
-     - 1.5971
-     - -56.0
-     - 0.202 to 1.000
-   * - 1.8
-     - 1.7930
-     - -45.4
-     - 0.155 to 1.045
+     - 1.5940
+     - -55.9
+     - 0.205 to 1.001
    * - 2.0
-     - 1.9388
-     - -25.4
-     - 0.150 to 1.050
+     - 1.9841
+     - -47.9
+     - 0.109 to 1.096
 
-The distortion is third order below the swing (12 dB more for twice the amplitude). It comes
-from the soft limit of each output, which runs from 0.15 V to 1.05 V. Past 1.6 Vpp the outputs
-reach that limit, and at 2.0 Vpp the output is 3% short of its target. The typical test case
-gives -75.2 dBc at the specification's 0.8 Vpp, against -84.6 dBc from the transistors at tt, so
-its soft limit is not fitted to the circuit.
+The distortion is third order (12 dB more for twice the amplitude) and comes from the soft limit
+of each output, which spans the whole range from 0.051 V to 1.153 V, with the loop's 33.5 dB of
+gain against it. The transistors at tt give -84.6 dBc at 0.8 Vpp (bench sine), 13 dB below the
+model, because the output stage keeps its gain almost to its limits. The model's THD is
+therefore a pessimistic bound and not a figure of the circuit. The specification's -60 dBc is
+reached by the model at about 1.35 Vpp.
 
 Common-mode window
 ------------------
 
-``make model-cm MODEL_PARAMS=tests/cases/model/typical`` runs laota_cm_tb and writes
-``build/model-records/cm.txt``. The source common mode steps from 0 to VDD by 0.025 VDD. At each
-point the pair current, the well and the output common mode are read settled, and the gain comes
-from settled steps of +-20 mV. These are DC values, which do not depend on the model's step, so
-the testbench steps every 10 ns to let the points where the pair is off settle. Every point
-settled. The table keeps a selection of the 41 rows.
+``make model-cm`` runs laota_cm_tb on the tt parameters and writes ``build/model-records/cm.txt``.
+The source common mode steps from 0 to VDD by 0.025 VDD. At each point the pair current, the well
+and the output common mode are read settled, and the gain comes from settled steps of +-20 mV.
+These are DC values, which do not depend on the model's step, so the testbench steps every 10 ns
+to let the points where the pair is off settle. Every point settled. The table keeps a selection
+of the 41 rows.
 
 .. list-table::
    :header-rows: 1
@@ -186,58 +182,58 @@ settled. The table keeps a selection of the 41 rows.
      - output CM (V)
      - gain (V/V)
    * - 0
-     - 19.56
-     - +389
-     - +0.400
-     - 0.506
-     - -3.991
-   * - 0.40
-     - 5.17
-     - +29.3
-     - +0.400
-     - 0.584
-     - -3.982
-   * - 0.425
-     - 4.27
-     - +6.8
+     - 15.56
+     - +289
      - +0.400
      - 0.589
-     - -3.981
-   * - 0.45 to 0.525
+     - -3.946
+   * - 0.40
+     - 4.54
+     - +13.4
+     - +0.400
+     - 0.601
+     - -3.911
+   * - 0.425 to 0.55
      - 4.00
      - 0.0
-     - +0.295 to -0.155
-     - 0.594 to 0.609
-     - -3.980
-   * - 0.55
-     - 3.79
-     - -5.2
-     - -0.270
-     - 0.614
-     - -3.980
+     - +0.372 to -0.245
+     - 0.602 to 0.606
+     - -3.906
+   * - 0.575
+     - 3.43
+     - -14.2
+     - -0.266
+     - 0.606
+     - -3.899
    * - 0.60
-     - 1.99
-     - -50.2
-     - -0.270
-     - 0.624
-     - -3.972
-   * - 0.65
-     - 0.19
-     - -95.2
-     - -0.270
-     - 0.634
-     - -3.910
-   * - 0.675 to 1
+     - 2.74
+     - -31.4
+     - -0.266
+     - 0.607
+     - -3.889
+   * - 0.675
+     - 0.68
+     - -83.1
+     - -0.266
+     - 0.609
+     - -3.793
+   * - 0.70 to 1
      - 0
      - -100
-     - -0.270
-     - 0.639 to 0.702
+     - -0.266
+     - 0.610 to 0.619
      - 0
 
-With these parameters the pair current stays at nominal from 0.43 to 0.54 VDD, where the well
-is inside its clamps, and within 10% from 0.42 to 0.56 VDD. Below, the well sits on its upper
-clamp and the current rises without bound, by 1.5 times the shortfall per volt. Above, it sits on
-the lower clamp and the current falls to zero at about 0.655 VDD, where the model's gain drops to
-0 and the outputs rest at the output common mode. The model keeps the gain
-near -3.98 down to a source common mode of 0 V. It holds no limit on the pair's own headroom,
-so its figures outside the window only show how the model behaves there.
+With the tt parameters the pair current stays at nominal from 0.425 to 0.55 VDD at the sources,
+where the well is inside its clamps, and within 10% from about 0.41 to 0.56 VDD. Below, the well
+sits on its upper clamp and the current rises by 1.40 times the shortfall per volt. Above, it
+sits on the lower clamp and the current falls to zero at 0.70 VDD, where the model's gain drops to
+0 and the outputs rest at the output common mode. The model keeps the gain near -3.9 down to a
+source common mode of 0 V. It holds no limit on the pair's own headroom, so its figures far
+outside the window only show how the model behaves there.
+
+The transistors in bench model's own sweep (0.30 to 0.70 VDD at the sources, tt, extracted core,
+``make datasheet`` run) hold within 10% from 0.425 to 0.555 VDD, and give 8.55 uA at 0.30 VDD and
+0.99 uA at 0.70 VDD, where the model gives 7.29 and 0 uA. The model's clamps are hard, and the
+circuit's knees are soft (the transistors' well reaches +0.377 and -0.257 V at the ends of that
+sweep against clamp levels of +0.400 and -0.266 V).

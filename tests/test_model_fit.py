@@ -139,6 +139,28 @@ class Sweeps(unittest.TestCase):
             fit.output_swing(np.array([-0.1, 0.6]), np.array([0.6, 0.7]), 1.2)
 
 
+class GmScale(unittest.TestCase):
+    found = {"well_mid_v": -0.40, "well_slope": -5.0, "well_min_v": -0.30, "well_max_v": 0.40,
+             "i_well_slope": 2.0}
+
+    def test_inside_the_clamps(self):
+        found = dict(self.found, well_mid_v=0.0)
+        self.assertAlmostEqual(fit.gm_scale(0.01, found, 0.5), 1.0)
+
+    def test_on_the_lower_clamp(self):
+        # The pair needs -0.40 V and gets -0.30 V, so its current is 1 - 2 * 0.1 = 0.8 of nominal.
+        self.assertAlmostEqual(fit.gm_scale(0.0, self.found, 0.5), math.sqrt(0.8))
+        self.assertAlmostEqual(fit.gm_scale(0.0, self.found, 1.0), 0.8)
+
+    def test_on_the_upper_clamp(self):
+        found = dict(self.found, well_mid_v=0.5)
+        self.assertAlmostEqual(fit.gm_scale(0.0, found, 1.0), 1.2)
+
+    def test_pair_off_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.gm_scale(0.2, self.found, 0.5)
+
+
 class Points(unittest.TestCase):
     def test_offset_sign(self):
         self.assertAlmostEqual(fit.input_offset_mv(-0.008, -4.0), 2.0)
