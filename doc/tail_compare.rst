@@ -117,8 +117,9 @@ is that nothing limits its current once the well reaches a clamp:
 - At tt below 1.10 V the current falls short while the well stops at -0.21 to -0.22 V, above the
   window's lower edge of -0.35 V.
 - At slow_cold, 1.00 and 1.05 V, the well sits at VDD (-0.011 and -0.009 V) and the pair carries
-  0.78 and 1.11 uA, so the well loop does not act there. We did not look into the cause, which
-  lies below the specified range.
+  0.78 and 1.11 uA. The vdd level detector holds the well tie there, because it lets go only above
+  about 1.09 V at slow_cold (bench vddramp, see the design notes, The well in every state), which
+  is below the specified range.
 
 Not covered
 -----------

@@ -2,7 +2,7 @@
 
 LAOTA is a fully differential inverting gain stage of -4 for 1.2 V chips on IHP SG13G2. Its sg13_lv pMOS input pair has no tail device, so a mid-supply input keeps the pair in saturation down to 1.14 V. A scaled replica of the pair and an sg13_hv error amplifier on the 3.3 V rail hold the pair's common-mode current by driving the shared n-well of the pair. A Miller-compensated common-source stage drives 5 pF per side, and a resistive-sensing loop holds the output common mode at VDD/2.
 
-Every block is on transistors, and the corners, the specification's crossings and the mismatch runs are closed. The input core (the main pair with its replica, and the error amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The pair-current row misses at slow_cold and fast_hot, where the well the pair needs lies outside its window for any size of the pair (three recorded attempts, see doc/design_notes.rst). The real-number model and the datasheet are not built yet (see signoff/pending).
+Every block is on transistors, and the corners, the specification's crossings and the mismatch runs are closed. The input core (the main pair with its replica, and the error amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The pair-current row misses at slow_cold and fast_hot, where the well the pair needs lies outside its window for any size of the pair (three recorded attempts, see doc/design_notes.rst). A real-number SystemVerilog model (model/laota.sv) takes its parameters from block runs at each corner and predicts the closed-loop bandwidth within 0.6% of the transistors. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -51,13 +51,15 @@ Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota
 | input offset sigma, 30 samples (mV) | at most 3 | 2.68 | | | met, extracted core |
 | current from vdd (uA) | at most 36 | 31.7 | | | met, extracted core |
 | current from vdd33 (uA) | at most 4 | 2.01 | | | met, extracted core |
-| model bandwidth against transistors (%) | at most 10 | | | | not built |
+| model bandwidth against transistors (%) | at most 10 | 0.15 | 0.003 | 0.51 | met, model against extracted core |
 | PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 54.1 worst | | | met, extracted core |
 | input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed, extracted core |
 
 At slow_cold and fast_hot two of the three common-mode points hold the well on a clamp, where the well loop's gain stays below 1. The well margin there is the worst of the points where the loop crosses unity.
 
 The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.487 V and + 0.485 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+
+LAOTA has no clocked or synthesised logic (enable and level shifting are transistors in laota_bias), so the logic checks and the OpenROAD flow do not apply.
 
 ## Drawn core
 
@@ -84,7 +86,7 @@ The bias figures are the largest source-to-well and well-to-source voltages over
 
 ## Use
 
-The sign-off needs `signoff`, the project's sign-off command, on the PATH, together with ngspice, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The sign-off needs `signoff`, the project's sign-off command, on the PATH, together with ngspice, xschem, Magic, Icarus Verilog, KLayout's Python module, matplotlib and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 To build the cell netlists and run the main job, the sine bench at tt:
 
@@ -101,11 +103,21 @@ make layout-png    # doc/laota_pair.png and doc/laota_ea.png
 make test
 ```
 
-`make signoff` runs the whole sign-off of both configurations, signoff/laota.toml (the amplifier) and signoff/laota_core.toml (the drawn core), and `bash .ci/run` is what CI runs. Two longer runs stay outside CI, and their results are recorded in doc/design_notes.rst:
+The model's testbench runs on the parameters that bench model fits at tt:
+
+```
+make model-test    # bench model at tt, then the model's self-checking testbench in Icarus
+```
+
+`make signoff` runs the whole sign-off of both configurations, signoff/laota.toml (the amplifier) and signoff/laota_core.toml (the drawn core), and `bash .ci/run` is what CI runs. Longer runs stay outside CI, and their results are recorded in doc/design_notes.rst, doc/model_records.rst, doc/tail_compare.rst and doc/datasheet.rst:
 
 ```
 make well-span     # the pair device alone over process, supply, temperature and common mode
 make crossings     # cm, stb, startup and sine at the specification's crossings
+make model-thd     # the model's THD against output amplitude (needs make model-test first)
+make model-cm      # the model over the whole input common-mode range
+make tail-compare  # a long-tailed pair against LAOTA's pair over VDD, doc/tail_compare.png
+make datasheet     # ac, cm, startup, sine and model at three corners, doc/datasheet_*.png
 ```
 
 ## Files
@@ -115,8 +127,9 @@ make crossings     # cm, stb, startup and sine at the specification's crossings
 | cells/ | the seven leaf cells as xschem schematics and symbols |
 | layout/ | Magic scripts of the drawn core, the resistor-mark fix-up, the rule-margin script and the picture script |
 | spice/ | laota_ota and laota, the hand-written assemblies |
-| benches/ | ngspice decks, their post scripts and the measurement library |
+| benches/ | ngspice decks, their post scripts, bench model's fit and the measurement library |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| signoff/sweeps/ | configurations of the runs outside CI (well span, crossings) |
-| tests/ | tests of the measurement scripts, and the planted faults |
-| doc/ | design notes, the design review table and the layout pictures |
+| signoff/sweeps/ | configurations of the runs outside CI (well span, crossings, tailed pair) |
+| model/ | the real-number model and its testbenches |
+| tests/ | tests of the measurement scripts and the model, their cases, and the planted faults |
+| doc/ | datasheet, design notes, design review table, model records, tailed-pair comparison and pictures |
