@@ -100,7 +100,7 @@ model-params:
 
 model-tb: model-params
 	@mkdir -p build/model-tb
-	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-tb/laota_tb.vvp model/laota.sv model/laota_tb.sv
+	iverilog -g2012 -I $(MODEL_PARAMS) -I model -o build/model-tb/laota_tb.vvp model/laota.sv model/laota_tb.sv
 	vvp -n build/model-tb/laota_tb.vvp +check +response=build/model-tb/model_response.txt
 
 model-test: netlist layout
@@ -110,12 +110,12 @@ model-test: netlist layout
 # THD against amplitude and the whole common-mode range, outside CI
 model-thd: model-params
 	@mkdir -p build/model-records
-	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-records/laota_thd_tb.vvp model/laota.sv model/laota_thd_tb.sv
+	iverilog -g2012 -I $(MODEL_PARAMS) -I model -o build/model-records/laota_thd_tb.vvp model/laota.sv model/laota_thd_tb.sv
 	vvp -n build/model-records/laota_thd_tb.vvp +table=build/model-records/thd.txt
 
 model-cm: model-params
 	@mkdir -p build/model-records
-	iverilog -g2012 -I $(MODEL_PARAMS) -o build/model-records/laota_cm_tb.vvp model/laota.sv model/laota_cm_tb.sv
+	iverilog -g2012 -I $(MODEL_PARAMS) -I model -o build/model-records/laota_cm_tb.vvp model/laota.sv model/laota_cm_tb.sv
 	vvp -n build/model-records/laota_cm_tb.vvp +table=build/model-records/cm.txt
 
 clean:

@@ -139,7 +139,7 @@ def run_model(folder):
     """Compile and run the model's testbench on the parameters, and return its figures."""
     binary = os.path.join(folder, "laota_tb.vvp")
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-I", folder, "-o", binary,
+        ["iverilog", "-g2012", "-I", folder, "-I", os.path.join(ROOT, "model"), "-o", binary,
          os.path.join(ROOT, "model", "laota.sv"), os.path.join(ROOT, "model", "laota_tb.sv")],
         capture_output=True, text=True)
     if compile_run.returncode != 0:

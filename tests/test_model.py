@@ -40,7 +40,7 @@ class Run:
 def run_bench(bench, params, folder, plusargs=()):
     binary = os.path.join(folder, "tb.vvp")
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-I", params, "-o", binary, MODEL,
+        ["iverilog", "-g2012", "-I", params, "-I", os.path.join(ROOT, "model"), "-o", binary, MODEL,
          os.path.join(ROOT, "model", bench)],
         capture_output=True, text=True, timeout=60)
     if compiled.returncode != 0:
