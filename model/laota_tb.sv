@@ -95,19 +95,11 @@ module laota_tb;
     endtask
 
     task automatic settle;
-        real last_p, last_n;
-        integer chunk;
+        integer chunks;
         logic still;
-        still = 0;
-        for (chunk = 0; chunk < SETTLE_CHUNKS && !still; chunk++) begin
-            if (not_a_number(out_p) || not_a_number(out_n)) break;
-            last_p = out_p;
-            last_n = out_n;
-            #(SETTLE_CHUNK_NS);
-            still = absolute(out_p - last_p) < SETTLE_V && absolute(out_n - last_n) < SETTLE_V;
-        end
+        settle_outputs(still, chunks);
         if (!still) unsettled++;
-        if (chunk > settle_chunks_max) settle_chunks_max = chunk;
+        if (chunks > settle_chunks_max) settle_chunks_max = chunks;
     endtask
 
     // CHECK REPORT

@@ -23,63 +23,29 @@ module laota_thd_tb;
 
     `include "laota_bench.svh"
 
-    task automatic settle(output logic still);
-        real last_p, last_n;
-        integer chunk;
-        still = 0;
-        for (chunk = 0; chunk < SETTLE_CHUNKS && !still; chunk++) begin
-            last_p = out_p;
-            last_n = out_n;
-            #(SETTLE_CHUNK_NS);
-            still = absolute(out_p - last_p) < SETTLE_V && absolute(out_n - last_n) < SETTLE_V;
-        end
-    endtask
-
     real target_vpp[0:AMPLITUDES-1] = '{0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0};
     real harmonic_re[1:HARMONICS], harmonic_im[1:HARMONICS];
-    real vcm, gain, rise, fall, hold_ns, t, difference, theta, amplitude, fundamental, rest;
+    real vcm, gain, hold_ns, t, difference, theta, amplitude, fundamental, rest;
     real thd, out_lo, out_hi;
-    logic still, settled;
-    integer samples, lead, n, h, point, points, table_file, bad_points;
-    string table_path, row;
+    logic settled;
+    integer samples, lead, n, h, point, points, bad_points;
+    string row;
 
     initial begin
-        vdd = vdd_v;
-        vss = 0.0;
-        vdd33 = vdd33_v;
-        iref = 1e-6;
         vcm = vdd_v / 2.0;
-        en = 0;
-        drive(vcm, 0.0);
-        #(STEP_NS / 2.0);
-        #(5e3);
-        en = 1;
-        #(50e3);
+        power_up;
 
         // SMALL-SIGNAL GAIN
-        drive(vcm, STEP_V);
-        settle(settled);
-        rise = out_p - out_n;
-        drive(vcm, -STEP_V);
-        settle(still);
-        settled &= still;
-        fall = out_p - out_n;
-        gain = (rise - fall) / (2.0 * STEP_V);
+        step_gain(vcm, gain, settled);
         if (!settled || !(absolute(gain) > 0.0))
             $fatal(1, "no settled small-signal gain (%g V/V)", gain);
 
-        table_file = 0;
-        if ($value$plusargs("table=%s", table_path)) begin
-            table_file = $fopen(table_path, "w");
-            if (table_file == 0) $fatal(1, "cannot write the table to %s", table_path);
-        end
+        open_table;
         row = $sformatf("# model THD at %g kHz, differential, %g ns steps, small-signal gain %g V/V",
                         SIGNAL_HZ * 1e-3, STEP_NS, gain);
-        $display("%s", row);
-        if (table_file) $fdisplay(table_file, "%s", row);
+        table_line(row);
         row = "# target_vpp  out_vpp  thd_dbc  thd_pct  out_min_v  out_max_v";
-        $display("%s", row);
-        if (table_file) $fdisplay(table_file, "%s", row);
+        table_line(row);
 
         // AMPLITUDE SWEEP
         // +amplitudes=N runs the first N amplitudes only
@@ -124,8 +90,7 @@ module laota_thd_tb;
             if (!(thd >= 0.0)) bad_points++;
             row = $sformatf("%11.2f %8.4f %8.1f %8.4f %10.4f %10.4f", target_vpp[point],
                             2.0 * fundamental, 20.0 * $log10(thd), 100.0 * thd, out_lo, out_hi);
-            $display("%s", row);
-            if (table_file) $fdisplay(table_file, "%s", row);
+            table_line(row);
         end
         if (table_file) $fclose(table_file);
         if (bad_points > 0) $fatal(1, "%0d amplitudes gave no THD", bad_points);
