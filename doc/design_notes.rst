@@ -1595,6 +1595,172 @@ records), so the model's THD is a pessimistic bound, not a figure of the circuit
 common-mode window the model holds no limit on the pair's headroom, so its pair current rises
 without bound below the window.
 
+Lower clamp on a threshold mirror
+---------------------------------
+
+Two points of the lower clamp are open. Its level is one bias unit from iref through Rld, and iref
+does not follow the rhigh corner, so at ss, 0 C and 1.14 V with bcs resistors the clamp sits at
+VDD - 0.222 V (bench clamps, schematic) and holds the well at every common-mode point. And the
+follower Mcl conducts about 0.1 V above its level, which leaves the well loop at slow_cold only
+6.3 dB at 0.47 VDD on the schematic, and none in some mismatch samples. We made three attempts at
+a lower clamp that fixes both, each on the schematic only. None of them holds every figure, so
+the cell, its layout and the extracted figures are unchanged.
+
+All three share one structure, the mirror image of the upper clamp.
+
+- Reference. An lv pMOS diode Mld from vdd, fed by a sink Mls on pb, sets vlo one pMOS
+  threshold below VDD instead of a drop across Rld. The drop is largest at ss and cold, where the
+  pair needs the well lowest, and it follows neither the resistor corner nor the supply. Mls sits
+  on pb, because the clamp bias is present in power-down and Mls must always take more than Mlo
+  and Mlf feed into vlo, or vlo would rise above vdd. Mlf stays on vhi with its drain on vlo, so
+  that the divider carries the same load and the upper clamp keeps its level (without it the
+  upper level rose by 13 to 22 mV).
+- Knee. An hv nMOS follower Mcl from the well drains into dp. Its reference diode Mlo is fed from
+  vdd33 by Mlp, and a threshold source Mlb equal to Mlp feeds dp. Only the excess of Mcl over Mlb
+  reaches the diode Mlm, and Mlk pushes eight times that excess into x2 ahead of Mblk, so the
+  push is blocked with vdd33 absent. Mcl and Mlo are thick oxide because dp sits near vdd33.
+- vdd33 bias. Mlr, a clamp-bias unit on pb, sinks the current of the diode Mlg through the
+  cascode Mlrc, whose gate is on vdd, and Mlp and Mlb mirror Mlg.
+
+.. list-table:: Devices that differ between the attempts (W/L in um)
+   :header-rows: 1
+
+   * - device
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - Mld
+     - 12 / 1, ng=3
+     - 12 / 1, ng=3
+     - 12 / 1, ng=3
+   * - Mls
+     - 0.6 / 16
+     - 0.6 / 16, ng=4
+     - 0.6 / 16, ng=4
+   * - Mlr
+     - 0.15 / 16
+     - 0.3 / 16
+     - 0.3 / 16
+   * - Mlg
+     - 1 / 4, ng=2
+     - 0.5 / 4
+     - 0.5 / 4
+   * - Mlp, Mlb
+     - 0.5 / 4
+     - 0.5 / 4
+     - 0.5 / 4
+   * - Mlo / Mcl
+     - 2 / 4 and 8 / 4, ng=4
+     - 1 / 2 and 2 / 2, ng=2
+     - 1 / 2 and 2 / 2, ng=2
+   * - Mlm / Mlk
+     - 0.5 / 0.45 and 4 / 0.45, ng=8
+     - the same
+     - the same
+   * - Mlq (dp to vdd33, gate on en33)
+     - none
+     - none
+     - 0.3 / 2
+
+Attempt 1 was drawn in the schematic. Attempts 2 and 3 were edits of its netlist, run in the same
+way: ``signoff sim signoff/laota.toml BENCH --corner C --schematic --samples 0``, and ``signoff sim
+signoff/sweeps/crossings.toml BENCH --corner slow_cold_bcs --schematic --samples 0`` for the
+crossing. The present clamp was run the same way. Wells are from VDD.
+
+.. list-table:: Figures from the schematic at slow_cold unless named
+   :header-rows: 1
+
+   * - figure
+     - present clamp
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - clamps.lower_v, slow_cold / slow_cold_bcs (V)
+     - -0.329 / -0.222
+     - -0.329 / not run
+     - not run
+     - -0.319 / -0.319
+   * - clamps.lower_v, tt / fast_hot (V)
+     - -0.265 / -0.206
+     - -0.246 / -0.136
+     - not run
+     - -0.258 / -0.175
+   * - stb, well loop gain at 0.47 VDD (dB)
+     - 6.3
+     - 18.2
+     - 9.4
+     - 9.4
+   * - stb.pm_well_deg, slow_cold / slow_cold_bcs
+     - 110.9 / no crossing
+     - 88.6 / 87.2
+     - 101.3 / not run
+     - 101.3 / 101.0
+   * - cm.i_dev_pct, slow_cold / tt (%)
+     - 36.6 / 1.9
+     - 33.9 / 0.8
+     - 35.0 / not run
+     - 35.0 / 0.9
+   * - startup.well_low_v (V)
+     - -0.320
+     - -0.362
+     - -0.334
+     - -0.334
+   * - sequencing.well_lo_v (V)
+     - -0.318
+     - -0.375
+     - -0.296
+     - -0.296
+   * - vddramp.well_peak_v, slow_cold / tt (V)
+     - +0.036 / +0.000
+     - +0.275 / +0.083
+     - no operating point / +0.076
+     - +0.049 / +0.070
+   * - startup.idd_ua / idd33_ua at tt (uA)
+     - 31.68 / 2.01
+     - 31.33 / 2.16
+     - not run
+     - 31.32 / 2.27
+
+Attempt 1 gives the sharp knee and the crossing, but the start-up low and the well with vdd33
+absent then ramped fall outside the window (rows well_startup_low and well_vdd33_absent). The
+node dp rests at vdd33 and must fall about 0.6 V before Mlm conducts, while the well falls at
+about 1.2 V/us after enable, so the well passes the knee by 44 mV. With vdd33 ramping, the vdd33 bias
+has not yet charged the gates on vgn when the tie lets go. Attempt 2 raises the bias of Mlp and
+Mlb from about 34 to 134 nA at slow_cold and cuts the gate area of Mcl and Mlo from 40 to
+6 um^2. Both transients then hold,
+but with vdd at 0 V the bias is off, dp floats, Mlk leaks into the floating well, and the
+operating point of bench vddramp at slow_cold fails. Attempt 3 holds dp at vdd33 through Mlq
+while en33 is low. Mlq is off while en33 is high, so it changes no static figure. Benches sine,
+ac, stb, cm, startup, enableoff, vddramp, fastramp, sequencing, irefabsent, powerdown and clamps
+then meet every row at tt, slow_cold and fast_hot on the schematic, apart from cm_current, which
+is already open, and the crossing passes bench stb.
+Two side effects remain. The well with vdd33 ramped falls to -0.088 V at fast_hot (-0.029 V
+before), and bench fastramp, which has no row, reaches -0.435 V at slow_cold (-0.424 V before).
+A first Mlq of 0.45 um length stopped bench sequencing at fast_hot with "timestep too small".
+
+Over 30 mismatch samples at slow_cold (``--samples 30 -j 3``, schematic) attempt 3 fails.
+
+- Bench clamps. The lower level spreads by 7.0 mV sigma, worst -0.329 V, but 4 of 30 samples
+  (1, 9, 11, 12) find no operating point.
+- Bench stb. Sample 14 still has no well-loop crossing (-2.2 dB at 0.47 VDD, well at -0.254 V),
+  and samples 9 and 24 find no operating point. The other samples give at least 86.1 degrees.
+- Bench startup. All 30 run, and the lowest well is -0.343 V (mean -0.333, sigma 6.6 mV).
+
+The sharp knee is out of reach in this form. Between its knee and the well the follower still
+conducts the threshold current times exp(-dV/(n Vt)), so the loading above the knee scales with the
+bias, while the time dp needs to reach Mlm scales inversely with it. A trial at 268 nA (Mlo 2/4,
+Mcl 4/4 in two fingers) gave a start-up low of -0.328 V, but a loop gain at 0.47 VDD of 5.7 dB,
+below the present clamp. At 134 nA the start-up overshoot of about 15 mV forces the static level up
+to -0.319 V, which leaves sample 14 only about 60 mV above the knee. In a trial at 134 nA an ideal
+100 fF from the well to dp recovered only 12 mV of the overshoot. Fixing this needs dp to rest near
+the conduction of Mlm without a standing current into the well, and the high-impedance nodes dp and
+vgn have to be kept defined enough for every operating point to converge.
+
+The reference alone works. The diode Mld puts the level at -0.319 V both at slow_cold and at
+slow_cold_bcs, and -0.322 V at slow_cold_high, where Rld gives -0.329, -0.222 and -0.324 V. Mld
+and Mls with the present follower were not tried, so it is not known whether that pair alone
+closes the crossing while holding every other figure.
+
 Open
 ----
 
@@ -1607,11 +1773,15 @@ Open
   startup --corner slow_cold,fast_hot --samples 30``, extracted core) the start-up peak at
   fast_hot reaches + 0.498 V and the start-up low at slow_cold - 0.343 V, 2 and 7 mV inside.
   The same run gives stb margins of at least 79.7 (signal), 79.7 (output common mode) and
-  82.4 degrees (well), and sample 15 at slow_cold has no well-loop crossing (listed open).
+  82.4 degrees (well), and sample 15 at slow_cold has no well-loop crossing (see the lower
+  clamp's item below).
 - With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
   tie's threshold. It reaches -0.402 V at slow_cold and -0.346 V at tt (bench fastramp, extracted
   core). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
   state.
-- The lower clamp's level follows the resistor corner (see Crossings).
+- The lower clamp's level follows the resistor corner (see Crossings), and its soft knee leaves
+  mismatch sample 15 at slow_cold without a well-loop crossing. Three attempts at a threshold
+  mirror with a diode reference did not hold every figure (see Lower clamp on a threshold
+  mirror). The diode reference with the present follower is the next candidate.
 - The stretch noise row is out of reach (see Input noise attempt).
 - The error amplifier's cell leaves the right-hand part of its device bands empty.
