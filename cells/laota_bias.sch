@@ -273,8 +273,52 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1320 0 0 {name=Mgo2n l=0.13u w=0.6u ng=1 m=1
 T {NAND stack, as Mgo1n} 2740 1360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2720 1290 0 1 {name=l370 lab=gs2}
 C {lab_pin.sym} 2680 1320 0 0 {name=l371 lab=vok}
-C {lab_pin.sym} 2720 1350 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 2720 1350 0 1 {name=l372 lab=gs4}
 C {lab_pin.sym} 2720 1320 0 1 {name=l373 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1460 0 0 {name=Mgo3n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, as Mgo1n; ready holds the tie after a power-on} 2740 1500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1430 0 1 {name=l501 lab=gs4}
+C {lab_pin.sym} 2680 1460 0 0 {name=l502 lab=ready}
+C {lab_pin.sym} 2720 1490 0 1 {name=l503 lab=vss}
+C {lab_pin.sym} 2720 1460 0 1 {name=l504 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1180 0 0 {name=Mgo3p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND, as Mgo1p} 2940 1220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 1150 0 1 {name=l505 lab=vdd}
+C {lab_pin.sym} 2880 1180 0 0 {name=l506 lab=ready}
+C {lab_pin.sym} 2920 1210 0 1 {name=l507 lab=gob}
+C {lab_pin.sym} 2920 1180 0 1 {name=l508 lab=vdd}
+T {POWER-ON HOLD} 2400 1460 0 0 0.3 0.3 {}
+T {After a power-on the lower clamp's gate needs about 3 us to charge, and a well released earlier fell to VDD - 0.40 V at slow_cold, so the tie is held 4 to 6 us after vdd and iref are up. delay sits at 0 V in every DC operating point, so an enable alone is not held.} 2400 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1740 0 0 {name=Mdc l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate capacitor, about 1 pF, starts at vdd} 2440 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1710 0 1 {name=l509 lab=vdd}
+C {lab_pin.sym} 2380 1740 0 0 {name=l510 lab=delay}
+C {lab_pin.sym} 2420 1770 0 1 {name=l511 lab=vdd}
+C {lab_pin.sym} 2420 1740 0 1 {name=l512 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1740 0 0 {name=Mds l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 75 nA from the iref diode, as Mun} 2740 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1710 0 1 {name=l513 lab=delay}
+C {lab_pin.sym} 2680 1740 0 0 {name=l514 lab=iref}
+C {lab_pin.sym} 2720 1770 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 2720 1740 0 1 {name=l516 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=Mdp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds delay at vdd until ok, so that it is never left floating without iref} 2740 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1570 0 1 {name=l525 lab=vdd}
+C {lab_pin.sym} 2680 1600 0 0 {name=l526 lab=ok}
+C {lab_pin.sym} 2720 1630 0 1 {name=l527 lab=delay}
+C {lab_pin.sym} 2720 1600 0 1 {name=l528 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1740 0 0 {name=Mdip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum inverter to ready} 3040 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 1710 0 1 {name=l517 lab=vdd}
+C {lab_pin.sym} 2980 1740 0 0 {name=l518 lab=delay}
+C {lab_pin.sym} 3020 1770 0 1 {name=l519 lab=ready}
+C {lab_pin.sym} 3020 1740 0 1 {name=l520 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1880 0 0 {name=Mdin l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 3040 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 1850 0 1 {name=l521 lab=ready}
+C {lab_pin.sym} 2980 1880 0 0 {name=l522 lab=delay}
+C {lab_pin.sym} 3020 1910 0 1 {name=l523 lab=vss}
+C {lab_pin.sym} 3020 1880 0 1 {name=l524 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1040 0 0 {name=Mgip l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {inverter to go, sets the level shifter} 3140 1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3120 1010 0 1 {name=l374 lab=vdd}

@@ -95,6 +95,38 @@ C {lab_pin.sym} 720 630 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 680 660 0 0 {name=l50 lab=en33}
 C {lab_pin.sym} 720 690 0 1 {name=l51 lab=ea_out}
 C {lab_pin.sym} 720 660 0 1 {name=l52 lab=ea_out}
+T {LOW-VOLTAGE TIE} 1000 600 0 0 0.3 0.3 {}
+T {Mtie needs about 0.7 V of vdd to conduct, and on a fast power-on the well lags vdd through the pair's junctions until then. Mtl acts from about 0.4 V. Its gate goes to vhi, not vdd, so that it stays off with the well up to +0.5 V.} 1000 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 660 0 0 {name=Mtl l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {body on the well, as Mtie} 1040 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 630 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 980 660 0 0 {name=l302 lab=tie_gate}
+C {lab_pin.sym} 1020 690 0 1 {name=l303 lab=ea_out}
+C {lab_pin.sym} 1020 660 0 1 {name=l304 lab=ea_out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 660 0 0 {name=Mgu l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {passes vhi while en33 is high} 1340 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 630 0 1 {name=l305 lab=vhi}
+C {lab_pin.sym} 1280 660 0 0 {name=l306 lab=en33}
+C {lab_pin.sym} 1320 690 0 1 {name=l307 lab=tie_gate}
+C {lab_pin.sym} 1320 660 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 800 0 0 {name=Mgd l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long, so it draws little from vhi while en33 switches} 1340 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 770 0 1 {name=l309 lab=tie_gate}
+C {lab_pin.sym} 1280 800 0 0 {name=l310 lab=en33b}
+C {lab_pin.sym} 1320 830 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 1320 800 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 660 0 0 {name=Mip l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {inverter on vdd33} 1640 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 630 0 1 {name=l313 lab=vdd33}
+C {lab_pin.sym} 1580 660 0 0 {name=l314 lab=en33}
+C {lab_pin.sym} 1620 690 0 1 {name=l315 lab=en33b}
+C {lab_pin.sym} 1620 660 0 1 {name=l316 lab=vdd33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=Min l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {inverter pull-down} 1640 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 770 0 1 {name=l317 lab=en33b}
+C {lab_pin.sym} 1580 800 0 0 {name=l318 lab=en33}
+C {lab_pin.sym} 1620 830 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 1620 800 0 1 {name=l320 lab=vss}
 T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1073.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {3.17 MOhm, with Rub sets vhi near VDD + 0.21 (vdd33 - VDD); 61 drawn segments} 20 1040 0 0 0.2 0.2 {}

@@ -1595,23 +1595,144 @@ records), so the model's THD is a pessimistic bound, not a figure of the circuit
 common-mode window the model holds no limit on the pair's headroom, so its pair current rises
 without bound below the window.
 
+Well on a fast power-on
+-----------------------
+
+Bench fastramp brings vdd, vdd33 and iref up together in 1 us with en tied to vdd. With the earlier
+cells the well fell below its window twice in that run. While vdd was below about 0.7 V, Mtie (an
+hv pMOS) could not conduct, and the well lagged vdd through the pair's junctions and gate
+capacitance. A tie that holds the well 0.3 V below vdd has to supply about 0.3 uA on this ramp.
+Then the tie let go about 0.1 us after the ramp, when the lower clamp's gate (vgn) was still low.
+vgn charges from 0 V at about 0.42 V/us after a power-on and is settled about 3 us after the ramp,
+so the error amplifier pulled the well down to the rising vgn. On the schematic this gave VDD -
+0.424 V on the ramp and VDD - 0.402 V after the release at slow_cold, and VDD - 0.365 V on the ramp
+at tt.
+
+Two changes now keep it inside:
+
+- Low-voltage tie (laota_ea). Mtl, an lv pMOS of 2/0.13 um with its body on the well, ties the
+  well to vdd from about 0.4 V of vdd. Its gate (tie_gate) is pulled to vss by Mgd while en33 is
+  low and passed to vhi by Mgu once en33 is high. vhi sits above every well the upper clamp allows,
+  so Mtl stays off even with the well at VDD + 0.5 V, where a gate on vdd would conduct from the
+  well side. Mip and Min invert en33 on vdd33 to drive Mgd, so nothing draws a static current.
+- Power-on hold (laota_bias). delay starts at vdd through Mdc (about 1 pF), is held there by Mdp
+  until ok, and is then discharged by Mds, 75 nA from the iref diode. ready, its inverse, is the
+  third input of the NAND that makes gob, so en33 and the tie release wait for it. The pair
+  switches and the bias line do not wait, so the pair and the replica are settled when the tie
+  lets go. In every DC operating point delay is already at 0 V, so an enable from power-down is
+  not held.
+
+.. list-table:: Bench fastramp after the change
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - lowest well, schematic (V)
+     - -0.206
+     - -0.283
+     - -0.142
+   * - lowest well, extracted core (V)
+     - -0.205
+     - -0.284
+     - -0.151
+   * - highest well, extracted core (V)
+     - +0.098
+     - +0.068
+     - +0.390
+   * - tie release, extracted core (us, ramp ends at 2 us)
+     - 7.30
+     - 6.34
+     - 8.39
+   * - fastramp.settle_us, extracted core
+     - 1.23
+     - 4.77
+     - 6.80
+
+The schematic figures are from ``signoff sim signoff/laota.toml fastramp --corner C --schematic
+--samples 0 --out build/runs/s4_fastramp_C``, and the extracted ones from the same command without
+``--schematic`` (folders x3_fastramp_C). The lowest well at slow_cold is now the lower clamp's
+settled level after the release. On the ramp itself the well stays within 0.26 V of vdd. Over 30
+mismatch samples at slow_cold (``signoff sim signoff/laota.toml fastramp --corner slow_cold
+--samples 30 -j 3``, extracted core) the lowest well runs from -0.306 to -0.277 V with a sigma of
+6.8 mV. Own row well_fast_power_on_low holds it.
+
+The whole of ``signoff run signoff/laota.toml -j 3`` was rerun with the change and every row that
+was met is still met. New mismatch draws moved the worst pair-current sample at tt to 8.67% and
+the offset sigma to 2.14 mV. The start-up and falling-enable peaks at fast_hot are +0.488 and
++0.486 V, the start-up low at slow_cold -0.320 V, and idd at tt 31.695 uA. ``signoff run
+signoff/laota_core.toml`` ends SIGNOFF PASS with laota_ea at 35 devices, 416.1 fF of wiring and
+core.pm_well_deg 78.7 at tt.
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what was tried
+     - lowest well, tt / slow_cold / fast_hot (V)
+   * - 1
+     - Mtie 4, 8 and 16 um wide with its gate held at 0 V
+     - slow_cold on the ramp only: -0.331, -0.318, -0.306
+   * - 2
+     - Mtl and its gate drive alone
+     - -0.365 / -0.406 / -0.292
+   * - 2b
+     - the same with the whole enable held by the timer (pair, bias line and tie)
+     - -0.226 / -0.337 / -0.142
+   * - 3
+     - Mtl and a hold of the tie release alone
+     - -0.206 / -0.283 / -0.142
+
+Attempts 1, 2 and 2b were hand runs of the deck that ``signoff sim ... fastramp --schematic``
+writes, with the cell netlist edited and run by ``ngspice -b`` (schematic). A wider Mtie acts
+only about 0.1 V of vdd earlier, because the hv threshold is the limit, and its gate overlap
+would couple more of the en33 edge into the well. Attempt 2 fixed the ramp (-0.269 V at
+slow_cold) but not the release, and it lost the upward kick that the en33 edge gives the well
+through Mtie, because Mtl lets go later. In attempt 2b the pair started from off at the release,
+as in bench startup, and the outputs drifted while the amplifier was held in power-down. The
+peak at fast_hot rose to +0.513 V with a hold of about 8 us. Attempt 3 is the design above.
+
+Hazards of the change
+~~~~~~~~~~~~~~~~~~~~~
+
+- The hold is timed against the lower clamp's gate. It lets go 4.3 to 6.4 us after the ramp,
+  and vgn is settled about 3 us after it. A change of Mlf, Mlo or Mcl, or of the lower clamp as
+  a whole, must rerun bench fastramp at slow_cold.
+- ngspice's fallback transient operating point runs 10 us with the sources stepped at 0 s. The
+  tie now lets go near 7.4 us of it at fast_hot, about 2 us before its end. The stb and cm runs
+  of ``signoff run`` above gave every figure.
+- Mds first had L = 32 um. Its gate on iref then stopped bench enableoff at tt (extracted core)
+  with "timestep too small" at node iref at the first enable, a run that completes with the gate
+  on vss or with L = 16 um. The node is as sensitive as at slow_cold_high in Crossings.
+- Mtl sits in its own n-well on ea_out, 3.6 x 3.24 um, whose junction (about 7 fF at 0 V) is not
+  in laota_core_wells. A hand run of bench stb at tt with that diode added gave pm_well 81.3 and
+  pm_cm 90.9 degrees, against 81.2 and 90.9 without it.
+- The hold does not re-arm on a partial dip of vdd, only when delay is pulled to vdd again, which
+  takes a power-on or iref absent.
+
+Bench crossings and the mismatch runs of startup and stb at slow_cold and fast_hot were not rerun.
+
 Open
 ----
 
 - The pair-current row misses at slow_cold (36.5%) and fast_hot (39.6%) with the extracted core,
   after three attempts (best 38.4% at fast_hot on the schematic). A width trim of the pair at
   enable, or a second actuator on the pair's gate common mode, is the path beyond the window.
-- The start-up and falling-enable peaks at fast_hot are + 0.487 and + 0.485 V, and the fast
-  power-on peak + 0.487 V (bench fastramp), 13 to 15 mV inside the window. The upper clamp's
-  overshoot sets all three. Over 30 mismatch samples (``signoff sim signoff/laota.toml stb
+- The start-up and falling-enable peaks at fast_hot are + 0.487 and + 0.485 V, 13 to 15 mV
+  inside the window, and the upper clamp's overshoot sets both. The fast power-on peak is now
+  + 0.390 V (bench fastramp). Over 30 mismatch samples (``signoff sim signoff/laota.toml stb
   startup --corner slow_cold,fast_hot --samples 30``, extracted core) the start-up peak at
   fast_hot reaches + 0.498 V and the start-up low at slow_cold - 0.343 V, 2 and 7 mV inside.
   The same run gives stb margins of at least 79.7 (signal), 79.7 (output common mode) and
   82.4 degrees (well), and sample 15 at slow_cold has no well-loop crossing (listed open).
-- With every supply ramping in 1 us, the well lags vdd through junctions while vdd is below the
-  tie's threshold. It reaches -0.402 V at slow_cold and -0.346 V at tt (bench fastramp, extracted
-  core). The tie is an hv pMOS that cannot conduct below about 0.7 V of vdd. No row holds this
-  state.
+- With every supply ramping in 1 us, the lowest well is -0.284 V at slow_cold (bench fastramp,
+  extracted core, own row well_fast_power_on_low), after the low-voltage tie and the power-on hold
+  (see Well on a fast power-on). The hold is timed against the lower clamp's gate and must be
+  checked again when that clamp changes.
 - The lower clamp's level follows the resistor corner (see Crossings).
 - The stretch noise row is out of reach (see Input noise attempt).
 - The error amplifier's cell leaves the right-hand part of its device bands empty.

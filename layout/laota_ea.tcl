@@ -361,6 +361,51 @@ spine vgp c1 50.47 $t
 spine dn c1 51.07 63.625
 spine vgn c1 51.67 59.37
 
+# LOW-VOLTAGE TIE AND ITS GATE DRIVE
+# Mtl sits more than 5 um from every thick-oxide device, in its own well on ea_out.
+rect nwell 54.9 58.6 58.5 61.84
+tap nsd nsc 57.5 59.22 57.9 61.22
+via 1 57.7 59.37
+spine ea_out c1 57.7 59.37
+set t [stack sg13_lv_pmos 0.13 56.0 58.85 {{Mtl 2 vdd ea_out}} {vdd {55.2 1} ea_out {57.7 0}}]
+# The stack's end strip is narrower than Metal1 allows on a 0.13 um gate.
+rect m1 55.85 58.6 56.15 59.08
+spine vdd c1 55.2 60.22
+
+rect nwell 60.5 58.6 64.19 60.62
+tap hvnsd hvnsc 61.2 59.22 61.6 60.0
+via 1 61.4 59.37
+spine vdd33 c1 61.4 59.37
+set s [stack sg13_hv_pmos 0.45 63.0 58.85 {{Mip 0.3 vdd33 en33b}} {vdd33 {61.4 0} en33b {64.0 1}} bottom]
+spine en33 c1 63.0 $s
+
+set g [stack sg13_hv_nmos 0.45 68.0 58.85 {
+    {Min 0.3 en33b vss} {Mgu 0.3 tie_gate vhi}
+} {en33b {66.9 1} tie_gate {66.3 1} vhi {69.0 1} vss {69.6 0}} bottom]
+spine en33 c1 68.0 $g
+spine vhi c1 69.0 60.63
+set d [stack sg13_hv_nmos 2 72.5 58.85 {{Mgd 0.3 tie_gate vss}} {tie_gate {70.9 1} vss {74.8 0}}]
+foreach x {69.6 74.8} {
+    tap hvpsd hvpsc [expr {$x-0.2}] 59.0 [expr {$x+0.2}] 60.0
+    via 1 $x 59.15
+    spine vss c1 $x 59.15
+}
+
+# tie_gate and en33b join above the devices on Metal3
+proc link {net y points} {
+    set xs {}
+    foreach {x y0} $points {
+        rect m2 [expr {$x-0.1}] [expr {min($y0,$y)-0.1}] [expr {$x+0.1}] [expr {max($y0,$y)+0.1}]
+        via 2 $x $y
+        lappend xs $x
+        lappend ::verticals [list m2 $net $x [expr {min($y0,$y)}] [expr {max($y0,$y)}]]
+    }
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0]-0.1}] [expr {$y-0.1}] [expr {[lindex $xs end]+0.1}] [expr {$y+0.1}]
+}
+link tie_gate 64.5 [list 56.0 $t 66.3 60.63 70.9 59.37]
+link en33b 65.1 [list 64.0 59.37 66.9 59.37 72.5 $d]
+
 # SUBSTRATE RING
 foreach {x1 y1 x2 y2} [list 0 0 $width 0.6 0 [expr {$height-0.6}] $width $height \
                            0 0 0.6 $height [expr {$width-0.6}] 0 $width $height] {
