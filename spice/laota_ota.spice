@@ -32,9 +32,11 @@ xcmfb vdd vss out_p out_n bn en_i cmfb laota_cmfb
 * N-WELL JUNCTIONS
 * Magic's extraction on this kit leaves out an n-well's junction to the substrate, so the drawn
 * wells on the well loop's nodes carry it here, as the kit's n-well diode at the drawn size: the
-* pair's shared well, and the error amplifier's well under Mblk and Mtie. The amplifier's other
-* wells sit on supplies or on nodes whose gate loads are ten times larger.
+* pair's shared well, the error amplifier's well under Mblk and Mtie, and the low-voltage tie Mtl's
+* own well on ea_out. The amplifier's other wells sit on supplies or on nodes whose gate loads are
+* ten times larger.
 .subckt laota_core_wells well ea_out vss
 xpair well vss ddnwpsub w=55.1u l=15.8u
 xea ea_out vss ddnwpsub w=4.73u l=2.24u
+xtl ea_out vss ddnwpsub w=3.6u l=3.24u
 .ends laota_core_wells
