@@ -1355,6 +1355,10 @@ netlist.
    * - rd
      - 21.5 fF, of which 18.7 fF to vss
 
+The low-voltage tie and its gate drive (see Well on a fast power-on) were drawn later. With them
+LVS matches 35 devices, the wiring is 416.1 fF and ea_out carries 26.45 fF (``signoff run
+signoff/laota_core.toml``).
+
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1874,9 +1878,9 @@ Hazards of the change
 - Mds first had L = 32 um. Its gate on iref then stopped bench enableoff at tt (extracted core)
   with "timestep too small" at node iref at the first enable, a run that completes with the gate
   on vss or with L = 16 um. The node is as sensitive as at slow_cold_high in Crossings.
-- Mtl sits in its own n-well on ea_out, 3.6 x 3.24 um, whose junction (about 7 fF at 0 V) is not
-  in laota_core_wells. A hand run of bench stb at tt with that diode added gave pm_well 81.3 and
-  pm_cm 90.9 degrees, against 81.2 and 90.9 without it.
+- Mtl sits in its own n-well on ea_out, 3.6 x 3.24 um, whose junction (about 7 fF at 0 V) the
+  extraction leaves out. laota_core_wells now carries it (xtl). A hand run of bench stb at tt with
+  that diode added gave pm_well 81.3 and pm_cm 90.9 degrees, against 81.2 and 90.9 without it.
 - The hold does not re-arm on a partial dip of vdd, only when delay is pulled to vdd again, which
   takes a power-on or iref absent.
 

@@ -76,7 +76,7 @@ The bias figures are the largest source-to-well and well-to-source voltages over
 | cell | size (um) | DRC | LVS | wiring (fF) |
 |---|---|---|---|---|
 | laota_pair | 64.0 x 18.3 | no violation | 5 devices, 12 ports | 160 |
-| laota_ea | 87.5 x 70.0 | no violation | 30 devices, 7 ports | 403 |
+| laota_ea | 87.5 x 70.0 | no violation | 35 devices, 7 ports | 416 |
 
 ![laota_pair](doc/laota_pair.png)
 
