@@ -291,11 +291,11 @@ The supply currents are specified at tt alone; the other corners are given for r
 row is met except the pair-current row at slow_cold and fast_hot and the stretch noise row.
 
 The project's own rows hold the well inside its window in every state at all three corners: en
-low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and
-the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest
-are the start-up and falling-enable peaks at fast_hot (VDD + 0.487 V and + 0.485 V) and the lower
-clamp at slow_cold (VDD - 0.331 V). The output common mode stays within 15.5 mV of VDD/2 over the
-common-mode range (limit 80 mV).
+low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd,
+vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD,
+where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot
+(VDD + 0.488 V and + 0.486 V) and the lower clamp at slow_cold (VDD - 0.331 V). The output common
+mode stays within 15.5 mV of VDD/2 over the common-mode range (limit 80 mV).
 
 Pair current and the well window
 --------------------------------

@@ -57,7 +57,7 @@ Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota
 
 At slow_cold and fast_hot two of the three common-mode points hold the well on a clamp, where the well loop's gain stays below 1. The well margin there is the worst of the points where the loop crosses unity.
 
-The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.487 V and + 0.485 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.487 V and + 0.485 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
 
 LAOTA has no clocked or synthesised logic (enable and level shifting are transistors in laota_bias), so the logic checks and the OpenROAD flow do not apply.
 
