@@ -1907,7 +1907,9 @@ Open
   (see Well on a fast power-on). The hold is timed against the lower clamp's gate and must be
   checked again when that clamp changes.
 - The lower clamp's level follows the resistor corner (see Crossings), and its soft knee leaves
-  mismatch sample 15 at slow_cold without a well-loop crossing. Three attempts at a threshold
+  mismatch samples 15 and 29 of 30 at slow_cold without a well-loop crossing (``signoff sim
+  signoff/laota.toml stb --corner slow_cold --samples 30``, extracted core, after the low-voltage
+  tie, whose devices changed the draws). Three attempts at a threshold
   mirror with a diode reference did not hold every figure (see Lower clamp on a threshold
   mirror). The diode reference with the present follower is the next candidate.
 - The stretch noise row is out of reach (see Input noise attempt).
