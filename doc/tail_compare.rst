@@ -60,8 +60,9 @@ Command
        --at vdd=1.0,1.05,1.1,1.15,1.2,1.25,1.3,1.35,1.4,1.45,1.5 -j 2 --out build/tail-compare
    python3 benches/tail_compare.py build/tail-compare --out doc/tail_compare.png
 
-The 66 runs took 37 s on two cores. The device currents reach spec/values.csv through four
-stretch rows (4 uA +/-10%), which gate nothing.
+The table below is from the run on the present cells, with the low-voltage well tie (66 runs, under a
+minute on four cores). The device currents reach spec/values.csv through four stretch rows
+(4 uA +/-10%), which gate nothing.
 
 Results
 -------
@@ -74,17 +75,17 @@ VDD (V)  tt              slow_cold            fast_hot
 -------  -------------  --------------------  ------------------
 \        tailed  LAOTA  tailed     LAOTA      tailed    LAOTA
 =======  ======  =====  =========  =========  ========  ========
-1.00     1.280   2.526  0.687      0.779      2.058     3.606
-1.05     1.573   3.096  0.930      1.110      2.357     3.967
+1.00     1.280   2.526  0.687      0.756      2.058     3.606
+1.05     1.573   3.096  0.930      1.088      2.357     3.967
 1.10     1.881   3.655  1.206      2.772      2.652     4.032
-1.15     2.199   3.987  1.507      3.383      2.935     4.042
-1.20     2.516   4.020  1.828      3.893      3.196     4.117
-1.25     2.824   4.027  2.159      4.009      3.424     4.468
-1.30     3.110   4.088  2.491      4.016      3.608     5.126
+1.15     2.199   3.987  1.507      3.383      2.935     4.041
+1.20     2.516   4.020  1.828      3.893      3.196     4.118
+1.25     2.824   4.027  2.159      4.009      3.424     4.472
+1.30     3.110   4.088  2.491      4.016      3.608     5.127
 1.35     3.361   4.458  2.813      4.023      3.740     5.976
 1.40     3.564   5.254  3.111      4.119      3.825     6.895
 1.45     3.707   6.165  3.369      4.691      3.875     7.883
-1.50     3.796   7.154  3.571      5.591      3.906     8.944
+1.50     3.796   7.154  3.571      5.591      3.906     8.945
 =======  ======  =====  =========  =========  ========  ========
 
 .. image:: tail_compare.png
@@ -116,8 +117,8 @@ is that nothing limits its current once the well reaches a clamp:
   fast_hot at 1.5 V. The tailed pair never exceeds its tail.
 - At tt below 1.10 V the current falls short while the well stops at -0.21 to -0.22 V, above the
   window's lower edge of -0.35 V.
-- At slow_cold, 1.00 and 1.05 V, the well sits at VDD (-0.011 and -0.009 V) and the pair carries
-  0.78 and 1.11 uA. The vdd level detector holds the well tie there, because it lets go only above
+- At slow_cold, 1.00 and 1.05 V, the well sits at VDD (-0.0005 and -0.0004 V) and the pair carries
+  0.76 and 1.09 uA. The vdd level detector holds the well tie there, because it lets go only above
   about 1.09 V at slow_cold (bench vddramp, see the design notes, The well in every state), which
   is below the specified range.
 
