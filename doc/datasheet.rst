@@ -162,30 +162,30 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - extracted core, S; missed, see below
    * - the same, 30 mismatch samples at tt (%)
      - at most 10
-     - 7.9 worst
+     - 8.7 worst
      -
      -
      -
-     - 7.9
+     - 8.7
      -
      - extracted core, S
    * - well minus VDD over the CM sweep (V)
      - -0.35 to +0.5
      - -0.157 to +0.194
      - -0.301 to -0.224
-     - +0.274 to +0.408
+     - +0.273 to +0.407
      - -0.301
      -
-     - +0.408
+     - +0.407
      - extracted core, S
    * - closed-loop -3 dB bandwidth (kHz)
      - at least 200
      - 456.0
      - 380.7
-     - 513.4
+     - 513.7
      - 380.7
      - 456.0
-     - 513.4
+     - 513.7
      - extracted core, S and D
    * - signal loop phase margin (deg)
      - at least 55
@@ -198,12 +198,12 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - extracted core, S
    * - well loop phase margin (deg)
      - at least 45
-     - 81.1
-     - 110.4
-     - 90.4
-     - 81.1
-     - 81.1
-     - 110.4
+     - 81.3
+     - 110.7
+     - 90.9
+     - 81.3
+     - 81.3
+     - 110.7
      - extracted core, S
    * - output CM loop phase margin (deg)
      - at least 45
@@ -217,9 +217,9 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
    * - pair current within 10% after en rises (us)
      - at most 20
      - 1.69
-     - 1.51
-     - 0.75
-     - 0.75
+     - 1.50
+     - 0.74
+     - 0.74
      - 1.69
      - 1.69
      - extracted core, S and D
@@ -234,11 +234,11 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - extracted core, S and D
    * - input offset sigma, 30 samples at tt (mV)
      - at most 3
-     - 2.68
+     - 2.14
      -
      -
      -
-     - 2.68
+     - 2.14
      -
      - extracted core, S
    * - current from vdd (uA)
@@ -249,7 +249,7 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - 26.4
      - 31.7
      - 35.7
-     - extracted core, S and D
+     - extracted core, S (tt) and D
    * - current from vdd33 (uA)
      - at most 4 at tt
      - 2.01
@@ -258,7 +258,7 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - 1.56
      - 2.01
      - 2.52
-     - extracted core, S and D
+     - extracted core, S (tt) and D
    * - model bandwidth against transistors (%)
      - at most 10
      - 0.15
@@ -270,11 +270,11 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - model against extracted core, S and D
    * - differential PSRR from vdd at 1 kHz, 30 samples at tt (dB), stretch
      - at least 50
-     - 54.1 worst
+     - 54.5 worst
      -
      -
      -
-     - 54.1
+     - 54.5
      -
      - extracted core, S
    * - input noise at 10 kHz (nV/rtHz), stretch
@@ -294,7 +294,7 @@ The project's own rows hold the well inside its window in every state at all thr
 low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd,
 vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD,
 where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot
-(VDD + 0.488 V and + 0.486 V) and the lower clamp at slow_cold (VDD - 0.331 V). The output common
+(VDD + 0.486 V and + 0.484 V) and the lower clamp at slow_cold (VDD - 0.331 V). The output common
 mode stays within 15.5 mV of VDD/2 over the common-mode range (limit 80 mV).
 
 Pair current and the well window
@@ -348,7 +348,7 @@ clamp and at fast_hot near the upper clamp, so the current follows the common mo
 .. image:: datasheet_startup.png
 
 Start-up of the pair current and the well after en rises. The current settles within 10% in
-0.75 to 1.69 us. The well peaks at VDD + 0.487 V at fast_hot, held by the upper clamp.
+0.74 to 1.69 us. The well peaks at VDD + 0.486 V at fast_hot, held by the upper clamp.
 
 .. image:: datasheet_spectrum.png
 
@@ -412,7 +412,7 @@ crossover and phase margin, not copied from the closed-loop run.
    * - model bandwidth (kHz), transistors (kHz)
      - 455.3, 456.0
      - 380.7, 380.7
-     - 510.8, 513.4
+     - 511.1, 513.7
 
 ``make model-test`` runs the model's self-checking testbench on the tt parameters in CI. The
 records that are too long for CI (THD against amplitude up to the swing, ``make model-thd``, and

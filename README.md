@@ -34,40 +34,40 @@ The gain is rf/(ri + rs) = 160k/(30k + 10k) = 4 with the 10 kOhm source, and the
 
 ## Results
 
-Figures from `signoff run signoff/laota.toml` on 2026-12-25 (build/signoff/laota/spec/table.md). laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode). Every other cell is simulated from its xschem schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. Loop margins are the worst over pair gate common modes of 0.47, 0.50 and 0.53 VDD.
+Figures from `signoff run signoff/laota.toml` as `bash .ci/run` ran it in a fresh clone on 2026-12-25, on the cells with the low-voltage well tie (build/signoff/laota/spec/table.md). The model row compares the model with the same extracted core. laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode). Every other cell is simulated from its xschem schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. Loop margins are the worst over pair gate common modes of 0.47, 0.50 and 0.53 VDD.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.990 | -3.764 | met, extracted core |
 | pair CM current from nominal, 0.47 to 0.53 VDD (%) | at most 10 | 1.8 | 36.5 | 39.6 | missed at slow_cold and fast_hot after three attempts, extracted core |
-| the same over 30 mismatch samples (%) | at most 10 | 7.9 worst | | | met, extracted core |
-| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.157 to 0.194 | -0.301 to -0.224 | 0.274 to 0.408 | met, extracted core |
-| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 381 | 513 | met, extracted core |
+| the same over 30 mismatch samples (%) | at most 10 | 8.7 worst | | | met, extracted core |
+| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.157 to 0.194 | -0.301 to -0.224 | 0.273 to 0.407 | met, extracted core |
+| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 381 | 514 | met, extracted core |
 | signal loop phase margin (deg) | at least 55 | 81.3 | 82.3 | 79.8 | met, extracted core |
-| well loop phase margin (deg) | at least 45 | 81.1 | 110.4 | 90.4 | met, extracted core |
+| well loop phase margin (deg) | at least 45 | 81.3 | 110.7 | 90.9 | met, extracted core |
 | output CM loop phase margin (deg) | at least 45 | 90.9 | 82.0 | 90.4 | met, extracted core |
-| pair current settling after enable (us) | at most 20 | 1.69 | 1.51 | 0.75 | met, extracted core |
+| pair current settling after enable (us) | at most 20 | 1.69 | 1.50 | 0.74 | met, extracted core |
 | THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.3 | met, extracted core |
-| input offset sigma, 30 samples (mV) | at most 3 | 2.68 | | | met, extracted core |
+| input offset sigma, 30 samples (mV) | at most 3 | 2.14 | | | met, extracted core |
 | current from vdd (uA) | at most 36 | 31.7 | | | met, extracted core |
 | current from vdd33 (uA) | at most 4 | 2.01 | | | met, extracted core |
 | model bandwidth against transistors (%) | at most 10 | 0.15 | 0.003 | 0.51 | met, model against extracted core |
-| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 54.1 worst | | | met, extracted core |
+| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 54.5 worst | | | met, extracted core |
 | input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed, extracted core |
 
 At slow_cold and fast_hot two of the three common-mode points hold the well on a clamp, where the well loop's gain stays below 1. The well margin there is the worst of the points where the loop crosses unity.
 
-The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.487 V and + 0.485 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.486 V and + 0.484 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
 
 LAOTA has no clocked or synthesised logic (enable and level shifting are transistors in laota_bias), so the logic checks and the OpenROAD flow do not apply.
 
 ## Drawn core
 
-The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units and its resistors as one array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run gave SIGNOFF PASS.
+The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units and its resistors as one array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run, in the same CI run, gave SIGNOFF PASS.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| well loop phase margin, core alone (deg), limit at least 45 | 78.6 | 106.3 | 90.6 |
+| well loop phase margin, core alone (deg), limit at least 45 | 79.0 | 106.6 | 91.2 |
 | worst forward bias, pair source above well (V) | 0.154 at 0.53 VDD | 0.298 at 0.53 VDD | -0.277 at 0.53 VDD |
 | worst reverse bias, well above pair source (V) | 0.198 at 0.47 VDD | -0.220 at 0.47 VDD | 0.412 at 0.47 VDD |
 
