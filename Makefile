@@ -44,7 +44,7 @@ build/layout/laota_ea.gds: layout/laota_ea.tcl layout/laota_ea_marks.py
 	    < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/laota_ea_marks.py build/layout/laota_ea/laota_ea.gds $@
 
-sim-sine: netlist
+sim-sine: netlist layout
 	signoff sim signoff/laota.toml sine --corner tt
 
 test: netlist
@@ -59,6 +59,7 @@ JOBS ?= 2
 WELL_SPAN_PROCESSES := tt ss ff sf fs
 
 well-span:
+	@mkdir -p build
 	for process in $(WELL_SPAN_PROCESSES); do \
 	    signoff sim signoff/sweeps/wellspan.toml wellspan --corner $$process \
 	        --at vdd=1.14,1.2,1.26 --at temp=0,27,70 -j $(JOBS) --out build/wellspan/$$process \
@@ -69,9 +70,11 @@ well-span:
 # The shortest benches at the specification's crossings; outside CI.
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 
-crossings: netlist
+# signoff sim exits 1 when a row misses, so only a worse exit stops here.
+crossings: netlist layout
 	signoff sim signoff/sweeps/crossings.toml cm stb startup sine --corner $(CROSSINGS) --samples 0 \
-	    -j $(JOBS) --out build/crossings | tee build/crossings.txt
+	    -j $(JOBS) --out build/crossings > build/crossings.txt; \
+	    status=$$?; cat build/crossings.txt; [ $$status -le 1 ] || exit $$status
 
 # A long-tailed pair against LAOTA's pair over the supply, and the picture; outside CI.
 TAIL_SUPPLIES := 1.0,1.05,1.1,1.15,1.2,1.25,1.3,1.35,1.4,1.45,1.5

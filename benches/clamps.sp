@@ -28,7 +28,7 @@ Cln out_n vss 5p
 * AMPLIFIER
 * Vpair reads the main pair's current from the power switch into its sources.
 xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well well well laota_ota
 Vpair vsw vsp 0
 
 * ERROR AMPLIFIER ALONE
@@ -39,7 +39,7 @@ Iref2 bias_supply iref2 1u
 Rref2 bias_supply iref2 100Meg
 xbias2 vdd vss vdd33 en iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Ird vdd rd2 0
-xea2 vdd vss vdd33 rd2 bn2 en2_33 well2 laota_ea
+xea2 vdd vss vdd33 rd2 bn2 en2_33 well2 well2 well2 laota_ea
 
 .control
 set num_threads=1

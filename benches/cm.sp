@@ -31,7 +31,7 @@ Cln out_n vss 5p
 * AMPLIFIER
 * Vpair reads the main pair's current from the power switch into its sources.
 xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well well well laota_ota
 Vpair vsw vsp 0
 
 * WELL NEEDED
@@ -47,7 +47,7 @@ Rgn2 cm2 gate2_n 10k
 xbias2 vdd vss vdd33 en iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Vpair2 vsw2 vsp2 0
 xpair2 vdd vsp2 enb2 gate2_p gate2_n gate2_p gate2_n d2a d2b rd2 well2 vss laota_pair
-xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 laota_ea
+xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 ea2 ea2 laota_ea
 Rea2 ea2 vdd 1G
 xload2 vss d2a d2b laota_load
 Vwell well2 vdd 0

@@ -28,7 +28,7 @@ Rgn cm gate_n 10k
 xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
 Vpair vsw vsp 0
 xpair vdd vsp enb gate_p gate_n gate_p gate_n d1a d1b rd well vss laota_pair
-xea vdd vss vdd33 rd bn en33 ea_out laota_ea
+xea vdd vss vdd33 rd bn en33 ea_out ea_out ea_out laota_ea
 xwells well ea_out vss laota_core_wells
 xload vss d1a d1b laota_load
 

@@ -32,7 +32,7 @@ Cln out_n vss 5p
 
 * AMPLIFIER
 xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well well well laota_ota
 Vpair vsw vsp 0
 
 .control

@@ -31,7 +31,7 @@ Cln out_n vss 5p
 
 * AMPLIFIER
 xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well well well laota_ota
 Vpair vsw vsp 0
 
 * INPUT STAGE ON A DRIVEN WELL
@@ -46,7 +46,7 @@ xbias2 vdd vss vdd33 en2 iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Ven2 en2 0 {vdd}
 Vpair2 vsw2 vsp2 0
 xpair2 vdd vsp2 enb2 gate2_p gate2_n gate2_p gate2_n d2a d2b rd2 well2 vss laota_pair
-xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 laota_ea
+xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 ea2 ea2 laota_ea
 Rea2 ea2 vdd 1G
 xload2 vss d2a d2b laota_load
 Vwell well2 vdd 0
@@ -58,7 +58,7 @@ Rref3 bias_supply iref3 100Meg
 xbias3 vdd vss vdd33 en3 iref3 bn3 en3_i enb3 en3_33 vsw3 laota_bias
 Ven3 en3 0 {vdd}
 Ird vdd rd3 0
-xea3 vdd vss vdd33 rd3 bn3 en3_33 well3 laota_ea
+xea3 vdd vss vdd33 rd3 bn3 en3_33 well3 well3 well3 laota_ea
 
 * GAIN NETWORK ALONE
 * Every pin is held by a source, so the summing node's source reads one resistor in each copy.

@@ -27,7 +27,7 @@ Cln out_n vss 5p
 * AMPLIFIER
 * The network's summing nodes are fb_p and fb_n, the amplifier's input pins sum_p and sum_n.
 xrnet vss in_p in_n fb_p fb_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsw well well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsw well well well well laota_ota
 
 * PROBES
 * The break is driven in antiphase on both sides. Vret* reads the current leaving the return side,

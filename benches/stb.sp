@@ -29,7 +29,7 @@ Cln out_n vss 5p
 * AMPLIFIER
 * The network's summing nodes are fb_p and fb_n, the amplifier's input pins sum_p and sum_n.
 xrnet vss in_p in_n fb_p fb_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsw ea_out well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsw ea_out well ea_out ea_out laota_ota
 
 * PROBES
 * Each break has a return side (x) and a driven side (y). Vret* reads the current leaving x,

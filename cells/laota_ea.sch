@@ -12,6 +12,8 @@ C {iopin.sym} -300 -110 0 0 {name=p4 lab=rd}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=bn}
 C {ipin.sym} -300 -50 0 0 {name=p6 lab=en33}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=ea_out}
+C {iopin.sym} -300 10 0 0 {name=p8 lab=clamp_hi}
+C {iopin.sym} -300 40 0 0 {name=p9 lab=clamp_lo}
 T {REPLICA DIODE AND COPY} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrd l=16u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 uA; 64 um2 so that the copy ratio holds the pair current within 10% over mismatch} 40 40 0 0 0.2 0.2 {}
@@ -193,7 +195,7 @@ C {lab_pin.sym} 1520 1310 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1520 1280 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1140 0 0 {name=Mue l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {Conducts only once vdd33 is a threshold above the well. While vdd33 is low, vhi falls below the tied well and the clamp would fight the tie. Its source follows the well, so the gate sees at most vdd33 - VDD + 0.35 V.} 1540 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1110 0 1 {name=l141 lab=ea_out}
+C {lab_pin.sym} 1520 1110 0 1 {name=l141 lab=clamp_hi}
 C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=vdd33}
 C {lab_pin.sym} 1520 1170 0 1 {name=l143 lab=uk}
 C {lab_pin.sym} 1520 1140 0 1 {name=l144 lab=vss}
@@ -224,5 +226,5 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 1660 0 0 {name=Mcl l=4u w=8u ng=4 m=1 model=s
 T {follower from vdd into the well} 640 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1630 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 580 1660 0 0 {name=l160 lab=vgn}
-C {lab_pin.sym} 620 1690 0 1 {name=l161 lab=ea_out}
+C {lab_pin.sym} 620 1690 0 1 {name=l161 lab=clamp_lo}
 C {lab_pin.sym} 620 1660 0 1 {name=l162 lab=vss}

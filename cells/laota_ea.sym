@@ -17,5 +17,7 @@ B 5 -82.5 -42.5 -77.5 -37.5 {name=rd dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=bn dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=en33 dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=ea_out dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=clamp_hi dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=clamp_lo dir=inout}
 T {@symname} -60 40 0 0 0.3 0.3 {}
 T {@name} -60 -110 0 0 0.3 0.3 {}

@@ -4,8 +4,10 @@
 *   drv_n - out_n
 *   vsw - vsp            power switch output and main pair sources (pair current)
 *   ea_out - well        well loop
+*   clamp_hi, clamp_lo   the upper and lower well clamps' outputs, each joined to the well
 
 .subckt laota_ota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsp ea_out well
++ clamp_hi clamp_lo
 
 * BIAS, ENABLE AND LEVEL SHIFTER
 xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
@@ -15,7 +17,7 @@ xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
 xpair vdd vsp enb sum_p sum_n sum_p sum_n d1a d1b rd well vss laota_pair
 
 * WELL LOOP
-xea vdd vss vdd33 rd bn en33 ea_out laota_ea
+xea vdd vss vdd33 rd bn en33 ea_out clamp_hi clamp_lo laota_ea
 xwells well ea_out vss laota_core_wells
 
 * STAGE 1 LOAD
