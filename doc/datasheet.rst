@@ -302,8 +302,8 @@ Pair current and the well window
 
 At tt the pair current stays within 1.8% of 4 uA over the gate common-mode window. At slow_cold
 and fast_hot it misses by 36.5% and 39.6% (extracted core, run S). The best figure over three
-recorded attempts was 38.4% at fast_hot and 36.3% at slow_cold, on the schematic (design notes,
-Pair-current row, third attempt). The row is out of reach with this pair in this window: to hold
+recorded attempts was 38.4% at fast_hot and 36.3% at slow_cold, on the schematic (Pair-current
+row, attempt 3: pair resized to balance the extremes). The row is out of reach with this pair in this window: to hold
 4 uA the pair needs its well from VDD - 0.52 V (slow_cold, 0.53 VDD) to VDD + 0.75 V (fast_hot,
 0.47 VDD), and the window is VDD - 0.35 V to VDD + 0.5 V. The well is held on its clamps at those
 corners, so the current follows the gate common mode. ``make well-span`` sweeps the pair device

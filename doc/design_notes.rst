@@ -19,44 +19,11 @@ Well voltage each corner needs
 ------------------------------
 
 Bench cm also drives the well of a second input stage (bias, pair and load, without the well loop)
-from a source and finds the well voltage that gives 4 uA per device at pair gate common modes of
-0.47, 0.50 and 0.53 VDD. Wells are given from VDD.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - 0.47 VDD
-     - 0.50 VDD
-     - 0.53 VDD
-     - held by the loop (0.47 / 0.50 / 0.53)
-     - pair current deviation
-   * - tt
-     - +0.338 V
-     - +0.130 V
-     - -0.060 V
-     - +0.313 / +0.125 / -0.064 V
-     - 3.1%
-   * - slow_cold
-     - -0.138 V
-     - -0.301 V
-     - -0.447 V
-     - -0.141 / -0.253 / -0.299 V
-     - 26.1%
-   * - fast_hot
-     - +0.949 V
-     - +0.691 V
-     - +0.452 V
-     - +0.419 / +0.374 / +0.315 V
-     - 66.3%
-
-At tt the loop holds the well within 25 mV of what is needed. At slow_cold the upper half of the
-common-mode range needs the well below -0.35 V, and the lower clamp stops it near -0.30 V. At
-fast_hot the whole range needs more than the window allows, up to 0.45 V beyond its top, and the
-upper clamp holds it near +0.42 V. The row stays pending at those two corners. The common-mode
-range alone spans 0.40 V of well at tt, 0.31 V at slow_cold and 0.50 V at fast_hot, so any fix has
-to shift the nominal well per corner (for example from the replica's reference) rather than widen
-the loop's range.
+from a source and finds the well voltage that gives 4 uA per device at each pair gate common mode.
+On the first cut the common-mode range alone spanned 0.40 V of well at tt, 0.31 V at slow_cold and
+0.50 V at fast_hot, and the two extremes needed the well up to 0.1 V below and 0.45 V above the
+window. The figures are in the record of the first attempt at the pair-current row (Pair-current
+row, attempt 1: first cut).
 
 Measured against the plan
 -------------------------
@@ -683,142 +650,37 @@ deviation is 9.45% (sample 20, ``signoff sim signoff/laota.toml cm --corner tt -
 against 8.8% before, so the mismatch row is met with little margin. That run preceded the last
 3% trim of Rld, which moves the nominal tt figure by less than 0.01%.
 
-Pair-current row, second attempt
---------------------------------
+Pair-current row
+----------------
 
-Bench cm, from the schematic, ``signoff sim signoff/laota.toml cm --corner C --samples 0 -j 1``,
-before and after the referenced clamps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - i_dev_pct
-     - well_lo_v / well_hi_v
-     - i_cm at 0.47 / 0.50 / 0.53 VDD
-   * - tt, before
-     - 3.1%
-     - -0.064 / +0.313 V
-     - 4.126 / 4.027 / 4.025 uA
-   * - tt, after
-     - 4.5%
-     - -0.063 / +0.303 V
-     - 4.182 / 4.027 / 4.021 uA
-   * - slow_cold, before
-     - 26.1%
-     - -0.299 / -0.141 V
-     - 4.018 / 3.667 / 2.954 uA
-   * - slow_cold, after
-     - 26.8%
-     - -0.294 / -0.141 V
-     - 4.020 / 3.722 / 2.926 uA
-   * - fast_hot, before
-     - 66.3%
-     - +0.315 / +0.419 V
-     - 6.650 / 5.589 / 4.694 uA
-   * - fast_hot, after
-     - 65.9%
-     - +0.365 / +0.422 V
-     - 6.634 / 5.350 / 4.429 uA
-
-The row stays unmet at slow_cold and fast_hot, as expected. The clamps now hold at every corner and
-in every bench, but the pair gains nothing, and at tt and slow_cold it loses a little. At fast_hot the start-up overshoot holds the
-upper knee near VDD + 0.42 V. At slow_cold the lower clamp is a plain follower, and at 0.53 VDD the
-error amplifier pulls only about 0.13 uA, against the 0.5 uA that sets the clamp's floor, so the
-well stops 40 mV above the floor (-0.29 V against -0.33 V). A threshold mirror on the lower clamp
-would remove most of that. It does not fit under vdd, because the well sits only 0.35 V below it,
-so its mirror has to be on vdd33 with a blocking device for vdd33 absent. A faster upper clamp, or
-a slew limit on the error amplifier's push that leaves the output common-mode loop alone, would
-let the upper knee rise by the overshoot. Both clamps also need their mismatch cut: longer and
-larger Mum/Muk and Mlf halve it, but in a first try the larger mirror raised the start-up
-overshoot from 66 to 83 mV. The start-up bench has not been run over mismatch samples. With the
-spread above, some samples at fast_hot will peak above +0.5 V.
-
-Pair-current row, third attempt
--------------------------------
-
-The well-span sweep shows that, at a fixed L, the pair's width shifts the whole needed range up
-or down, and that longer devices have a slightly smaller span. The first-cut device (4.48u /
-2.8u) needed up to 0.47 V more well than the window gives at fast_hot and 0.07 V less at
-slow_cold, so the two corners missed by 66% and 26%. The main pair is now 7.84u / 5.6u in four
-fingers and the replica 1.96u / 5.6u, one finger of the same width. W/L falls from 1.6 to 1.4,
-which moves the need down, and the gate area grows from 12.5 to 43.9 um^2 a side. The replica
-matches the main pair's finger, so the 1:4 copy is kept.
-
-Bench cm from the schematic. The "first-cut clamps" figures are from the re-sized pair alone,
-``signoff sim signoff/laota.toml cm --corner CORNER --samples 0 -j 1`` on a copy of the project
-with the first-cut laota_ea. The others are from ``signoff run signoff/laota.toml`` with the
-referenced clamps and the enlarged copy mirrors.
+Three attempts were made at the pair-current row with the five blocks, each in its own record. The
+table gives the worst of each corner on the schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - well needed at 0.47 / 0.50 / 0.53 VDD
-     - well held (lowest / highest)
-     - i_cm at 0.47 / 0.50 / 0.53 VDD
-     - i_dev_pct
-   * - tt, first-cut clamps
-     - +0.199 / +0.006 / -0.169 V
-     - -0.172 / +0.193 V
-     - 4.029 / 4.026 / 4.018 uA
-     - 0.7%
-   * - slow_cold, first-cut clamps
-     - -0.235 / -0.386 / -0.521 V
-     - -0.315 / -0.220 V
-     - 3.903 / 3.295 / 2.617 uA
-     - 34.6%
-   * - fast_hot, first-cut clamps
-     - +0.751 / +0.512 / +0.291 V
-     - +0.248 / +0.381 V
-     - 5.730 / 4.862 / 4.210 uA
-     - 43.3%
-   * - tt
-     - +0.199 / +0.006 / -0.169 V
-     - -0.153 / +0.194 V
-     - 4.026 / 4.020 / 3.901 uA
-     - 2.5%
-   * - slow_cold
-     - -0.235 / -0.386 / -0.521 V
-     - -0.302 / -0.224 V
-     - 3.929 / 3.309 / 2.546 uA
-     - 36.3%
-   * - fast_hot
-     - +0.751 / +0.512 / +0.291 V
-     - +0.270 / +0.417 V
-     - 5.535 / 4.589 / 4.099 uA
-     - 38.4%
-
-The needed well now passes the window by 0.17 V at slow_cold and by 0.25 V at fast_hot, and the
-two corners miss by about the same share (36% and 38%). The current changes by about 16% per
-0.1 V of well in forward bias and 11% in reverse bias, so a balanced share needs less shortfall
-at slow_cold than at fast_hot. The best figure of the row over the three attempts is 38.4%
-(fast_hot), against 66.3% for the first cut and 65.9% with the referenced clamps on the
-first-cut pair.
-
-.. list-table:: The three recorded attempts at the pair-current row (worst of tt, slow_cold, fast_hot)
-   :header-rows: 1
-
-   * - attempt
+   * - record
      - what was tried
      - tt
      - slow_cold
      - fast_hot
-   * - 1
+   * - Pair-current row, attempt 1: first cut
      - first cut, 4.48u / 2.8u pair, threshold clamps
      - 3.1%
      - 26.1%
      - 66.3%
-   * - 2
+   * - Pair-current row, attempt 2: referenced clamps
      - referenced clamps that use the whole window, same pair
      - 4.5%
-     - 25.6%
+     - 26.8%
      - 65.9%
-   * - 3
+   * - Pair-current row, attempt 3: pair resized to balance the extremes
      - pair re-sized to 7.84u / 5.6u so that the two corners miss alike, referenced clamps
      - 2.5%
      - 36.3%
      - 38.4%
+
+With the drawn core the third attempt gives 1.8%, 36.5% and 39.6%.
 
 The re-size also moved other figures (``signoff run signoff/laota.toml``, schematic): offset
 sigma 1.82 mV (2.01 mV before, with new mismatch draws), bandwidth 450, 377 and 509 kHz at tt,
