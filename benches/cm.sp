@@ -1,4 +1,4 @@
-LAOTA pair common-mode current and well voltage over the input common mode
+LAOTA pair common-mode current, well voltage and clamp currents over the input common mode
 
 .include ../spice/laota_ota.spice
 
@@ -29,16 +29,22 @@ Clp out_p vss 5p
 Cln out_n vss 5p
 
 * AMPLIFIER
-* Vpair reads the main pair's current from the power switch into its sources.
+* Vpair reads the main pair's current from the power switch into its sources. Vclamphi and
+* Vclamplo join each clamp's output to the well and read its current.
 xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well well well laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well clamp_hi clamp_lo
++ laota_ota
 Vpair vsw vsp 0
+Vclamphi clamp_hi well 0
+Vclamplo clamp_lo well 0
 
 * WELL NEEDED
-* The input stage alone (bias, pair and load, with the well loop's amplifier left on a 1 GOhm
-* return) with its well driven from Vwell and its gates set through 10 kOhm. It shows the well
-* that holds the nominal pair current at each gate common mode, also where the amplifier's own
-* well sits on a clamp.
+* The input stage alone (bias, pair and load) with its well driven from Vwell and its gates set
+* through 10 kOhm. It shows the well that holds the nominal pair current at the gate common mode
+* of each point, also where the amplifier's own well sits on a clamp. Rrd2 stands in for the
+* error amplifier's input diode, which carries the replica's current only: with the error
+* amplifier there, its output on a bare return made the operating point at slow_cold fall back
+* to a transient.
 Iref2 bias_supply iref2 1u
 Rref2 bias_supply iref2 100Meg
 Vcm2 cm2 0 {vdd/2}
@@ -47,8 +53,7 @@ Rgn2 cm2 gate2_n 10k
 xbias2 vdd vss vdd33 en iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Vpair2 vsw2 vsp2 0
 xpair2 vdd vsp2 enb2 gate2_p gate2_n gate2_p gate2_n d2a d2b rd2 well2 vss laota_pair
-xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 ea2 ea2 laota_ea
-Rea2 ea2 vdd 1G
+Rrd2 rd2 vss 200k
 xload2 vss d2a d2b laota_load
 Vwell well2 vdd 0
 
@@ -56,35 +61,53 @@ Vwell well2 vdd 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sum_p) v(sum_n) v(well) v(vdd) i(vpair) v(cm2) v(well2) i(vpair2)
-save v(out_p) v(out_n)
+save v(in_p) v(in_n) v(sum_p) v(sum_n) v(well) v(vdd) i(vpair) i(vclamphi) i(vclamplo)
+save v(out_p) v(out_n) v(cm2) v(well2) i(vpair2)
+
+* Points at the input pins, over vdd
+let in0463 = 0.4625
+let in0500 = 0.5
+let in0538 = 0.5375
 
 * SWEEP
-* The summing nodes move by 0.8 of the input, so 0.45 to 0.55 VDD at the inputs covers
-* 0.47 to 0.53 VDD at the pair's gates.
-let cm_lo = 0.45 * supply
-let cm_hi = 0.55 * supply
+* The window is 0.4625 to 0.5375 VDD at in_p and in_n. The source sweep runs one step wider on
+* each side, because the pins sit a few millivolts closer to VDD/2 than the sources.
+let cm_lo = 0.455 * supply
+let cm_hi = 0.5451 * supply
 let cm_step = 0.0025 * supply
 dc vcm $&cm_lo $&cm_hi $&cm_step
 
+let in_cm = (v(in_p) + v(in_n)) / 2
 let sum_cm = (v(sum_p) + v(sum_n)) / 2
 let pair = i(vpair)
 let well_rel = v(well) - v(vdd)
 let rail = v(vdd)
-wrdata cm_sweep.dat sum_cm pair well_rel rail
+let hi_sink = -i(vclamphi)
+let lo_source = i(vclamplo)
+wrdata cm_sweep.dat in_cm sum_cm pair well_rel rail hi_sink lo_source
 let out_cm = (v(out_p) + v(out_n)) / 2
-wrdata cm_out.dat sum_cm out_cm rail
+wrdata cm_out.dat in_cm out_cm rail
 
-* Well from VDD - 0.6 V to VDD + 1.2 V at gate common modes of 0.47, 0.50 and 0.53 VDD.
-let gate_lo = 0.47 * supply
-let gate_hi = 0.5301 * supply
-let gate_step = 0.03 * supply
-dc vwell -0.6 1.2 0.01 vcm2 $&gate_lo $&gate_hi $&gate_step
-let gate_cm = v(cm2)
-let pair = i(vpair2)
-let well_rel = v(well2) - v(vdd)
-let rail = v(vdd)
-wrdata cm_need.dat gate_cm pair well_rel rail
+* WELL NEEDED AT THE THREE POINTS
+* Each source is set so that the pins sit at the point, to first order, and the gate common mode
+* found there is the input stage's.
+foreach point in0463 in0500 in0538
+  alter @vcm[dc] = $point * supply
+  op
+  let source = 2 * $point * supply - (v(in_p) + v(in_n)) / 2
+  alter @vcm[dc] = source
+  op
+  let point_in = (v(in_p) + v(in_n)) / 2
+  set point_in = "$&point_in"
+  alter @vcm2[dc] = (v(sum_p) + v(sum_n)) / 2
+  dc vwell -0.6 1.2 0.01
+  let in_cm = v(cm2) * 0 + $point_in
+  let gate_cm = v(cm2)
+  let pair = i(vpair2)
+  let well_rel = v(well2) - v(vdd)
+  let rail = v(vdd)
+  wrdata cm_need_{$point}.dat in_cm gate_cm pair well_rel rail
+end
 .endc
 
 .end

@@ -3,8 +3,9 @@ import os
 import numpy as np
 
 import loop_measure as lm
-from post_stb import POINTS, WELL_BREAK, judged, loop_gain
+from post_stb import WELL_BREAK, judged, loop_gain
 
+POINTS = ("047", "050", "053")  # pair gate common mode, hundredths of vdd
 SWEEP_START = 0.47  # pair gate common mode, share of vdd
 SWEEP_STOP = 0.53
 

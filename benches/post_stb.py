@@ -5,7 +5,9 @@ import numpy as np
 
 import loop_measure as lm
 
-POINTS = ("047", "050", "053")  # pair gate common mode, hundredths of vdd
+POINTS = {"in0463": 0.4625, "in0500": 0.5, "in0538": 0.5375}  # input common mode at in_p and in_n, over vdd
+POINT_TOLERANCE = 1e-3  # of vdd
+STAGE2 = ("m5_vgs", "m5_vds", "m6_vsg", "m6_vsd")
 SIGNAL_BREAK = (["v(fb_p)", "v(fb_n)"], ["v(sum_p)", "v(sum_n)"], ["i(vretp)", "i(vretn)"], ["i(vinjp)", "i(vinjn)"])
 OUTPUT_BREAK = (["v(drv_p)", "v(drv_n)"], ["v(out_p)", "v(out_n)"], ["i(vretcp)", "i(vretcn)"], ["i(vinjcp)", "i(vinjcn)"])
 WELL_BREAK = (["v(ea_out)"], ["v(well)"], ["i(vretw)"], ["i(vinjw)"])
@@ -33,15 +35,19 @@ def loop_gain(folder, name, returned, driven, return_meters, inject_meters, comm
 
 def operating_point(folder, point):
     table = lm.read_wrdata(os.path.join(folder, f"stb_op_{point}.dat"),
-                           ["gate_cm", "out_cm", "well_rel", "rail", "vdsat5", "vdsat6"], min_rows=1)
+                           ["in_cm", "gate_cm", "out_cm", "well_rel", "rail", *STAGE2], min_rows=1)
     rail = float(table["rail"][0])
     if rail <= 0:
         raise lm.MeasureError(f"stb_op_{point}.dat: the supply is not positive")
+    position = float(table["in_cm"][0]) / rail
+    if abs(position - POINTS[point]) > POINT_TOLERANCE:
+        raise lm.MeasureError(f"stb_op_{point}.dat is at an input of {position:.4f} VDD, expected {POINTS[point]}")
+    yield f"in_{point}", position
     yield f"gate_{point}", float(table["gate_cm"][0]) / rail
     yield f"out_cm_{point}_mv", (float(table["out_cm"][0]) - rail / 2) * 1e3
     yield f"well_{point}_v", float(table["well_rel"][0])
-    yield f"m5_vdsat_{point}_v", float(table["vdsat5"][0])
-    yield f"m6_vdsat_{point}_v", float(table["vdsat6"][0])
+    for name in STAGE2:
+        yield f"{name}_{point}_v", float(table[name][0])
 
 
 def judged(frequency, gain, name, margins, may_stay_below_one=False):

@@ -59,26 +59,39 @@ Iinjcn 0 brk_cn dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fb_p) v(fb_n) v(sum_p) v(sum_n) i(vretp) i(vretn) i(vinjp) i(vinjn)
+save v(in_p) v(in_n) v(fb_p) v(fb_n) v(sum_p) v(sum_n) i(vretp) i(vretn) i(vinjp) i(vinjn)
 save v(ea_out) v(well) i(vretw) i(vinjw) v(vdd)
-save v(drv_p) v(drv_n) v(out_p) v(out_n) i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
+save v(xota.d1a) v(xota.cmfb) v(drv_p) v(drv_n) v(out_p) v(out_n) i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
+
+* Points at the input pins, over vdd
+let in0463 = 0.4625
+let in0500 = 0.5
+let in0538 = 0.5375
 
 * OPERATING POINTS
-* The pair's gates sit at 0.47, 0.50 and 0.53 VDD. The summing nodes move by 0.8 of the input,
-* so each input source is set to VDD/2 + (x - 0.5) VDD / 0.8.
-foreach point 047 050 053
-  let input_cm = supply / 2 + ($point / 100 - 0.5) * supply / 0.8
-  alter @vinp[dc] = input_cm
-  alter @vinn[dc] = input_cm
+* in_p and in_n sit at 0.4625, 0.50 and 0.5375 VDD. The input current through the 10 kOhm sources
+* moves the pins by a few millivolts, so each source is set again after a first operating point.
+foreach point in0463 in0500 in0538
+  alter @vinp[dc] = $point * supply
+  alter @vinn[dc] = $point * supply
+  op
+  let source = 2 * $point * supply - (v(in_p) + v(in_n)) / 2
+  alter @vinp[dc] = source
+  alter @vinn[dc] = source
 
   op
+  let in_cm = (v(in_p) + v(in_n)) / 2
   let gate_cm = (v(sum_p) + v(sum_n)) / 2
   let out_cm = (v(out_p) + v(out_n)) / 2
   let well_rel = v(well) - v(vdd)
   let rail = v(vdd)
-  let vdsat5 = @n.xota.xstage2.xm5a.nsg13_lv_nmos[vdss]
-  let vdsat6 = @n.xota.xstage2.xm6a.nsg13_lv_pmos[vdss]
-  wrdata stb_op_{$point}.dat gate_cm out_cm well_rel rail vdsat5 vdsat6
+
+  * Stage 2 by its node voltages: M5's gate on d1a, M6's gate on cmfb, both drains on drv_p
+  let m5_vgs = v(xota.d1a)
+  let m5_vds = v(drv_p)
+  let m6_vsg = v(vdd) - v(xota.cmfb)
+  let m6_vsd = v(vdd) - v(drv_p)
+  wrdata stb_op_{$point}.dat in_cm gate_cm out_cm well_rel rail m5_vgs m5_vds m6_vsg m6_vsd
 
   * SIGNAL LOOP
   alter @vinjp[acmag] = 1

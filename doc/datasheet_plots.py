@@ -197,13 +197,13 @@ def load_cm(run, corners):
     for corner in corners:
         path = os.path.join(run, "spec", "cm", corner, "cm_sweep.dat")
         try:
-            sweep = lm.read_wrdata(path, ["sum_cm", "pair", "well_rel", "rail"])
+            sweep = lm.read_wrdata(path, ["in_cm", "pair", "well_rel", "rail"])
             if min(sweep["rail"]) <= 0:
                 raise lm.MeasureError("the supply column is not positive")
-            lm.check_increasing(sweep["sum_cm"], "sum_cm")
+            lm.check_increasing(sweep["in_cm"], "in_cm")
         except MEASURE_ERRORS as error:
             raise about(path, error) from None
-        curves[corner] = (sweep["sum_cm"] / sweep["rail"], sweep["pair"] / 2, sweep["well_rel"])
+        curves[corner] = (sweep["in_cm"] / sweep["rail"], sweep["pair"] / 2, sweep["well_rel"])
     return curves
 
 
@@ -294,7 +294,7 @@ def draw_cm(curves, path, source, footer):
         well.plot(position, well_rel, color=colour(corner))
     current.set_ylabel("current per main device (uA)")
     well.set_ylabel(f"well from VDD (V),\n{WELL_WINDOW[0]:+g} to {WELL_WINDOW[1]:+g} shaded")
-    well.set_xlabel(f"pair gate common mode (VDD), window {post_cm.WINDOW[0]} to {post_cm.WINDOW[1]} shaded")
+    well.set_xlabel(f"input common mode at in_p and in_n (VDD), {post_cm.WINDOW[0]} to {post_cm.WINDOW[1]} shaded")
     current.legend(loc="upper right", fontsize=7)
     save(shape, path, f"Pair current and well against input common mode, bench cm, {source}", footer)
 

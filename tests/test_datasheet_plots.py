@@ -249,7 +249,7 @@ class WholeRun(unittest.TestCase):
     def test_garbled_file_fails(self):
         garbles = {
             "spec/ac/tt/ac.dat": lambda text: text.replace("e+01", "e+0x", 1),
-            "spec/cm/slow_cold/cm_sweep.dat": lambda text: text.replace("sum_cm", "sum_dm"),
+            "spec/cm/slow_cold/cm_sweep.dat": lambda text: text.replace("in_cm", "in_dm"),
             "spec/startup/fast_hot/startup_tran.dat": lambda text: "\n".join(text.splitlines()[:-3]) + "\n 1.0\n",
             "spec/sine/tt/sine.dat": lambda text: text.splitlines()[0] + "\n",
             "spec/model/tt/transistor_response.txt": lambda text: text.replace("# ", "", 1),

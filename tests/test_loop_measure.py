@@ -399,7 +399,8 @@ class Transients(unittest.TestCase):
 
 # POST SCRIPTS
 
-POINTS = ("047", "050", "053")
+POINTS = ("in0463", "in0500", "in0538")
+INPUTS = (0.4625, 0.5, 0.5375)
 SIGNAL = (50, 1e4, 2e6)
 COMMON = (30, 3e4, 5e6)
 WELL = (300, 1e3, 3e6)
@@ -425,15 +426,16 @@ def stb_loop_files(name, loop):
             f"stb_{name}_i.dat": {"frequency": FREQUENCY, **currents}}
 
 
-def stb_files(loops=None):
-    """Files of bench stb. loops maps a loop and point (say "cm_050") to its return ratio; the
-    rest are two-pole loops of SIGNAL, COMMON and WELL."""
+def stb_files(loops=None, shift=0.0):
+    """Files of bench stb. loops maps a loop and point (say "cm_in0500") to its return ratio; the
+    rest are two-pole loops of SIGNAL, COMMON and WELL. shift moves every input off its point (V)."""
     loops = loops or {}
     files = {}
     for index, point in enumerate(POINTS):
-        files[f"stb_op_{point}.dat"] = {"yes": [1.0], "gate_cm": [0.564 + 0.036 * index], "out_cm": [0.61 - 0.01 * index],
-                                        "well_rel": [0.3 - 0.2 * index], "rail": [1.2],
-                                        "vdsat5": [0.2 + 0.01 * index], "vdsat6": [0.17]}
+        files[f"stb_op_{point}.dat"] = {"yes": [1.0], "in_cm": [INPUTS[index] * 1.2 + shift],
+                                        "gate_cm": [0.564 + 0.036 * index], "out_cm": [0.61 - 0.01 * index],
+                                        "well_rel": [0.3 - 0.2 * index], "rail": [1.2], "m5_vgs": [0.42 + 0.01 * index],
+                                        "m5_vds": [0.6], "m6_vsg": [0.5 - 0.02 * index], "m6_vsd": [0.59]}
         for kind, args in (("sig", SIGNAL), ("cm", COMMON), ("well", WELL)):
             name = f"{kind}_{point}"
             files.update(stb_loop_files(name, loops.get(name, two_pole(FREQUENCY, *args))))
@@ -463,13 +465,16 @@ class PostStb(unittest.TestCase):
                 self.assertAlmostEqual(figures[f"{kind}_{point}_unity_khz"] / (unity / 1e3), 1, delta=0.01)
                 self.assertAlmostEqual(figures[f"{kind}_{point}_gain_db"], 20 * math.log10(args[0] / 1.01), delta=0.01)
                 self.assertEqual(figures[f"{kind}_{point}_sign"], 1)
-        self.assertAlmostEqual(figures["gate_047"], 0.47, places=9)
-        self.assertAlmostEqual(figures["gate_053"], 0.53, places=9)
-        self.assertAlmostEqual(figures["out_cm_047_mv"], 10, places=6)
-        self.assertAlmostEqual(figures["out_cm_053_mv"], -10, places=6)
-        self.assertAlmostEqual(figures["well_053_v"], -0.1, places=9)
-        self.assertAlmostEqual(figures["m5_vdsat_053_v"], 0.22, places=9)
-        self.assertAlmostEqual(figures["m6_vdsat_047_v"], 0.17, places=9)
+        self.assertAlmostEqual(figures["gate_in0463"], 0.47, places=9)
+        self.assertAlmostEqual(figures["gate_in0538"], 0.53, places=9)
+        self.assertAlmostEqual(figures["out_cm_in0463_mv"], 10, places=6)
+        self.assertAlmostEqual(figures["out_cm_in0538_mv"], -10, places=6)
+        self.assertAlmostEqual(figures["well_in0538_v"], -0.1, places=9)
+        self.assertAlmostEqual(figures["in_in0538"], 0.5375, places=9)
+        self.assertAlmostEqual(figures["m5_vgs_in0538_v"], 0.44, places=9)
+        self.assertAlmostEqual(figures["m5_vds_in0463_v"], 0.6, places=9)
+        self.assertAlmostEqual(figures["m6_vsg_in0538_v"], 0.46, places=9)
+        self.assertAlmostEqual(figures["m6_vsd_in0500_v"], 0.59, places=9)
         self.assertEqual(figures["well_no_crossing_points"], 0)
 
     def test_worst_point_in_both_orders(self):
@@ -494,13 +499,13 @@ class PostStb(unittest.TestCase):
             self.assertLess(figures["pm_sig_deg"], two_pole_margin(20 / 1.01, 1e4, 2e6)[1] - 10)
 
     def test_clamped_well_has_no_crossing(self):
-        loops = {"well_047": two_pole(FREQUENCY, 0.5, 1e3, 3e6), "well_053": -two_pole(FREQUENCY, 0.3, 1e3, 3e6)}
+        loops = {"well_in0463": two_pole(FREQUENCY, 0.5, 1e3, 3e6), "well_in0538": -two_pole(FREQUENCY, 0.3, 1e3, 3e6)}
         code, figures = run_post("post_stb.py", stb_files(loops))
         self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["well_047_gain_db"], 20 * math.log10(0.5 / 1.01), delta=0.01)
-        self.assertEqual(figures["well_047_crossings"], 0)
-        self.assertEqual(figures["well_053_crossings"], 0)
-        self.assertNotIn("pm_well_047_deg", figures)
+        self.assertAlmostEqual(figures["well_in0463_gain_db"], 20 * math.log10(0.5 / 1.01), delta=0.01)
+        self.assertEqual(figures["well_in0463_crossings"], 0)
+        self.assertEqual(figures["well_in0538_crossings"], 0)
+        self.assertNotIn("pm_well_in0463_deg", figures)
         self.assertEqual(figures["well_no_crossing_points"], 2)
         self.assertAlmostEqual(figures["pm_well_deg"], two_pole_margin(300 / 1.01, 1e3, 3e6)[1], delta=0.3)
 
@@ -509,19 +514,19 @@ class PostStb(unittest.TestCase):
         def loop(frequency):
             s = 2j * math.pi * np.asarray(frequency)
             return 0.8 * (1 + s / (2 * math.pi * 2e4)) / ((1 + s / (2 * math.pi * 2e5)) * (1 + s / (2 * math.pi * 1e6)))
-        code, figures = run_post("post_stb.py", stb_files({"well_050": loop(FREQUENCY)}))
+        code, figures = run_post("post_stb.py", stb_files({"well_in0500": loop(FREQUENCY)}))
         self.assertEqual(code, 0)
         unity, phase = crossing_of(lambda f: loop(f) / 1.01, 3e5, 1e8)
-        self.assertAlmostEqual(figures["well_050_unity_khz"] / (unity / 1e3), 1, delta=0.01)
-        self.assertAlmostEqual(figures["pm_well_050_deg"], 180 + phase, delta=0.3)
+        self.assertAlmostEqual(figures["well_in0500_unity_khz"] / (unity / 1e3), 1, delta=0.01)
+        self.assertAlmostEqual(figures["pm_well_in0500_deg"], 180 + phase, delta=0.3)
         self.assertEqual(figures["well_no_crossing_points"], 0)
 
     def test_positive_well_with_a_band_above_one_fails(self):
         s = 2j * math.pi * FREQUENCY
         loop = -0.8 * (1 + s / (2 * math.pi * 2e4)) / ((1 + s / (2 * math.pi * 2e5)) * (1 + s / (2 * math.pi * 1e6)))
-        code, figures = run_post("post_stb.py", stb_files({"well_050": loop}))
+        code, figures = run_post("post_stb.py", stb_files({"well_in0500": loop}))
         self.assertNotEqual(code, 0)
-        self.assertEqual(figures["well_050_sign"], -1)
+        self.assertEqual(figures["well_in0500_sign"], -1)
         self.assertNotIn("pm_well_deg", figures)
 
     def test_well_without_any_crossing_fails(self):
@@ -532,7 +537,7 @@ class PostStb(unittest.TestCase):
         self.assertNotIn("pm_well_deg", figures)
 
     def test_positive_feedback_above_one_fails(self):
-        for name in ("cm_050", "well_053", "sig_047"):
+        for name in ("cm_in0500", "well_in0538", "sig_in0463"):
             code, figures = run_post("post_stb.py", stb_files({name: -two_pole(FREQUENCY, 3, 1e4, 3e6)}))
             self.assertNotEqual(code, 0)
             self.assertEqual(figures[f"{name}_sign"], -1)
@@ -540,13 +545,13 @@ class PostStb(unittest.TestCase):
             self.assertNotIn(f"pm_{name.split('_')[0]}_deg", figures)
 
     def test_signal_and_common_mode_below_one_fail(self):
-        for name in ("sig_050", "cm_053"):
+        for name in ("sig_in0500", "cm_in0538"):
             code, figures = run_post("post_stb.py", stb_files({name: two_pole(FREQUENCY, 0.5, 1e4, 3e6)}))
             self.assertNotEqual(code, 0)
             self.assertNotIn(f"pm_{name.split('_')[0]}_deg", figures)
 
     def test_missing_file_fails(self):
-        for name in ("stb_cm_050_i.dat", "stb_op_053.dat", "stb_well_047_v.dat"):
+        for name in ("stb_cm_in0500_i.dat", "stb_op_in0538.dat", "stb_well_in0463_v.dat"):
             files = stb_files()
             del files[name]
             code, figures = run_post("post_stb.py", files)
@@ -554,71 +559,131 @@ class PostStb(unittest.TestCase):
             self.assertNotIn("pm_cm_deg", figures)
             self.assertNotIn("pm_well_deg", figures)
 
+    def test_point_off_the_input_fails(self):
+        code, figures = run_post("post_stb.py", stb_files(shift=0.003))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("gate_in0463", figures)
+        self.assertNotIn("pm_sig_deg", figures)
+
+    def test_point_within_a_millivolt_is_kept(self):
+        code, figures = run_post("post_stb.py", stb_files(shift=0.0008))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["in_in0500"], 0.5 + 0.0008 / 1.2, places=5)
+
     def test_garbled_file_fails(self):
         files = stb_files()
-        files["stb_sig_050_v.dat"] = " frequency v(fb_p) v(fb_p)\n 1.0 0.5 x\n 2.0 0.5 0.1\n"
+        files["stb_sig_in0500_v.dat"] = " frequency v(fb_p) v(fb_p)\n 1.0 0.5 x\n 2.0 0.5 0.1\n"
         code, figures = run_post("post_stb.py", files)
         self.assertNotEqual(code, 0)
         self.assertNotIn("pm_sig_deg", figures)
 
 
+CM_POINTS = (("in0463", 0.4625), ("in0500", 0.5), ("in0538", 0.5375))
+
+
 class PostCm(unittest.TestCase):
-    def sweep(self, slope, well_slope, need_slope=-5.0, need_reach=0.7, out_error=lambda position: 0 * position):
-        inputs = np.linspace(0.54, 0.66, 41)
-        sum_cm = 0.8 * inputs + 0.2 * 0.6
-        position = sum_cm / 1.2
-        files = {"cm_sweep.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "pair": 8e-6 * (1 + slope * (position - 0.5)),
-                                  "well_rel": 0.1 + well_slope * (position - 0.5), "rail": np.full_like(inputs, 1.2)},
-                 "cm_out.dat": {"v-sweep": inputs, "sum_cm": sum_cm, "out_cm": 0.6 + out_error(position),
-                                "rail": np.full_like(inputs, 1.2)}}
-        # The input stage alone: at gate common modes of 0.47, 0.50 and 0.53 VDD, the well from
-        # -0.6 V to need_reach; the pair current falls by 3% for each 10 mV of well and is nominal
-        # at the well that the position needs.
-        columns = {"v-sweep": [], "gate_cm": [], "pair": [], "well_rel": [], "rail": []}
+    def sweep(self, slope, well_slope, need_slope=-5.0, need_reach=0.7, out_error=lambda position: 0 * position,
+              hi_sink=lambda position: 0 * position, lo_source=lambda position: 0 * position, need_offset=0.0):
+        # Input common mode at the pins from 0.455 to 0.545 VDD at 1.2 V; the gates sit at 0.8 of
+        # it plus 0.1 VDD.
+        position = np.linspace(0.455, 0.545, 37)
+        in_cm = position * 1.2
+        sum_cm = 0.8 * in_cm + 0.1 * 1.2
+        rail = np.full_like(in_cm, 1.2)
+        files = {"cm_sweep.dat": {"v-sweep": in_cm - 0.001, "in_cm": in_cm, "sum_cm": sum_cm,
+                                  "pair": 8e-6 * (1 + slope * (position - 0.5)),
+                                  "well_rel": 0.1 + well_slope * (position - 0.5), "rail": rail,
+                                  "hi_sink": hi_sink(position), "lo_source": lo_source(position)},
+                 "cm_out.dat": {"v-sweep": in_cm - 0.001, "in_cm": in_cm, "out_cm": 0.6 + out_error(position), "rail": rail}}
+        # The input stage alone at each point: the well from -0.6 V to need_reach; the pair
+        # current falls by 3% for each 10 mV of well and is nominal at the well that the point needs.
         wells = np.linspace(-0.6, need_reach, 181)
-        for at in (0.47, 0.50, 0.53):
+        for label, at in CM_POINTS:
             need = 0.1 + need_slope * (at - 0.5)
-            columns["v-sweep"].append(wells)
-            columns["gate_cm"].append(np.full_like(wells, at * 1.2))
-            columns["pair"].append(8e-6 * (1 - 3.0 * (wells - need)))
-            columns["well_rel"].append(wells)
-            columns["rail"].append(np.full_like(wells, 1.2))
-        files["cm_need.dat"] = {column: np.concatenate(parts) for column, parts in columns.items()}
+            files[f"cm_need_{label}.dat"] = {"v-sweep": wells, "in_cm": np.full_like(wells, (at + need_offset) * 1.2),
+                                           "gate_cm": np.full_like(wells, (0.8 * at + 0.1) * 1.2),
+                                           "pair": 8e-6 * (1 - 3.0 * (wells - need)), "well_rel": wells,
+                                           "rail": np.full_like(wells, 1.2)}
         return files
 
     def test_well_needed_in_both_slopes(self):
         for need_slope in (-5.0, 4.0):
             code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, need_slope=need_slope))
             self.assertEqual(code, 0)
-            self.assertAlmostEqual(figures["well_need_047_v"], 0.1 - need_slope * 0.03, places=4)
-            self.assertAlmostEqual(figures["well_need_050_v"], 0.1, places=4)
-            self.assertAlmostEqual(figures["well_need_053_v"], 0.1 + need_slope * 0.03, places=4)
+            self.assertAlmostEqual(figures["well_need_in0463_v"], 0.1 - need_slope * 0.0375, places=4)
+            self.assertAlmostEqual(figures["well_need_in0500_v"], 0.1, places=4)
+            self.assertAlmostEqual(figures["well_need_in0538_v"], 0.1 + need_slope * 0.0375, places=4)
 
     def test_well_needed_beyond_the_sweep_fails(self):
         code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, need_reach=0.2))
         self.assertNotEqual(code, 0)
-        self.assertNotIn("well_need_053_v", figures)
+        self.assertNotIn("well_need_in0538_v", figures)
+
+    def test_well_needed_at_another_input_fails(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, need_offset=0.005))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("well_need_in0463_v", figures)
 
     def test_rising_and_falling_current(self):
         for slope in (2.0, -2.0):
             code, figures = run_post("post_cm.py", self.sweep(slope, -5.0))
             self.assertEqual(code, 0)
-            self.assertAlmostEqual(figures["i_dev_pct"], 6.0, places=3)
-            self.assertAlmostEqual(figures["i_cm_050_ua"], 4.0, places=4)
-            self.assertAlmostEqual(figures["i_cm_053_ua"], 4.0 * (1 + slope * 0.03), places=4)
+            self.assertAlmostEqual(figures["i_dev_pct"], 7.5, places=3)
+            self.assertAlmostEqual(figures["i_cm_in0500_ua"], 4.0, places=4)
+            self.assertAlmostEqual(figures["i_cm_in0538_ua"], 4.0 * (1 + slope * 0.0375), places=4)
+
+    def test_gate_common_mode_at_each_point(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gate_in0463"], 0.47, places=9)
+        self.assertAlmostEqual(figures["gate_in0500"], 0.50, places=9)
+        self.assertAlmostEqual(figures["gate_in0538"], 0.53, places=9)
 
     def test_well_extremes_in_both_orders(self):
-        for well_slope in (-5.0, 5.0):
+        for well_slope in (-4.0, 4.0):
             code, figures = run_post("post_cm.py", self.sweep(0.0, well_slope))
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["well_lo_v"], 0.1 - 0.15, places=5)
             self.assertAlmostEqual(figures["well_hi_v"], 0.1 + 0.15, places=5)
-            self.assertAlmostEqual(figures["well_047_v"], 0.1 - well_slope * 0.03, places=5)
+            self.assertAlmostEqual(figures["well_in0463_v"], 0.1 - well_slope * 0.0375, places=5)
+
+    def test_clamp_currents_and_their_largest_total(self):
+        # The upper clamp sinks 30 nA at the low end and the lower one sources 10 nA at the high
+        # end, falling linearly to zero at mid-range; then the other way round.
+        for upper, lower in ((30e-9, 10e-9), (10e-9, 30e-9)):
+            code, figures = run_post("post_cm.py", self.sweep(
+                0.0, 1.0, hi_sink=lambda x: upper * np.clip((0.5 - x) / 0.0375, 0, None),
+                lo_source=lambda x: lower * np.clip((x - 0.5) / 0.0375, 0, None)))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["clamp_na"], max(upper, lower) * 1e9, places=6)
+            self.assertAlmostEqual(figures["clamp_hi_sink_in0463_na"], upper * 1e9, places=6)
+            self.assertAlmostEqual(figures["clamp_lo_source_in0538_na"], lower * 1e9, places=6)
+            self.assertAlmostEqual(figures["clamp_hi_sink_in0538_na"], 0.0, places=9)
+
+    def test_clamp_current_of_either_sign_adds_up(self):
+        # A lower clamp that sinks counts by its size, and both clamps together.
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, hi_sink=lambda x: 2e-9 + 0 * x,
+                                                            lo_source=lambda x: -3e-9 + 0 * x))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["clamp_na"], 5.0, places=6)
+        self.assertAlmostEqual(figures["clamp_lo_source_in0500_na"], -3.0, places=6)
+
+    def test_clamp_current_outside_window_ignored(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, lo_source=lambda x: 1e-6 * (x > 0.54)))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["clamp_na"], 0.0, places=9)
+
+    def test_missing_clamp_column_fails(self):
+        files = self.sweep(0.0, 1.0)
+        del files["cm_sweep.dat"]["lo_source"]
+        code, figures = run_post("post_cm.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("clamp_na", figures)
 
     def test_sweep_too_narrow_fails(self):
         files = self.sweep(1.0, 1.0)
         for name, column in files["cm_sweep.dat"].items():
-            files["cm_sweep.dat"][name] = column[10:]
+            files["cm_sweep.dat"][name] = column[5:]
         code, _ = run_post("post_cm.py", files)
         self.assertNotEqual(code, 0)
 
@@ -627,27 +692,34 @@ class PostCm(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
 
+    def test_missing_well_sweep_fails(self):
+        files = self.sweep(0.0, 1.0)
+        del files["cm_need_in0500.dat"]
+        code, figures = run_post("post_cm.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("well_need_in0500_v", figures)
+
     def test_output_error_larger_low_and_high(self):
         for slope in (0.5, -0.5):
             code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: -0.02 + slope * (x - 0.5)))
             self.assertEqual(code, 0)
-            self.assertAlmostEqual(figures["out_cm_err_mv"], 35.0, places=6)
-            self.assertAlmostEqual(figures["out_cm_047_mv"], -20 - slope * 30, places=6)
-            self.assertAlmostEqual(figures["out_cm_050_mv"], -20, places=6)
-            self.assertAlmostEqual(figures["out_cm_053_mv"], -20 + slope * 30, places=6)
+            self.assertAlmostEqual(figures["out_cm_err_mv"], 20 + 37.5 * 0.5, places=6)
+            self.assertAlmostEqual(figures["out_cm_in0463_mv"], -20 - slope * 37.5, places=6)
+            self.assertAlmostEqual(figures["out_cm_in0500_mv"], -20, places=6)
+            self.assertAlmostEqual(figures["out_cm_in0538_mv"], -20 + slope * 37.5, places=6)
 
     def test_output_error_peak_inside_window(self):
-        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: 0.04 * np.exp(-((x - 0.49) / 0.005) ** 2)))
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: 0.04 * np.exp(-((x - 0.4925) / 0.001) ** 2)))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["out_cm_err_mv"], 40.0, places=3)
 
     def test_output_error_outside_window_ignored(self):
-        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: 0.3 * (x > 0.535)))
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, out_error=lambda x: 0.3 * (x > 0.54)))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["out_cm_err_mv"], 0.0, places=9)
 
     def test_output_file_missing_or_garbled_fails(self):
-        for text in (None, " sum_cm out_cm rail\n 0.56 0.6 1.2\n 0.57 zero 1.2\n"):
+        for text in (None, " in_cm out_cm rail\n 0.56 0.6 1.2\n 0.57 zero 1.2\n"):
             files = self.sweep(0.0, 1.0)
             if text is None:
                 del files["cm_out.dat"]
@@ -660,7 +732,7 @@ class PostCm(unittest.TestCase):
     def test_output_sweep_too_narrow_fails(self):
         files = self.sweep(0.0, 1.0)
         for name, column in files["cm_out.dat"].items():
-            files["cm_out.dat"][name] = column[:-10]
+            files["cm_out.dat"][name] = column[:-5]
         code, figures = run_post("post_cm.py", files)
         self.assertNotEqual(code, 0)
         self.assertNotIn("out_cm_err_mv", figures)

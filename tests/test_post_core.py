@@ -2,7 +2,9 @@ import unittest
 
 import numpy as np
 
-from test_loop_measure import FREQUENCY, POINTS, WELL, run_post, stb_loop_files, two_pole, two_pole_margin
+from test_loop_measure import FREQUENCY, WELL, run_post, stb_loop_files, two_pole, two_pole_margin
+
+POINTS = ("047", "050", "053")
 
 
 def core_files(loops=None, forward=(0.10, -0.25), span=(0.47, 0.53), supply=1.2):

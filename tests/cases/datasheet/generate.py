@@ -50,7 +50,7 @@ def main():
         position = np.linspace(0.46, 0.54, 9)
         pair = 8e-6 * (1 + CM_SLOPE[corner] * (position - 0.5))
         write_table(os.path.join(spec, "cm", corner, "cm_sweep.dat"),
-                    {"v-sweep": position * rail, "sum_cm": position * rail, "pair": pair,
+                    {"v-sweep": position * rail, "in_cm": position * rail, "pair": pair,
                      "well_rel": 0.1 - 2 * (position - 0.5), "rail": np.full_like(position, rail)})
 
         # STARTUP
