@@ -36,19 +36,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* OPERATING POINT
-op
-let gm2_us = @n.xdut.xota.xload.xm2a.nsg13_lv_nmos[gm] * 1e6
-let gm5_us = @n.xdut.xota.xstage2.xm5a.nsg13_lv_nmos[gm] * 1e6
-echo "gm2_us = $&gm2_us"
-echo "gm5_us = $&gm5_us"
-
 * GAIN
+* Each stage's own gain from its node voltages at 10 kHz: stage 1 from the summing nodes to d1,
+* stage 2 from d1 to the outputs. The later stages' noise enters the input divided by stage 1.
 ac dec 20 100 1Meg
 let vod = v(out_p) - v(out_n)
 let gain_re = real(vod)
 let gain_im = imag(vod)
 wrdata noise_gain.dat gain_re gain_im
+let stage1 = db((v(xdut.xota.d1a) - v(xdut.xota.d1b)) / (v(xdut.sum_p) - v(xdut.sum_n)))
+let stage2 = db(vod / (v(xdut.xota.d1a) - v(xdut.xota.d1b)))
+meas ac stage1_gain_db find stage1 at=10k
+meas ac stage2_gain_db find stage2 at=10k
 
 * OUTPUT NOISE
 noise v(out_p, out_n) vsigp dec 20 100 1Meg

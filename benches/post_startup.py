@@ -37,10 +37,21 @@ def measure(folder):
     yield "well_peak_v", high
     yield "well_low_v", low
 
-    point = lm.read_wrdata(os.path.join(folder, "startup_op.dat"), ["idd_op", "idd33_op", "pair_op"], min_rows=1)
+    point = lm.read_wrdata(os.path.join(folder, "startup_op.dat"), ["idd_op", "idd33_op", "pair_op", "idd33_bias_op"],
+                           min_rows=1)
     yield "idd_op_ua", float(point["idd_op"][0]) * 1e6
-    yield "idd33_op_ua", float(point["idd33_op"][0]) * 1e6
+    idd33 = float(point["idd33_op"][0])
+    yield "idd33_op_ua", idd33 * 1e6
     yield "pair_op_ua", float(point["pair_op"][0]) * 1e6
+
+    # The bias cell's share of idd33, from a lone copy on its own rail; the rest is the error
+    # amplifier's.
+    bias = float(point["idd33_bias_op"][0])
+    if idd33 <= 0 or not 0 <= bias <= idd33:
+        raise lm.MeasureError(f"the bias cell draws {bias * 1e6:.3g} uA of an idd33 of {idd33 * 1e6:.3g} uA")
+    yield "idd33_bias_ua", bias * 1e6
+    yield "idd33_rest_ua", (idd33 - bias) * 1e6
+    yield "idd33_bias_pct", bias / idd33 * 100
 
 
 if __name__ == "__main__":

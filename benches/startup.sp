@@ -33,11 +33,21 @@ xrnet vss in_p in_n sum_p sum_n out_p out_n laota_rnet
 xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well well well laota_ota
 Vpair vsw vsp 0
 
+* BIAS CELL ALONE
+* A second bias cell on supplies of its own, with the same enable and a reference of its own,
+* gives the bias cell's share of idd33. Its outputs drive only gates in the amplifier, so it
+* draws alone what the amplifier's own bias cell draws.
+Vddb vddb 0 {vdd}
+Vdd33b vdd33b 0 {vdd33}
+Irefb bias_supply irefb 1u
+Rrefb bias_supply irefb 100Meg
+xbiasb vddb vss vdd33b en irefb bnb enb_i enbb en33b vswb laota_bias
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(well) v(vdd) i(vpair) i(vdd) i(vdd33)
+save v(en) v(well) v(vdd) i(vpair) i(vdd) i(vdd33) i(vdd33b)
 
 * START-UP
 * At ss, 0 C and 1.26 V a 20 ns step limit stops the run at the enable edge (timestep too small at
@@ -53,47 +63,12 @@ let idd33 = -i(vdd33)
 wrdata startup_tran.dat pair well_rel enable rail idd idd33
 
 * OPERATING POINT WITH EN HIGH
-setplot const
-let named = 0
-let total33 = 0
 op
-let const.total33 = -i(vdd33) * 1e6
 let idd_op = -i(vdd)
 let idd33_op = -i(vdd33)
 let pair_op = i(vpair)
-wrdata startup_op.dat idd_op idd33_op pair_op
-
-* VDD33 BRANCHES
-* The bias cell's devices on vdd33, by name. The error amplifier is extracted and its devices are
-* renamed, so i33_named_pct gives the share of the total that these branches carry.
-setplot const
-if length(@n.xota.xbias.xmpa.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xbias.xmpa.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_shifter_a_ua = $&branch"
-end
-if length(@n.xota.xbias.xmpb.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xbias.xmpb.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_shifter_b_ua = $&branch"
-end
-if length(@n.xota.xbias.xmva.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xbias.xmva.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_vdd_sense_ua = $&branch"
-end
-if length(@n.xota.xbias.xmqa.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xbias.xmqa.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_headroom_ua = $&branch"
-end
-if length(@n.xota.xbias.xmqp.nsg13_hv_pmos[ids]) > 0
-  let branch = @n.xota.xbias.xmqp.nsg13_hv_pmos[ids] * 1e6
-  let const.named = named + branch
-  echo "i33_headroom_inv_ua = $&branch"
-end
-let named_share = 100 * named / total33
-echo "i33_named_pct = $&named_share"
+let idd33_bias_op = -i(vdd33b)
+wrdata startup_op.dat idd_op idd33_op pair_op idd33_bias_op
 .endc
 
 .end

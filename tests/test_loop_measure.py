@@ -739,7 +739,7 @@ class PostCm(unittest.TestCase):
 
 
 class PostStartup(unittest.TestCase):
-    def files(self, tau, stop=65e-6):
+    def files(self, tau, stop=65e-6, bias33=0.4e-6):
         time = np.concatenate((np.linspace(0, 5e-6, 51), np.linspace(5.002e-6, stop, 12000)))
         enable = np.clip((time - 5e-6) / 10e-9, 0, 1) * 1.2
         after = np.clip(time - 5.005e-6, 0, None)
@@ -747,7 +747,8 @@ class PostStartup(unittest.TestCase):
         return {"startup_tran.dat": {"time": time, "pair": pair, "well_rel": np.interp(after, [0, 1e-6, 3e-6, stop], [0, 0.2, -0.1, -0.1]),
                                      "enable": enable, "rail": np.full_like(time, 1.2),
                                      "idd": 30e-6 * (time > 5e-6) + 1e-6, "idd33": np.full_like(time, 1.5e-6)},
-                "startup_op.dat": {"yes": [1.0], "idd_op": [31e-6], "idd33_op": [1.5e-6], "pair_op": [8e-6]}}
+                "startup_op.dat": {"yes": [1.0], "idd_op": [31e-6], "idd33_op": [1.6e-6], "pair_op": [8e-6],
+                                   "idd33_bias_op": [bias33]}}
 
     def test_first_order_settling(self):
         code, figures = run_post("post_startup.py", self.files(3e-6))
@@ -758,6 +759,16 @@ class PostStartup(unittest.TestCase):
         self.assertAlmostEqual(figures["pair_final_ua"], 8.0, places=3)
         self.assertAlmostEqual(figures["well_peak_v"], 0.2, places=2)
         self.assertAlmostEqual(figures["well_low_v"], -0.1, places=3)
+        self.assertAlmostEqual(figures["idd33_op_ua"], 1.6, places=6)
+        self.assertAlmostEqual(figures["idd33_bias_ua"], 0.4, places=6)
+        self.assertAlmostEqual(figures["idd33_rest_ua"], 1.2, places=6)
+        self.assertAlmostEqual(figures["idd33_bias_pct"], 25.0, places=4)
+
+    def test_bias_share_beyond_the_total_or_negative_fails(self):
+        for bias33 in (1.7e-6, -0.1e-6):
+            code, figures = run_post("post_startup.py", self.files(3e-6, bias33=bias33))
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("idd33_bias_ua", figures)
 
     def test_still_drifting_fails(self):
         code, figures = run_post("post_startup.py", self.files(80e-6))
@@ -769,6 +780,13 @@ class PostStartup(unittest.TestCase):
         del files["startup_op.dat"]
         code, _ = run_post("post_startup.py", files)
         self.assertNotEqual(code, 0)
+
+    def test_missing_bias_column_fails(self):
+        files = self.files(3e-6)
+        del files["startup_op.dat"]["idd33_bias_op"]
+        code, figures = run_post("post_startup.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("idd33_op_ua", figures)
 
 
 def pulse_train(time, corners, high=1.2):
