@@ -2,9 +2,11 @@ LAOTA vdd ramp with en tied high and vdd33 present
 
 .include ../spice/laota_ota.spice
 
-* With vdd at 0 V the operating point needs ngspice's transient fallback, which stops on a
-* singular matrix under KLU, so this deck keeps the Sparse solver.
-.options sparse
+* With vdd at 0 V the well and much of the vdd side have no DC path, and the operating point found
+* none without ngspice's transient fallback. A 1 TOhm shunt on every node (1 pA at 1 V) gives
+* each node one, far below the well's nanoampere budget. The fallback stopped on a singular matrix
+* under KLU, so this deck keeps the Sparse solver.
+.options sparse rshunt=1e12
 
 * SUPPLIES
 * vdd ramps from 0 V to its corner value in 10 us, starting at 1 us. vdd33 is up throughout.
