@@ -789,6 +789,49 @@ class PostStartup(unittest.TestCase):
         self.assertNotIn("idd33_op_ua", figures)
 
 
+class PostOpstart(unittest.TestCase):
+    ENABLED = {"rail": 1.2, "rail33": 3.3, "en33": 3.3, "en_i": 1.2, "bias_line": 0.42, "reference": 0.42,
+               "pair": 8.04e-6, "well_rel": -0.002, "idd": 31.7e-6, "idd33": 2.0e-6}
+
+    def files(self, **change):
+        point = dict(self.ENABLED, **change)
+        return {"opstart.dat": {"yes": [1.0], **{name: [value] for name, value in point.items()}}}
+
+    def test_enabled(self):
+        code, figures = run_post("post_opstart.py", self.files())
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["enabled"], 1)
+        self.assertAlmostEqual(figures["pair_ua"], 8.04, places=6)
+        self.assertAlmostEqual(figures["en33_v"], 3.3, places=6)
+        self.assertAlmostEqual(figures["idd33_ua"], 2.0, places=6)
+
+    def test_each_disabled_sign_reads_zero(self):
+        for change in ({"en33": 0.0}, {"en33": 2.9}, {"en_i": 0.01}, {"bias_line": 0.0}, {"pair": 1.9e-6},
+                       {"pair": -8e-6}):
+            with self.subTest(change):
+                code, figures = run_post("post_opstart.py", self.files(**change))
+                self.assertEqual(code, 0)
+                self.assertEqual(figures["enabled"], 0)
+
+    def test_just_inside_each_threshold_reads_one(self):
+        code, figures = run_post("post_opstart.py", self.files(en33=2.98, en_i=1.09, bias_line=0.38, pair=2.1e-6))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["enabled"], 1)
+
+    def test_reference_absent_fails(self):
+        code, figures = run_post("post_opstart.py", self.files(reference=0.05, bias_line=0.05))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("enabled", figures)
+
+    def test_missing_or_garbled_file_fails(self):
+        files = self.files()
+        del files["opstart.dat"]["bias_line"]
+        for case in ({}, files, {"opstart.dat": " rail en33\n 1.2 high\n"}):
+            code, figures = run_post("post_opstart.py", case)
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("enabled", figures)
+
+
 def pulse_train(time, corners, high=1.2):
     """en from (time, level) corners, the form of a PWL source."""
     points, levels = zip(*corners)
