@@ -34,14 +34,16 @@ xota vdd vss vdd33 en iref sum_p sum_n out_p out_n out_p out_n vsw vsp well well
 Vpair vsw vsp 0
 
 * BIAS CELL ALONE
-* A second bias cell on supplies of its own, with the same enable and a reference of its own,
-* gives the bias cell's share of idd33. Its outputs drive only gates in the amplifier, so it
-* draws alone what the amplifier's own bias cell draws.
+* A second bias cell on supplies, reference and enable of its own gives the bias cell's share of
+* idd33. Its outputs drive only gates in the amplifier, so it draws alone what the amplifier's own
+* bias cell draws.
 Vddb vddb 0 {vdd}
 Vdd33b vdd33b 0 {vdd33}
 Irefb bias_supply irefb 1u
 Rrefb bias_supply irefb 100Meg
-xbiasb vddb vss vdd33b en irefb bnb enb_i enbb en33b vswb laota_bias
+Venb enb_drive 0 dc {vdd} PWL(0 0 5u 0 5.01u {vdd})
+Renb enb_drive enb 1k
+xbiasb vddb vss vdd33b enb irefb bnb enb_i enbb en33b vswb laota_bias
 
 .control
 set num_threads=1
