@@ -1888,6 +1888,236 @@ Hazards of the change
 Crossings table to within 0.03 us and 0.1%: cm.i_dev_pct 6.0, 4.8, 48.4 and 44.3%, settling 2.06,
 1.10, 0.77 and 1.02 us, and again no well-loop crossing at slow_cold_bcs.
 
+Benches at the input pins and the bias start-up
+-----------------------------------------------
+
+Benches cm and stb now set their points at in_p and in_n, where the specification names the
+input common-mode range, and no longer at the pair's gates. Once a shifter drives the summing
+nodes, the gates stop being a function of the input. The figures in this section are from the
+schematic, by ``signoff sim signoff/laota.toml BENCHES --corner tt,slow_cold,fast_hot
+--schematic --samples 0 -j 2 --out build/runs/NAME``. The earlier benches ran as base_all at
+commit bb69d3c, and the present ones as new_all, with the same list of benches (sine, ac, stb,
+cm, startup, offset, psrr, noise, powerdown, sequencing, irefabsent, enableoff, vddramp,
+fastramp, clamps and pairlength, and opstart in new_all).
+
+Points at the input pins
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Bench cm sweeps the sources from 0.455 to 0.545 VDD and judges the pin common mode from 0.4625
+  to 0.5375 VDD, the landed gate window mapped back through 0.8. The pins sit a few millivolts
+  nearer VDD/2 than the sources, because the input current flows through the 10 kOhm sources.
+  At three points (in0463, in0500 and in0538) it prints the gate common mode, the pair current,
+  the well and each clamp's current.
+- Bench stb sets each source once, reads the pins, and sets the source again by the difference.
+  The pins then land within 0.15 mV of each point (in_in0463 = 0.46258 VDD at slow_cold), and the
+  post script fails a point more than 1e-3 VDD away.
+- The well-needed block of bench cm runs at the gate common mode that the amplifier sets at each
+  point, so it follows the gates once they move.
+
+With the five blocks the gates sit at 0.8 of the input plus about 0.1 VDD, and the input range
+reaches gates from 0.467 to 0.534 VDD. It is slightly wider than the old gate window, so the
+figures move little and in the direction of a wider range.
+
+.. list-table:: Bench cm before (gates 0.47 to 0.53 VDD) and after (pins 0.4625 to 0.5375 VDD), schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - cm.i_dev_pct (%)
+     - 1.89 / 2.69
+     - 36.61 / 38.95
+     - 39.55 / 42.47
+   * - cm.well_lo_v (V)
+     - -0.157 / -0.165
+     - -0.300 / -0.301
+     - +0.273 / +0.261
+   * - cm.well_hi_v (V)
+     - +0.194 / +0.201
+     - -0.224 / -0.220
+     - +0.408 / +0.408
+   * - cm.out_cm_err_mv (mV)
+     - 5.42 / 5.73
+     - 15.50 / 16.29
+     - 10.64 / 11.70
+   * - gate common mode at in0463 / in0500 / in0538 (VDD)
+     - 0.4688 / 0.5005 / 0.5323
+     - 0.4690 / 0.5013 / 0.5338
+     - 0.4670 / 0.4998 / 0.5321
+   * - pair current per device at the three points (uA)
+     - 4.028 / 4.020 / 3.892
+     - 3.935 / 3.264 / 2.442
+     - 5.699 / 4.565 / 4.074
+
+The old deck gave no cm figure at slow_cold in base_all: its operating point fell back to a
+transient, and its well sweep then stopped with "timestep too small" (see the failure below). The
+slow_cold column before the change is the old deck with only that failure mended, run once as a
+scratch bench (build/runs/cmold), schematic.
+
+.. list-table:: Bench stb before (gates 0.47, 0.50, 0.53 VDD) and after (pins 0.4625, 0.50, 0.5375 VDD), schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - stb.pm_sig_deg
+     - 81.93 / 81.92
+     - 82.85 / 82.84
+     - 80.49 / 80.48
+   * - stb.pm_well_deg
+     - 80.84 / 80.84
+     - 111.23 / 104.60
+     - 89.89 / 87.37
+   * - stb.pm_cm_deg
+     - 91.29 / 91.16
+     - 82.24 / 82.07
+     - 90.79 / 90.74
+   * - gate common mode at the three points (VDD)
+     - 0.4705 / 0.5006 / 0.5309 before, 0.4689 / 0.5005 / 0.5323 after
+     - 0.4706 / 0.5017 / 0.5329 before, 0.4690 / 0.5013 / 0.5338 after
+     - 0.4684 / 0.4998 / 0.5305 before, 0.4670 / 0.4998 / 0.5320 after
+
+The well margin at slow_cold falls because its only crossing is at the lowest point, where the
+gates now sit 1.8 mV lower and the well loop has 8.3 dB where it had 6.3 dB. At fast_hot the
+only crossing is at the highest point, and the well there is now 9 mV lower. The old source
+formula mapped the gates through 0.8 with the output at VDD/2, so its gates sat up to 3.3 mV off
+their nominal points.
+
+The clamps' current
+~~~~~~~~~~~~~~~~~~~
+
+Bench cm joins clamp_hi and clamp_lo to the well through 0 V sources of their own. It prints the
+upper clamp's current as a sink from the well and the lower clamp's as a source into it, so a
+negative figure is a current in the other direction. cm.clamp_na is the largest sum of the two
+magnitudes over the input range, held to 5 nA by the own row clamp_current (1% of pair current).
+
+.. list-table:: Clamp currents from bench cm in new_all, schematic (nA)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - upper clamp, sinking, at in0463 / in0500 / in0538
+     - 0.0003 / 0.0003 / 0.0002
+     - 0.0000 / 0.0000 / 0.0000
+     - 117.1 / 0.67 / 0.04
+   * - lower clamp, sourcing, at in0463 / in0500 / in0538
+     - -0.04 / 0.001 / 15.5
+     - 7.5 / 88.6 / 188.2
+     - -1.21 / -1.18 / -1.03
+   * - cm.clamp_na
+     - 15.5
+     - 188.2
+     - 118.3
+
+Row clamp_current misses at all three corners. At tt the lower clamp already sources 15.5 nA with
+the well at VDD - 0.165 V (0.5375 VDD at the pins), so the pair reads 3.892 uA there, 2.7% low. At
+slow_cold the well sits on the lower clamp at every point, and at fast_hot on the upper clamp at
+the lowest point. At fast_hot the lower clamp also sinks about 1.2 nA at every point. The cause
+is the clamps' form, a follower and a diode-referenced level that conduct well before the
+window's edges (Design review, M1 and M2). The fix is the gate-sensed clamps of the plan's well
+mid-ranging, and the row stays pending until they land.
+
+No device read by name
+~~~~~~~~~~~~~~~~~~~~~~
+
+An extracted netlist renames devices, so no bench of signoff/laota.toml reads a cell's device by
+instance name any more.
+
+- Bench stb printed M5's and M6's saturation voltages. It now prints stage 2's gate-source and
+  drain-source voltages from the assembly's nets d1a, cmfb and drv_p (for example
+  ``m5_vgs_in0463_v = 0.428`` and ``m5_vds_in0463_v = 0.618`` at fast_hot). The saturation
+  voltages that row out_cm_error's comment cites are from the earlier bench.
+- Bench startup named the bias cell's hv devices on vdd33. A second bias cell on supplies,
+  reference and enable of its own now gives the bias cell's share of idd33, because its outputs
+  drive only gates. The share is 0.356, 0.271 and 0.440 uA (17.7, 17.4 and 17.4%), the figure that
+  the named branches gave at tt. The extra cell changes the time steps, and the start-up figures
+  move by under 0.5 mV.
+- Bench noise printed gm2 and gm5. It now prints each stage's gain at 10 kHz from the summing
+  nodes, d1 and the outputs: 24.6 and 18.0 dB at tt.
+- Bench pairlength still reads its devices by name. They are the deck's own devices, not a cell's.
+
+The bias start-up
+~~~~~~~~~~~~~~~~~
+
+The design review found a disabled DC solution with en high and iref present, and we looked for
+it on the present bias cell. We did not find one.
+
+- The only loop in the bias cell with en high is the level shifter's latch, lsb and en33. With
+  Mpa's gate cut from en33 and driven from 0 V to vdd33, en33 stays at vdd33 and lsb below 0.11 V
+  at every corner. Mla, in series with Mlq, sets the latch even against Mpa fully on, so the loop
+  has one fixed point. The rest of the cell (the iref detector, the vdd level detector, the hold,
+  the NAND gates and the switch drive) is feed-forward from en, iref and the supplies.
+- A dc sweep of en from 0 V sets the latch at 0.56 to 0.62 V of en. Sweeps of iref from 0 to
+  1 uA and of vdd33 from 0 V end enabled at every corner, and a sweep of vdd from 0 V with en on
+  vdd at tt and fast_hot (at slow_cold its first point, vdd = 0 V, found no operating point).
+- Operating points from zero with nodesets on the disabled side (okn high, delay high, qb low,
+  vda high, vok low, en33 low and lsb high, and all of them at once) all come up enabled.
+- Bench opstart comes up enabled, without the transient fallback, at the three corners, in 30
+  mismatch samples at each of them, at the four crossings, and with the inputs from 0.40 to
+  0.60 VDD at slow_cold and fast_hot.
+
+The disabled operating points that bench stb once met at slow_cold (Operating points of bench stb
+at slow_cold) had bn at 0 V, which the present cell allows only with en low, since the bias line
+now follows en alone. The cell is therefore unchanged, and it adds no current. The transient
+fallbacks that remained had other causes, each mended in its bench (below). No bench of
+signoff/laota.toml, bench model included, now logs "Transient op" at tt, slow_cold or fast_hot
+(new_all and build/runs/new_model).
+
+Bench opstart takes an operating point from zero with en high, no .nodeset and no .ic, and
+prints en33, en_i, bn, the reference diode's voltage, the pair current through vsw and vsp, the
+well and both supply currents. Its figure opstart.enabled is 1 when en33 and en_i are within 10%
+of their rails, bn within 10% of the reference diode and the pair above 2 uA. Own rows hold it at
+every corner (op_start_enabled) and over 30 mismatch samples (op_start_enabled_mismatch, mean).
+
+.. list-table:: Bench opstart, schematic (build/runs/opst1 and, over 30 samples, opst30)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - opstart.enabled
+     - 1
+     - 1
+     - 1
+   * - pair current (uA)
+     - 8.04
+     - 6.51
+     - 9.13
+   * - en33 / bn (V)
+     - 3.300 / 0.420
+     - 3.135 / 0.469
+     - 3.465 / 0.369
+   * - idd / idd33 (uA)
+     - 31.69 / 2.01
+     - 26.32 / 1.56
+     - 35.73 / 2.52
+   * - samples enabled, of 30
+     - 30
+     - 30
+     - 30
+
+Failures met
+~~~~~~~~~~~~
+
+- Bench cm at slow_cold (schematic). The well-needed block carried a second error amplifier whose output sat
+  on a 1 GOhm return, and the operating point of the whole deck failed Newton's method, gmin and
+  source stepping, fell back to a transient, and the well sweep then stopped with "timestep too
+  small". The block's error amplifier only loaded the replica, so a 200 kOhm resistor now stands in
+  for its input diode. The block reads the main pair's current alone, which the replica does not
+  carry. With its output tied to the driven well instead, the fallback remained.
+- Bench vddramp at slow_cold (schematic). With vdd at 0 V the well and much of the vdd side have no DC path,
+  and the operating point needed the transient fallback. Every node now has a 1 TOhm shunt
+  (``.options rshunt=1e12``), 1 pA at 1 V. The figures agree with the earlier run to within 3 mV,
+  apart from two that depend on where the fallback left the well at vdd = 0 V: the peak at
+  slow_cold is +0.007 V (+0.035 V before) and the low at tt -0.237 V (-0.247 V before). A 10 GOhm
+  shunt moved the peak at slow_cold to +0.250 V, so the shunt must stay far above the nodes' own
+  resistance.
+
 Open
 ----
 
