@@ -340,8 +340,15 @@ C {lab_pin.sym} 580 260 0 0 {name=l383 lab=en_i}
 C {lab_pin.sym} 620 290 0 1 {name=l384 lab=enb}
 C {lab_pin.sym} 620 260 0 1 {name=l385 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Men l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {turns the switches on within ns} 640 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 370 0 1 {name=l386 lab=enb}
+T {switch-on, through Mel} 640 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 370 0 1 {name=l386 lab=enm}
 C {lab_pin.sym} 580 400 0 0 {name=l387 lab=en_i}
 C {lab_pin.sym} 620 430 0 1 {name=l388 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l389 lab=vss}
+T {SWITCH TURN-ON SLOPE} 800 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Mel l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Limits the pull on enb to about 0.2 uA, so the pair sources rise over about 70 ns. Switched on within a nanosecond, the pair's channels coupled the well up by 0.06 to 0.12 V faster than any tie can hold it.} 840 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 370 0 1 {name=lt1 lab=enb}
+C {lab_pin.sym} 780 400 0 0 {name=lt2 lab=vdd}
+C {lab_pin.sym} 820 430 0 1 {name=lt3 lab=enm}
+C {lab_pin.sym} 820 400 0 1 {name=lt4 lab=vss}
