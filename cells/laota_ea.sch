@@ -91,12 +91,42 @@ C {lab_pin.sym} -20 660 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 20 690 0 1 {name=l47 lab=s1}
 C {lab_pin.sym} 20 660 0 1 {name=l48 lab=vss}
 T {WELL TIE} 700 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 660 0 0 {name=Mtie l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {on whenever en33 is low, vdd33 absent included} 740 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 660 0 0 {name=Mtie l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {On whenever en33 is low, vdd33 absent included. Narrow, because its gate couples the falling en33 edge into the well before it conducts; Mts holds the well once enabled.} 740 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 630 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 680 660 0 0 {name=l50 lab=en33}
 C {lab_pin.sym} 720 690 0 1 {name=l51 lab=ea_out}
 C {lab_pin.sym} 720 660 0 1 {name=l52 lab=ea_out}
+T {SOFT TIE RELEASE} 1900 560 0 0 0.3 0.3 {}
+T {Mts holds the well while the error amplifier comes up and lets go over about a microsecond as tie_ramp rises, so the well walks to its settled level instead of slewing past it. Mtie and Mtl let go at the en33 edge, Mts takes over from them.} 1900 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 660 0 0 {name=Mts l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2 kOhm when on, so the sink ahead of the copy and the pair's switch-on move the well by a few mV; body on the well, as Mtie} 1940 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 630 0 1 {name=lt1 lab=vdd}
+C {lab_pin.sym} 1880 660 0 0 {name=lt2 lab=tie_ramp}
+C {lab_pin.sym} 1920 690 0 1 {name=lt3 lab=ea_out}
+C {lab_pin.sym} 1920 660 0 1 {name=lt4 lab=ea_out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 660 0 0 {name=Mrl l=40u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 0.15 uA at Vsg = vdd33 - VDD (0.13 to 0.16 uA over the corners), as Mp3} 2340 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 630 0 1 {name=lt5 lab=vdd33}
+C {lab_pin.sym} 2280 660 0 0 {name=lt6 lab=vdd}
+C {lab_pin.sym} 2320 690 0 1 {name=lt7 lab=rl}
+C {lab_pin.sym} 2320 660 0 1 {name=lt8 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 800 0 0 {name=Mrs l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {passes Mrl's current while en33 is high} 2340 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 770 0 1 {name=lt9 lab=rl}
+C {lab_pin.sym} 2280 800 0 0 {name=lt10 lab=en33b}
+C {lab_pin.sym} 2320 830 0 1 {name=lt11 lab=tie_ramp}
+C {lab_pin.sym} 2320 800 0 1 {name=lt12 lab=vdd33}
+C {sg13g2_pr/cap_cmim.sym} 2700 660 0 0 {name=Cr model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {0.54 pF, so tie_ramp rises at about 0.3 V/us and crosses Mts's release (0.3 to 1.0 V over the corners) in 1 to 3 us} 2720 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2700 630 0 0 {name=lt13 lab=tie_ramp}
+C {lab_pin.sym} 2700 690 0 0 {name=lt14 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 800 0 0 {name=Mrn l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Clears tie_ramp within about 10 ns of en33 falling, so that an enable 30 ns later starts a full ramp. Slower, the ramp restarted part-way and the well overshot.} 2740 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 770 0 1 {name=lt15 lab=tie_ramp}
+C {lab_pin.sym} 2680 800 0 0 {name=lt16 lab=en33b}
+C {lab_pin.sym} 2720 830 0 1 {name=lt17 lab=vss}
+C {lab_pin.sym} 2720 800 0 1 {name=lt18 lab=vss}
 T {LOW-VOLTAGE TIE} 1000 600 0 0 0.3 0.3 {}
 T {Mtie needs about 0.7 V of vdd to conduct, and on a fast power-on the well lags vdd through the pair's junctions until then. Mtl acts from about 0.4 V. Its gate goes to vhi, not vdd, so that it stays off with the well up to +0.5 V.} 1000 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 660 0 0 {name=Mtl l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -40,5 +40,7 @@ xcmfb vdd vss out_p out_n bn en_i cmfb laota_cmfb
 .subckt laota_core_wells well ea_out vss
 xpair well vss ddnwpsub w=55.1u l=15.8u
 xea ea_out vss ddnwpsub w=4.73u l=2.24u
+* Mts is not drawn yet, so its well is estimated from Mtie's at two fingers of 4 um
+xts ea_out vss ddnwpsub w=5.8u l=3.3u
 xtl ea_out vss ddnwpsub w=3.6u l=3.24u
 .ends laota_core_wells
