@@ -211,6 +211,14 @@ def window_extremes(x, y, start, stop):
     return float(np.min(values)), float(np.max(values))
 
 
+def excursions(x, y, start, stop, low, high):
+    """How far y passes below low and above high over the window, each 0 when it stays inside."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low > high:
+        raise MeasureError(f"the band {low:g} to {high:g} is not a band")
+    least, most = window_extremes(x, y, start, stop)
+    return max(0.0, low - least), max(0.0, most - high)
+
+
 def worst_deviation_pct(x, y, start, stop, nominal):
     """Largest |y - nominal| over the window, in percent of nominal."""
     if nominal == 0 or not math.isfinite(nominal):

@@ -27,8 +27,17 @@ def measure(folder):
     off_end = rises[0] if rises else time[-1]
     if off_end - falls[0] < 2 * FINAL_WINDOW:
         raise lm.MeasureError("the first off stretch is too short to read the well at rest")
-    figures.append(("well_off_v", lm.time_mean(time, well, off_end - FINAL_WINDOW, off_end)))
+    tied = lm.time_mean(time, well, off_end - FINAL_WINDOW, off_end)
+    figures.append(("well_off_v", tied))
     figures.append(("pair_off_ua", lm.time_mean(time, pair, off_end - FINAL_WINDOW, off_end) * 1e6))
+
+    # Past the span from the tied well to the settled well of the last enabled stretch
+    last_at, last_direction = crossings[-1]
+    if last_direction < 0 or time[-1] - last_at < SETTLED_HIGH:
+        raise lm.MeasureError("the run does not end on an enabled stretch long enough to settle")
+    settled = lm.time_mean(time, well, time[-1] - FINAL_WINDOW, time[-1])
+    under, over = lm.excursions(time, well, falls[0], time[-1], min(tied, settled), max(tied, settled))
+    figures += [("well_overshoot_v", over), ("well_undershoot_v", under)]
 
     # Settling after each quick re-enable whose enabled stretch lasts long enough to settle
     settles = []

@@ -32,10 +32,18 @@ def measure(folder):
     yield "idd_ua", lm.time_mean(time, run["idd"], start, stop) * 1e6
     yield "idd33_ua", lm.time_mean(time, run["idd33"], start, stop) * 1e6
 
-    low, high = lm.window_extremes(time, run["well_rel"], edge, stop)
-    yield "well_end_v", float(run["well_rel"][-1])
+    well = run["well_rel"]
+    low, high = lm.window_extremes(time, well, edge, stop)
+    yield "well_end_v", float(well[-1])
     yield "well_peak_v", high
     yield "well_low_v", low
+
+    # Past the span from the tied well to its settled value, in either direction
+    tied = lm.time_mean(time, well, time[0], edge)
+    settled = lm.time_mean(time, well, start, stop)
+    under, over = lm.excursions(time, well, edge, stop, min(tied, settled), max(tied, settled))
+    yield "well_overshoot_v", over
+    yield "well_undershoot_v", under
 
     point = lm.read_wrdata(os.path.join(folder, "startup_op.dat"), ["idd_op", "idd33_op", "pair_op"], min_rows=1)
     yield "idd_op_ua", float(point["idd_op"][0]) * 1e6
