@@ -347,7 +347,7 @@ C {lab_pin.sym} 620 430 0 1 {name=l388 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l389 lab=vss}
 T {SWITCH TURN-ON SLOPE} 800 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Mel l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Limits the pull on enb to about 0.2 uA, so the pair sources rise over about 70 ns. Switched on within a nanosecond, the pair's channels coupled the well up by 0.06 to 0.12 V faster than any tie can hold it.} 840 440 0 0 0.2 0.2 {}
+T {Limits the pull on enb to about 0.4 uA, so the pair sources rise over about 70 ns. Switched on within a nanosecond, the pair's channels coupled the well up by 0.06 to 0.12 V faster than any tie can hold it.} 840 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 370 0 1 {name=lt1 lab=enb}
 C {lab_pin.sym} 780 400 0 0 {name=lt2 lab=vdd}
 C {lab_pin.sym} 820 430 0 1 {name=lt3 lab=enm}
