@@ -118,7 +118,7 @@ C {lab_pin.sym} 2280 800 0 0 {name=lt10 lab=en33b}
 C {lab_pin.sym} 2320 830 0 1 {name=lt11 lab=tie_ramp}
 C {lab_pin.sym} 2320 800 0 1 {name=lt12 lab=vdd33}
 C {sg13g2_pr/cap_cmim.sym} 2700 660 0 0 {name=Cr model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-T {0.54 pF, so tie_ramp rises at about 0.3 V/us and crosses Mts's release (0.3 to 1.0 V over the corners) in 1 to 3 us} 2720 700 0 0 0.2 0.2 {}
+T {0.54 pF, so tie_ramp rises at about 0.3 V/us and crosses Mts's release (0.5 to 0.9 V over the corners) 2 to 3.5 us after enable} 2720 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 630 0 0 {name=lt13 lab=tie_ramp}
 C {lab_pin.sym} 2700 690 0 0 {name=lt14 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 800 0 0 {name=Mrn l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

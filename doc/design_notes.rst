@@ -1888,20 +1888,215 @@ Hazards of the change
 Crossings table to within 0.03 us and 0.1%: cm.i_dev_pct 6.0, 4.8, 48.4 and 44.3%, settling 2.06,
 1.10, 0.77 and 1.02 us, and again no well-loop crossing at slow_cold_bcs.
 
+Start-up of the well loop
+-------------------------
+
+At enable the tie let go of the well before the error amplifier could hold it. The reference sink
+comes up with the bias line within about 0.1 us, while the replica copy needs 0.2 to 0.3 us more,
+because pd1 has to fall from vdd33 at the copy's own current. The sink therefore pulled the well
+down first, at up to 3 V/us, and the copy then arrived with the pair's excess current and slewed
+the well back past its settled value. At fast_hot the upper clamp answered the last part of that
+slew late. The well's settled level at VDD/2 does not depend on any of this, so the fix is in how
+the loop takes the well over from the tie.
+
+- Soft tie release (laota_ea, section SOFT TIE RELEASE). Mts, an hv pMOS of 8/0.45 um with its
+  body on the well, ties the well to vdd beside Mtie and Mtl. Its gate, tie_ramp, is held at vss
+  by Mrn while en33 is low. Once en33 is high, Mrl charges Cr (0.54 pF) through Mrs with about
+  0.15 uA from vdd33, so tie_ramp rises at about 0.3 V/us. Mts goes from 2 kOhm to open over about
+  a microsecond, 2 to 3.5 us after the en33 edge, and the well moves from vdd to its settled level
+  as fast as the loop allows and no faster. tie_ramp ends at vdd33, where Mts stays off with the
+  well at +0.5 V and Mrl draws nothing.
+- Fast re-engage. Mtie and Mtl still follow en33 directly, and en33b clears tie_ramp through Mrn
+  within about 10 ns, so that an enable 30 ns after a falling edge starts a full ramp.
+- Slow pair switch-on (laota_bias, section SWITCH TURN-ON SLOPE). The pair's sources rose within
+  about 0.1 ns when the switches closed, and the pair's channels coupled the well up by 0.06 to
+  0.12 V faster than any tie can hold it. Mel, an lv nMOS of 0.15/60 um in series with Men, limits
+  the pull on enb to about 0.4 uA, so the sources rise over about 70 ns.
+- Mtie is narrowed from 1 to 0.3 um. Its gate couples the falling en33 edge into the well before
+  it conducts, and Mts now does its work while enabled.
+
+The figures below are from the schematic, by ``signoff sim signoff/laota.toml startup enableoff
+--corner tt,slow_cold,fast_hot --schematic --samples 0 -j 2``, before the change (folder
+build/runs/base) and after it (build/runs/a3). Wells are given from VDD. The overshoot and
+undershoot are the new figures well_overshoot_v and well_undershoot_v: how far the well passes
+the span from its tied level to its settled level, upwards and downwards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - settled well at VDD/2 (V)
+     - -0.002
+     - -0.282
+     - +0.389
+   * - startup, low / peak before (V)
+     - -0.201 / +0.228
+     - -0.317 / +0.063
+     - -0.110 / +0.468
+   * - startup, low / peak after (V)
+     - -0.002 / +0.008
+     - -0.282 / +0.006
+     - -0.002 / +0.391
+   * - startup, overshoot / undershoot after (mV)
+     - 8.2 / 0.1
+     - 6.0 / 0.7
+     - 2.1 / 1.6
+   * - startup.settle_us before / after
+     - 1.62 / 1.08
+     - 1.44 / 2.82
+     - 0.76 / 3.42
+   * - enableoff, low / peak before (V)
+     - -0.182 / +0.203
+     - -0.296 / +0.064
+     - -0.108 / +0.468
+   * - enableoff, low / peak after (V)
+     - -0.015 / +0.009
+     - -0.291 / +0.006
+     - -0.007 / +0.391
+   * - enableoff, overshoot / undershoot after (mV)
+     - 8.7 / 13.0
+     - 6.2 / 9.3
+     - 2.1 / 7.2
+   * - enableoff.resettle_us after
+     - 0.82
+     - 2.84
+     - 3.42
+
+Before the change the same figures were 228 / 200, 63 / 35 and 79 / 110 mV (startup) and 203 /
+180, 64 / 15 and 79 / 108 mV (enableoff). The overshoots that remain at tt and slow_cold are the
+pair switch-on, 6 to 9 mV above the tied well while Mts holds it. The undershoots of enableoff
+come from the falling edge, before the ties conduct: the sink draws a pulse from the well as the
+bias line falls, and the gates of Mtie, Mtl and Mts couple their falling edges into it. At
+fast_hot the falling edge that comes 1 us into a start-up now finds the well still tied at vdd,
+and the same coupling takes it 7 mV below. At tt the current from vdd is 31.700 uA (31.692 uA
+before) and from vdd33 2.0125 uA (unchanged).
+
+The rest of the configuration, by ``signoff sim signoff/laota.toml BENCHES --corner
+tt,slow_cold,fast_hot --schematic --samples 0 -j 2`` with sine, ac, stb, cm, clamps and noise
+(folder a3) and powerdown, sequencing, irefabsent, vddramp and fastramp (folder a2), meets every
+row that it met before (schematic). The figures before are from the same commands on the
+previous commit. The well loop's
+margin (stb.pm_well_deg, the worst point that crosses unity) is 81.5, 111.9 and 90.6 degrees,
+against 80.8, 111.2 and 89.9 degrees before. The well's lowest point on a vdd ramp improves from -0.247, -0.298 and -0.175 V to
+-0.153, -0.282 and -0.064 V (bench vddramp), and with vdd33 absent then ramped from -0.315 to
+-0.282 V at slow_cold (bench sequencing). Bench fastramp's settling grows from 5.31, 4.70 and
+6.72 us to 1.16, 7.17 and 9.81 us, because the soft release follows the power-on hold. Bench cm
+stops at slow_cold with "timestep too small" at its first operating point, before and after the
+change alike (the same command on the previous commit), so its rows were not read there.
+
+Mismatch and the input common-mode range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over 30 mismatch samples (``signoff sim signoff/laota.toml startup --corner fast_hot,slow_cold
+--schematic --samples 30 -j 2``, folder mc30, schematic), the highest start-up peak at fast_hot
+is +0.404 V (sample 21, which settles at +0.402 V), and the lowest start-up low at slow_cold is
+-0.303 V (sample 15, which settles at -0.302 V). No sample passes its own settled level by more
+than 2.4 mV at fast_hot or 0.8 mV at slow_cold, and settling runs from 3.35 to 3.55 us and from
+2.75 to 2.90 us. The low at slow_cold is set by the settled well, not by the start-up, so row
+well_startup_low can miss its tightened limit in a sample whose well settles below -0.30 V.
+
+Hand runs of bench startup's deck with in_p and in_n at the ends of the specified range (the deck
+that the command above writes, the sources edited, run by ``ngspice -b``, schematic) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, input common mode
+     - settled well (V)
+     - low / peak before (V)
+     - low / peak after (V)
+     - settle_us after
+   * - fast_hot, 0.4625 VDD
+     - +0.408
+     - -0.096 / +0.495
+     - -0.002 / +0.421
+     - 3.28
+   * - fast_hot, 0.5375 VDD
+     - +0.270
+     - -0.128 / +0.368
+     - -0.002 / +0.276
+     - 3.29
+   * - slow_cold, 0.4625 VDD
+     - -0.226
+     - -0.285 / +0.074
+     - -0.226 / +0.007
+     - 2.87
+   * - slow_cold, 0.5375 VDD
+     - -0.301
+     - -0.335 / +0.051
+     - -0.301 / +0.005
+     - 2.78
+
+At fast_hot and 0.4625 VDD the well ends on the upper clamp's knee and passes its end value by
+12 mV while the clamp takes over, 22 mV short of the clamp's static level (+0.443 V, bench
+clamps). At slow_cold and 0.5375 VDD the well settles at -0.301 V on the lower clamp's knee.
+
+Attempts
+~~~~~~~~
+
+Hand runs of the decks that ``signoff sim ... startup`` and ``... enableoff`` write with
+``--schematic``, the cell netlist edited and run by ``ngspice -b`` (schematic). Figures are the
+worst of tt, slow_cold and fast_hot unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - what was tried
+     - result
+   * - a linear ramp from an ideal source on Mtie's gate, 0.25 and 0.5 V/us
+     - peaks within 2 mV of the settled well at slow_cold and fast_hot, settling 4.47 and 2.26 us
+       at fast_hot; a spike of +0.091 V at tt when the pair switches closed
+   * - Mts of 4 um with the ramp, pair switches as before
+     - the same spike, +0.084 V at tt, and a low of -0.016 V at tt where the well took over
+       while the output common mode still settled
+   * - Men of 0.15/20 um in place of the limiter
+     - spike +0.043 V at tt with Mts of 4 um, +0.014 V with 16 um; Men's long gate coupled en_i
+       into enb
+   * - Mts of 16 um with Mrn of 0.3/4 um, a reset of about 60 ns
+     - +0.127 V at tt after the 30 ns re-enable, because the ramp restarted part-way up
+   * - Mts of 16 um with a fast reset
+     - the reset coupled 33 fF of Mts's gate into the well, -0.024 V at tt on a falling edge
+   * - an RC filter on the sink's gate (lv nMOS 0.15/30 um and a 2/2 um gate capacitor)
+     - falling-edge low -0.018 against -0.021 V at tt, and the settled well moved by 6 mV at
+       fast_hot; withdrawn
+   * - Cr of 21 um with Mrn of 0.3/1.5 um
+     - settling 4.62 us at fast_hot, and +0.060 V at tt after the 30 ns re-enable
+   * - Mtie of 1 um (first schematic of the change, build/runs/a1)
+     - enableoff low -0.021, -0.296 and -0.011 V; 0.3 um gives -0.015, -0.291 and -0.007 V
+
+Hazards of the change
+~~~~~~~~~~~~~~~~~~~~~
+
+- The release follows the hv pMOS threshold: tie_ramp crosses it near 0.5 V at slow_cold and near
+  0.9 V at fast_hot, so fast_hot settles last. Mrl's current (0.13 to 0.16 uA) and Cr set the
+  ramp, and settling after enable must stay under about 6 us at every corner, because the
+  common-mode shifter adds 1 to 4 us.
+- enb now rises to about 2.2 V, 1 V above vdd, for a few nanoseconds at each enable (1.5 V
+  before), because Mep's channel charge dumps into enb while only Mel pulls it down.
+- If vdd33 collapses while enabled, tie_ramp can only fall to about 0.5 V, through Mrs's drain
+  junction into the dead rail, and the narrowed Mtie is the main tie then. No bench covers that
+  sequence; bench sequencing starts with vdd33 at 0 V, where tie_ramp starts at 0 V.
+- Mts's n-well on ea_out is not drawn yet. laota_core_wells carries an estimate (xts, 5.8 by
+  3.3 um) until laota_ea is redrawn with the new devices.
+
 Open
 ----
 
 - The pair-current row misses at slow_cold (36.5%) and fast_hot (39.6%) with the extracted core,
   after three attempts (best 38.4% at fast_hot on the schematic). A width trim of the pair at
   enable, or a second actuator on the pair's gate common mode, is the path beyond the window.
-- The start-up and falling-enable peaks at fast_hot are + 0.487 and + 0.485 V, 13 to 15 mV
-  inside the window, and the upper clamp's overshoot sets both. The fast power-on peak is now
-  + 0.390 V (bench fastramp). Over 30 mismatch samples (``signoff sim signoff/laota.toml stb
-  startup --corner slow_cold,fast_hot --samples 30``, extracted core) the start-up peak at
-  fast_hot reaches + 0.498 V and the start-up low at slow_cold - 0.343 V, 2 and 7 mV inside.
-  The same run gives stb margins of at least 79.7 (signal), 79.7 (output common mode) and
-  82.4 degrees (well), and sample 15 at slow_cold has no well-loop crossing (see the lower
-  clamp's item below).
+- The start-up overshoot is held down at its source (see Start-up of the well loop): on the
+  schematic the start-up and falling-enable peaks at fast_hot are + 0.391 V, 2 mV past the
+  settled well, and + 0.404 V at worst over 30 samples, which leaves room to move the upper
+  clamp's knee out. The extracted core has not been rerun, because the drawn laota_ea lacks the
+  new devices. The falling-enable edge still takes the well 9 to 13 mV past its span at tt and
+  slow_cold, before the ties conduct. Earlier, over 30 mismatch samples (``signoff sim
+  signoff/laota.toml stb startup --corner slow_cold,fast_hot --samples 30``, extracted core),
+  stb gave margins of at least 79.7 (signal), 79.7 (output common mode) and 82.4 degrees (well),
+  and sample 15 at slow_cold had no well-loop crossing (see the lower clamp's item below).
 - With every supply ramping in 1 us, the lowest well is -0.284 V at slow_cold (bench fastramp,
   extracted core, own row well_fast_power_on_low), after the low-voltage tie and the power-on hold
   (see Well on a fast power-on). The hold is timed against the lower clamp's gate and must be
