@@ -32,7 +32,8 @@ def files(settled=0.3, bumps=(), supply=1.2, stop=65e-6, hold=0.0):
     return {"startup_tran.dat": {"time": time, "pair": pair, "well_rel": well, "enable": enable,
                                  "rail": np.full_like(time, supply), "idd": np.full_like(time, 31.7e-6),
                                  "idd33": np.full_like(time, 2.0e-6)},
-            "startup_op.dat": {"idd_op": [31.6e-6], "idd33_op": [2.1e-6], "pair_op": [8.01e-6]}}
+            "startup_op.dat": {"idd_op": [31.6e-6], "idd33_op": [2.1e-6], "pair_op": [8.01e-6],
+                               "idd33_bias_op": [0.37e-6]}}
 
 
 class PostStartup(unittest.TestCase):
