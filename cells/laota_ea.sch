@@ -131,100 +131,188 @@ C {lab_pin.sym} 1620 830 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=l320 lab=vss}
 T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1073.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.17 MOhm, with Rub sets vhi near VDD + 0.21 (vdd33 - VDD); 61 drawn segments} 20 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 970 0 0 {name=l101 lab=vdd33}
-C {lab_pin.sym} 0 1030 0 0 {name=l102 lab=vhi}
-C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rub w=0.5e-6 l=281.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.83 MOhm, 16 segments interleaved with Rut; 0.53 uA from vdd33 keeps the reference load shift small} 20 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1110 0 0 {name=l103 lab=vhi}
-C {lab_pin.sym} 0 1170 0 0 {name=l104 lab=vdd}
+T {3.17 MOhm; with Rum and Rub sets vhi near VDD + 0.21 (vdd33 - VDD) for the tie's gate; 61 drawn segments} 20 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 970 0 0 {name=lc1 lab=vdd33}
+C {lab_pin.sym} 0 1030 0 0 {name=lc2 lab=vhi}
+C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rum w=0.5e-6 l=36.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.11 MOhm tap, so that vhc sits at VDD + 0.18 (vdd33 - VDD), the upper clamp's reference} 20 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1110 0 0 {name=lc3 lab=vhi}
+C {lab_pin.sym} 0 1170 0 0 {name=lc4 lab=vhc}
+C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=245.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.72 MOhm; Rum and Rub keep the former 281.4 um, so vhi and the 0.53 uA from vdd33 are unchanged} 20 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1250 0 0 {name=lc5 lab=vhc}
+C {lab_pin.sym} 0 1310 0 0 {name=lc6 lab=vdd}
+T {LOWER REFERENCE} 0 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=283.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.84 MOhm; with Rlb sets vlc at 0.79 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1450 0 0 {name=lc7 lab=vdd}
+C {lab_pin.sym} 0 1510 0 0 {name=lc8 lab=vlc}
+C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1066.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.15 MOhm, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1590 0 0 {name=lc9 lab=vlc}
+C {lab_pin.sym} 0 1650 0 0 {name=lc10 lab=vss}
+T {CLAMP BIAS} 300 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=Mp3 l=40u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {about 0.15 uA from vdd33 at Vsg = vdd33 - VDD, present in power-down so the reference is settled before enable} 340 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 970 0 1 {name=l105 lab=vdd33}
-C {lab_pin.sym} 280 1000 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 320 1030 0 1 {name=l107 lab=pb}
-C {lab_pin.sym} 320 1000 0 1 {name=l108 lab=vdd33}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mpd l=16u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode of the clamp bias} 340 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1110 0 1 {name=l109 lab=pb}
-C {lab_pin.sym} 280 1140 0 0 {name=l110 lab=pb}
-C {lab_pin.sym} 320 1170 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 320 1140 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=Mur l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of Mpd, reference current of Mud} 640 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1250 0 1 {name=l113 lab=su}
-C {lab_pin.sym} 580 1280 0 0 {name=l114 lab=pb}
-C {lab_pin.sym} 620 1310 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 620 1280 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1140 0 0 {name=Musc l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode, keeps vgp off the lv sink} 640 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1110 0 1 {name=l117 lab=vgp}
-C {lab_pin.sym} 580 1140 0 0 {name=l118 lab=vdd}
-C {lab_pin.sym} 620 1170 0 1 {name=l119 lab=su}
-C {lab_pin.sym} 620 1140 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mud l=4u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {reference diode, matched to Muf} 640 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 970 0 1 {name=l121 lab=vhi}
-C {lab_pin.sym} 580 1000 0 0 {name=l122 lab=vgp}
-C {lab_pin.sym} 620 1030 0 1 {name=l123 lab=vgp}
-C {lab_pin.sym} 620 1000 0 1 {name=l124 lab=vhi}
+T {about 0.15 uA from vdd33 at Vsg = vdd33 - VDD, present in power-down so the clamps are biased before enable} 340 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 970 0 1 {name=lc11 lab=vdd33}
+C {lab_pin.sym} 280 1000 0 0 {name=lc12 lab=vdd}
+C {lab_pin.sym} 320 1030 0 1 {name=lc13 lab=pb}
+C {lab_pin.sym} 320 1000 0 1 {name=lc14 lab=vdd33}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mpd l=4u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode, two units of 74 nA; L 4 um keeps the pb line light, so it settles soon after vdd33} 340 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1110 0 1 {name=lc15 lab=pb}
+C {lab_pin.sym} 280 1140 0 0 {name=lc16 lab=pb}
+C {lab_pin.sym} 320 1170 0 1 {name=lc17 lab=vss}
+C {lab_pin.sym} 320 1140 0 1 {name=lc18 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mgp l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pMOS bias diode, one unit; short so that the pg line settles soon after vdd33} 640 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 970 0 1 {name=lc19 lab=vdd33}
+C {lab_pin.sym} 580 1000 0 0 {name=lc20 lab=pg}
+C {lab_pin.sym} 620 1030 0 1 {name=lc21 lab=pg}
+C {lab_pin.sym} 620 1000 0 1 {name=lc22 lab=vdd33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1140 0 0 {name=Mgc l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeps vdd33 off the lv unit} 640 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1110 0 1 {name=lc23 lab=pg}
+C {lab_pin.sym} 580 1140 0 0 {name=lc24 lab=vdd}
+C {lab_pin.sym} 620 1170 0 1 {name=lc25 lab=sg}
+C {lab_pin.sym} 620 1140 0 1 {name=lc26 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=Mgn l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one unit into Mgp} 640 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1250 0 1 {name=lc27 lab=sg}
+C {lab_pin.sym} 580 1280 0 0 {name=lc28 lab=pb}
+C {lab_pin.sym} 620 1310 0 1 {name=lc29 lab=vss}
+C {lab_pin.sym} 620 1280 0 1 {name=lc30 lab=vss}
 T {UPPER CLAMP} 900 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Muf l=4u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower from the well, same size and current as Mud; body on vhi so it leaks less below the knee} 940 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 970 0 1 {name=l125 lab=ea_out}
-C {lab_pin.sym} 880 1000 0 0 {name=l126 lab=vgp}
-C {lab_pin.sym} 920 1030 0 1 {name=l127 lab=dn}
-C {lab_pin.sym} 920 1000 0 1 {name=l128 lab=vhi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=Mub l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {threshold current, equal to the current of Mud} 940 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1250 0 1 {name=l129 lab=dn}
-C {lab_pin.sym} 880 1280 0 0 {name=l130 lab=pb}
-C {lab_pin.sym} 920 1310 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 920 1280 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1280 0 0 {name=Mum l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {short, so dn is fast} 1240 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1250 0 1 {name=l133 lab=dn}
-C {lab_pin.sym} 1180 1280 0 0 {name=l134 lab=dn}
-C {lab_pin.sym} 1220 1310 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 1220 1280 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Muk l=0.45u w=6u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {12 times the excess over the threshold, pulls the well down} 1540 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1250 0 1 {name=l137 lab=uk}
-C {lab_pin.sym} 1480 1280 0 0 {name=l138 lab=dn}
-C {lab_pin.sym} 1520 1310 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 1520 1280 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1140 0 0 {name=Mue l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Conducts only once vdd33 is a threshold above the well. While vdd33 is low, vhi falls below the tied well and the clamp would fight the tie. Its source follows the well, so the gate sees at most vdd33 - VDD + 0.35 V.} 1540 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1110 0 1 {name=l141 lab=clamp_hi}
-C {lab_pin.sym} 1480 1140 0 0 {name=l142 lab=vdd33}
-C {lab_pin.sym} 1520 1170 0 1 {name=l143 lab=uk}
-C {lab_pin.sym} 1520 1140 0 1 {name=l144 lab=vss}
-T {LOWER CLAMP} 0 1440 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1500 0 0 {name=Rld w=0.5e-6 l=129.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.39 MOhm, drop of one bias unit below VDD; eight drawn segments, so the clamp sits about 20 mV above -0.35 V at slow_cold with the drawn Mcl units} 20 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1470 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 0 1530 0 0 {name=l146 lab=vlo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=Mls l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one bias unit, 0.5 uA} 40 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1630 0 1 {name=l147 lab=vlo}
-C {lab_pin.sym} -20 1660 0 0 {name=l148 lab=bn}
-C {lab_pin.sym} 20 1690 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 20 1660 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1500 0 0 {name=Mlf l=4u w=0.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {a quarter of Mud, feeds the lower reference diode} 340 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1470 0 1 {name=l151 lab=vhi}
-C {lab_pin.sym} 280 1500 0 0 {name=l152 lab=vgp}
-C {lab_pin.sym} 320 1530 0 1 {name=l153 lab=vgn}
-C {lab_pin.sym} 320 1500 0 1 {name=l154 lab=vhi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1660 0 0 {name=Mlo l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reference diode, a quarter of Mcl, large for matching} 340 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1630 0 1 {name=l155 lab=vgn}
-C {lab_pin.sym} 280 1660 0 0 {name=l156 lab=vgn}
-C {lab_pin.sym} 320 1690 0 1 {name=l157 lab=vlo}
-C {lab_pin.sym} 320 1660 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1660 0 0 {name=Mcl l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower from vdd into the well} 640 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1630 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 580 1660 0 0 {name=l160 lab=vgn}
-C {lab_pin.sym} 620 1690 0 1 {name=l161 lab=clamp_lo}
-C {lab_pin.sym} 620 1660 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=Mut l=4u w=0.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, three units} 940 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1250 0 1 {name=lc31 lab=ut}
+C {lab_pin.sym} 880 1280 0 0 {name=lc32 lab=pb}
+C {lab_pin.sym} 920 1310 0 1 {name=lc33 lab=vss}
+C {lab_pin.sym} 920 1280 0 1 {name=lc34 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1140 0 0 {name=Muw l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses the well at its gate only; narrow and long, so the pair stays linear over about 0.2 V and the clamp loop does not ring} 940 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1110 0 1 {name=lc35 lab=p1u}
+C {lab_pin.sym} 880 1140 0 0 {name=lc36 lab=ea_out}
+C {lab_pin.sym} 920 1170 0 1 {name=lc37 lab=ut}
+C {lab_pin.sym} 920 1140 0 1 {name=lc38 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1140 0 0 {name=Mur l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference side, as Muw} 1240 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1110 0 1 {name=lc39 lab=vdd}
+C {lab_pin.sym} 1180 1140 0 0 {name=lc40 lab=vhc}
+C {lab_pin.sym} 1220 1170 0 1 {name=lc41 lab=ut}
+C {lab_pin.sym} 1220 1140 0 1 {name=lc42 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1000 0 0 {name=Mup l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode of the well side's current, small so that p1u stays fast} 1540 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 970 0 1 {name=lc43 lab=vdd33}
+C {lab_pin.sym} 1480 1000 0 0 {name=lc44 lab=p1u}
+C {lab_pin.sym} 1520 1030 0 1 {name=lc45 lab=p1u}
+C {lab_pin.sym} 1520 1000 0 1 {name=lc46 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1000 0 0 {name=Muq l=1u w=4.8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {eight times Mup into the threshold node; L 1 um holds the ratio at its drain voltage} 1840 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 970 0 1 {name=lc47 lab=vdd33}
+C {lab_pin.sym} 1780 1000 0 0 {name=lc48 lab=p1u}
+C {lab_pin.sym} 1820 1030 0 1 {name=lc49 lab=n2u}
+C {lab_pin.sym} 1820 1000 0 1 {name=lc50 lab=vdd33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Muzc l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeps vdd33 off Muz} 1540 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1250 0 1 {name=lc51 lab=p1u}
+C {lab_pin.sym} 1480 1280 0 0 {name=lc52 lab=vdd}
+C {lab_pin.sym} 1520 1310 0 1 {name=lc53 lab=p1z}
+C {lab_pin.sym} 1520 1280 0 1 {name=lc54 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1420 0 0 {name=Muz l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {keeper, a quarter unit, so that p1u is defined while the well is low} 1540 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1390 0 1 {name=lc55 lab=p1z}
+C {lab_pin.sym} 1480 1420 0 0 {name=lc56 lab=pb}
+C {lab_pin.sym} 1520 1450 0 1 {name=lc57 lab=vss}
+C {lab_pin.sym} 1520 1420 0 1 {name=lc58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1280 0 0 {name=Mub l=4u w=2.1u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, 14 units: eight times half the tail and eight times the keeper} 1840 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1250 0 1 {name=lc59 lab=n2u}
+C {lab_pin.sym} 1780 1280 0 0 {name=lc60 lab=pb}
+C {lab_pin.sym} 1820 1310 0 1 {name=lc61 lab=vss}
+C {lab_pin.sym} 1820 1280 0 1 {name=lc62 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1140 0 0 {name=Mum l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode of the pull-down; n2u rests at vss below the knee} 2140 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1110 0 1 {name=lc63 lab=n2u}
+C {lab_pin.sym} 2080 1140 0 0 {name=lc64 lab=n2u}
+C {lab_pin.sym} 2120 1170 0 1 {name=lc65 lab=vss}
+C {lab_pin.sym} 2120 1140 0 1 {name=lc66 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1140 0 0 {name=Muk l=0.5u w=1.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {three times Mum, pulls the well down, about 3.5 uA at most} 2440 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1110 0 1 {name=lc67 lab=clamp_hi}
+C {lab_pin.sym} 2380 1140 0 0 {name=lc68 lab=n2u}
+C {lab_pin.sym} 2420 1170 0 1 {name=lc69 lab=vss}
+C {lab_pin.sym} 2420 1140 0 1 {name=lc70 lab=vss}
+T {LOWER CLAMP} 900 1560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1620 0 0 {name=Mlt l=2u w=0.9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, three units} 940 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1590 0 1 {name=lc71 lab=vdd33}
+C {lab_pin.sym} 880 1620 0 0 {name=lc72 lab=pg}
+C {lab_pin.sym} 920 1650 0 1 {name=lc73 lab=lt}
+C {lab_pin.sym} 920 1620 0 1 {name=lc74 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1760 0 0 {name=Mlw l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {senses the well at its gate only; wider would sharpen the knee but let the clamp loop ring} 940 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1730 0 1 {name=lc75 lab=lt}
+C {lab_pin.sym} 880 1760 0 0 {name=lc76 lab=ea_out}
+C {lab_pin.sym} 920 1790 0 1 {name=lc77 lab=n1l}
+C {lab_pin.sym} 920 1760 0 1 {name=lc78 lab=lt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1760 0 0 {name=Mlr l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference side, as Mlw} 1240 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1730 0 1 {name=lc79 lab=lt}
+C {lab_pin.sym} 1180 1760 0 0 {name=lc80 lab=vlc}
+C {lab_pin.sym} 1220 1790 0 1 {name=lc81 lab=vss}
+C {lab_pin.sym} 1220 1760 0 1 {name=lc82 lab=lt}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=Mlmc l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide-swing cascode, so that Mlm sees the drain voltage of Mln} 940 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1870 0 1 {name=lc83 lab=n1l}
+C {lab_pin.sym} 880 1900 0 0 {name=lc84 lab=vdd}
+C {lab_pin.sym} 920 1930 0 1 {name=lc85 lab=m1l}
+C {lab_pin.sym} 920 1900 0 1 {name=lc86 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2040 0 0 {name=Mlm l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode of the well side's current} 940 2080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2010 0 1 {name=lc87 lab=m1l}
+C {lab_pin.sym} 880 2040 0 0 {name=lc88 lab=n1l}
+C {lab_pin.sym} 920 2070 0 1 {name=lc89 lab=vss}
+C {lab_pin.sym} 920 2040 0 1 {name=lc90 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2040 0 0 {name=Mln l=1u w=4.8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {eight times Mlm} 1240 2080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2010 0 1 {name=lc91 lab=l2c}
+C {lab_pin.sym} 1180 2040 0 0 {name=lc92 lab=n1l}
+C {lab_pin.sym} 1220 2070 0 1 {name=lc93 lab=vss}
+C {lab_pin.sym} 1220 2040 0 1 {name=lc94 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1900 0 0 {name=Mlnc l=1u w=4.8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, eight times Mlmc} 1240 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1870 0 1 {name=lc95 lab=p2l}
+C {lab_pin.sym} 1180 1900 0 0 {name=lc96 lab=vdd}
+C {lab_pin.sym} 1220 1930 0 1 {name=lc97 lab=l2c}
+C {lab_pin.sym} 1220 1900 0 1 {name=lc98 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1620 0 0 {name=Mlz l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {keeper, a quarter unit, so that n1l is defined while the well is high} 1540 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1590 0 1 {name=lc99 lab=vdd33}
+C {lab_pin.sym} 1480 1620 0 0 {name=lc100 lab=pg}
+C {lab_pin.sym} 1520 1650 0 1 {name=lc101 lab=n1l}
+C {lab_pin.sym} 1520 1620 0 1 {name=lc102 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1620 0 0 {name=Mlb l=2u w=4.2u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {threshold, 14 units, as Mub} 1840 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1590 0 1 {name=lc103 lab=vdd33}
+C {lab_pin.sym} 1780 1620 0 0 {name=lc104 lab=pg}
+C {lab_pin.sym} 1820 1650 0 1 {name=lc105 lab=p2l}
+C {lab_pin.sym} 1820 1620 0 1 {name=lc106 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1620 0 0 {name=Mlp l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode of the pull-up; p2l rests at vdd33 above the knee} 2140 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1590 0 1 {name=lc107 lab=vdd33}
+C {lab_pin.sym} 2080 1620 0 0 {name=lc108 lab=p2l}
+C {lab_pin.sym} 2120 1650 0 1 {name=lc109 lab=p2l}
+C {lab_pin.sym} 2120 1620 0 1 {name=lc110 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1480 0 0 {name=Mlx l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Off while vdd33 is below vdd, so that the well cannot reach a dead vdd33 through the drain junction of Mlk.} 2440 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1450 0 1 {name=lc111 lab=vdd33}
+C {lab_pin.sym} 2380 1480 0 0 {name=lc112 lab=vdd}
+C {lab_pin.sym} 2420 1510 0 1 {name=lc113 lab=sk}
+C {lab_pin.sym} 2420 1480 0 1 {name=lc114 lab=sk}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1620 0 0 {name=Mlk l=1u w=1.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {three times Mlp, pushes up to about 2.5 uA into the well} 2440 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1590 0 1 {name=lc115 lab=sk}
+C {lab_pin.sym} 2380 1620 0 0 {name=lc116 lab=p2l}
+C {lab_pin.sym} 2420 1650 0 1 {name=lc117 lab=clamp_lo}
+C {lab_pin.sym} 2420 1620 0 1 {name=lc118 lab=sk}
