@@ -41,11 +41,21 @@ xbias2 vdd vss vdd33 en iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Ird vdd rd2 0
 xea2 vdd vss vdd33 rd2 bn2 en2_33 well2 well2 well2 laota_ea
 
+* WELL FORCED
+* A third error amplifier at the nominal replica current, on the second bias, with its output held
+* by a source and its clamp outputs read apart.
+Irf vdd rf 2u
+Vforce force vdd 0
+xeaf vdd vss vdd33 rf bn2 en2_33 force force_hi force_lo laota_ea
+Vhi force force_hi 0
+Vlo force_lo force 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cm) v(well) v(vdd) i(vpair) v(well2)
+save v(force) i(vhi) i(vlo)
 
 * SWEEP
 * The clamps alone hold the well at both ends, 0.40 and 0.60 VDD at the inputs. Each half starts
@@ -70,9 +80,45 @@ let rail = v(vdd)
 wrdata clamps_up.dat in_cm pair well_rel rail
 
 * CLAMP LEVELS
-dc ird 0 8u 0.25u
+* Each clamp from its own end. Between the clamps only the output resistances of the copy and
+* the sink hold well2, and Newton's method stalls there.
+dc ird 0 1u 0.25u
 let well_rel = v(well2) - v(vdd)
-wrdata clamps_levels.dat well_rel
+wrdata clamps_levels_low.dat well_rel
+dc ird 8u 3u -0.25u
+let well_rel = v(well2) - v(vdd)
+wrdata clamps_levels_high.dat well_rel
+
+* CLAMP CURRENTS
+* Positive currents flow from the well into clamp_hi and from clamp_lo into the well.
+dc vforce -0.45 0.55 1m
+let well_rel = v(force) - v(vdd)
+let upper = i(vhi)
+let lower = i(vlo)
+wrdata clamps_forced.dat well_rel upper lower
+
+* WAKE-UP
+* The well held 1 us, then ramped through one knee at 1 V/us or 0.2 V/us.
+alter @vforce[pwl] = [ 0 0.2 1u 0.2 1.35u 0.55 ]
+tran 1n 1.6u
+let well_rel = v(force) - v(vdd)
+let current = i(vhi)
+wrdata clamps_ramp_upper_fast.dat well_rel current
+alter @vforce[pwl] = [ 0 0.2 1u 0.2 2.75u 0.55 ]
+tran 1n 3u
+let well_rel = v(force) - v(vdd)
+let current = i(vhi)
+wrdata clamps_ramp_upper_slow.dat well_rel current
+alter @vforce[pwl] = [ 0 -0.1 1u -0.1 1.35u -0.45 ]
+tran 1n 1.6u
+let well_rel = v(force) - v(vdd)
+let current = i(vlo)
+wrdata clamps_ramp_lower_fast.dat well_rel current
+alter @vforce[pwl] = [ 0 -0.1 1u -0.1 2.75u -0.45 ]
+tran 1n 3u
+let well_rel = v(force) - v(vdd)
+let current = i(vlo)
+wrdata clamps_ramp_lower_slow.dat well_rel current
 .endc
 
 .end
