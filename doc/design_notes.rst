@@ -1888,6 +1888,213 @@ Hazards of the change
 Crossings table to within 0.03 us and 0.1%: cm.i_dev_pct 6.0, 4.8, 48.4 and 44.3%, settling 2.06,
 1.10, 0.77 and 1.02 us, and again no well-loop crossing at slow_cold_bcs.
 
+Gate-sensed well clamps
+-----------------------
+
+The error amplifier's output is the replica copy less a 0.5 uA sink, so every nanoampere that a
+clamp takes from the well moves the pair current by 0.2%. The referenced clamps above drew that
+current themselves: the lower follower Mcl carried 60 to 250 nA at -0.27 to -0.31 V at slow_cold
+and its level followed the resistor corner, and the upper follower Muf drew 5 to 28 nA below its
+knee at fast_hot (Design review, M1 and M2). Both clamps now see the well only at a MOS gate and
+act on it only through their outputs, clamp_hi and clamp_lo.
+
+- Upper clamp. An hv nMOS pair compares the well (Muw) with vhc (Mur) on a tail of three bias
+  units. The diode Mup carries the well side's current and Muq copies it eight times into n2u,
+  against a threshold sink Mub of eight times half the tail. Only the excess reaches the diode
+  Mum, and Muk pulls three times that from the well. Below the knee n2u rests at vss and Muk
+  draws nothing.
+- Lower clamp. The mirror image: an hv pMOS pair (Mlw, Mlr) on vlc, the diode Mlm with its
+  wide-swing cascode Mlmc, eight times that through Mln and Mlnc against the threshold source Mlb,
+  and three times the excess from the diode Mlp into the well through Mlk. Mlx feeds Mlk's source
+  and n-well (sk) from vdd33 and turns off while vdd33 is below vdd, so the well cannot reach a
+  dead rail through Mlk's drain junction.
+- References. vhc is a tap (Rum, Rub) of the divider that makes vhi, at VDD + 0.18 (vdd33 - VDD).
+  Rum and Rub keep the former Rub's length, so vhi, which the low-voltage tie needs, does not move.
+  vlc is 0.79 VDD from Rlt and Rlb, 0.3 uA from vdd. Both are resistor ratios, so neither follows
+  the resistor corner.
+- Bias. Mp3 and Mpd set 74 nA units from vdd33 in every state, as before, and Mgn, Mgc and Mgp
+  copy them onto a pMOS line. Muz and Mlz keep a quarter unit in Mup and Mlm, so that neither
+  first node floats while its pair side is off. Mub and Mlb carry those quarter units too.
+
+The first mirror of each clamp is always live, and the threshold sits behind a gain of eight, so
+the node that rests at a rail (n2u, p2l) is driven by eight times the excess. The pairs are narrow
+and long, so they stay linear over about 0.2 V: a sharper pair made the clamp's own loop ring (see
+below). Every hv gate sees at most about 2.2 V.
+
+Figures from bench clamps (``signoff sim signoff/laota.toml clamps --corner C --schematic --samples
+0``, and ``signoff sim signoff/sweeps/crossings.toml clamps --corner C --schematic --samples 0``
+for the crossings), schematic. The knee is where the clamp carries 1 nA with the well forced by a
+source, and the full level where it carries 0.5 uA. The leakage is the largest current of each
+clamp from 50 mV inside its knee to the end of the sweep (VDD - 0.45 V and VDD + 0.55 V). The
+wake-up time runs from the ramp passing the full level until the clamp carries 0.5 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - upper knee / full (V)
+     - lower knee / full (V)
+     - leakage upper / lower (nA)
+     - wake-up upper, 1 / 0.2 V/us (ns)
+     - wake-up lower, 1 / 0.2 V/us (ns)
+   * - tt
+     - +0.343 / +0.370
+     - -0.253 / -0.283
+     - 0.0002 / 0.0002
+     - 26.7 / 12.8
+     - 30.5 / 8.5
+   * - slow_cold (hand run)
+     - +0.329 / +0.357
+     - -0.240 / -0.272
+     - under 0.0001
+     - 29.1 / 11.6
+     - 33.6 / 6.0
+   * - fast_hot
+     - +0.353 / +0.384
+     - -0.263 / -0.294
+     - 0.024 / 0.014
+     - 24.3 / 14.5
+     - 27.8 / 12.2
+   * - slow_cold_high (hand run)
+     - +0.361 / +0.385
+     - -0.264 / -0.291
+     - under 0.0001
+     - 27.2 / 12.2
+     - 32.8 / 8.6
+   * - fast_hot_low
+     - +0.322 / +0.357
+     - -0.240 / -0.277
+     - 0.018 / 0.011
+     - 26.3 / 14.8
+     - 28.0 / 10.8
+   * - slow_cold_bcs (hand run)
+     - +0.329 / +0.357
+     - -0.240 / -0.272
+     - under 0.0001
+     - 28.7 / 10.9
+     - 31.4 / 2.4
+   * - fast_hot_wcs
+     - +0.353 / +0.384
+     - -0.263 / -0.294
+     - 0.024 / 0.014
+     - 24.8 / 15.2
+     - 30.2 / 15.9
+
+At every corner and crossing the upper knee lies at least 22 mV beyond +0.30 V and the lower knee
+at least 40 mV beyond -0.20 V, and inside the band the clamps draw at most 0.024 nA. Both full levels stay inside their limits except the lower one at
+1.26 V (fast_hot, fast_hot_wcs, slow_cold_high), which is up to 9 mV below -0.285 V (see Open
+below). At 1 V/us the clamps reach 0.5 uA 24 to 34 mV past their full levels, and at 0.2 V/us
+within 3.2 mV. The rows clamp_lower_level and clamp_upper_level (the error amplifier alone at full
+sink and at four times the replica current) give -0.283 and +0.412 V at tt and -0.295 and
++0.428 V at fast_hot.
+
+At slow_cold, slow_cold_high and slow_cold_bcs bench clamps finds no operating point (see below),
+so that column comes from a hand run of the deck that signoff sim writes, with the amplifier and
+its common-mode sweep removed (``ngspice -b``, schematic). The levels at slow_cold and
+slow_cold_bcs agree within 1 mV, so the lower level no longer follows the resistor corner.
+
+Mismatch, schematic: ``signoff sim signoff/laota.toml clamps --corner fast_hot,slow_cold
+--schematic --samples 30 -j 2``. All 30 samples at fast_hot give every figure. At slow_cold the
+first ten samples found no operating point (see Open), and the run was stopped there. Those ten
+were rerun by hand with the amplifier and its sweep removed, as for the nominal column above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast_hot, 30 samples: mean / sigma / worst
+     - slow_cold, 10 samples (hand run): mean / sigma / worst
+   * - upper knee (V)
+     - +0.347 / 17.1 mV / +0.297
+     - +0.326 / 12.5 mV / +0.306
+   * - upper full level (V)
+     - +0.378 / 17.8 mV / +0.412
+     - +0.358 / 19.4 mV / +0.388
+   * - lower knee (V)
+     - -0.274 / 33.0 mV / -0.208
+     - -0.245 / 36.1 mV / -0.190
+   * - lower full level (V)
+     - -0.307 / 37.3 mV / -0.399
+     - -0.281 / 44.6 mV / -0.373
+   * - leakage upper / lower, worst (nA)
+     - 0.030 / 0.019
+     - 0.0007 / under 0.0001
+
+The spread is far beyond the margins. Three sigma of the lower knee is about 100 mV, where the
+band and the full-level limit leave 85 mV for the knee, the reference's supply spread and the
+whole transition. The pairs run in strong inversion, so a current error of the first mirrors or
+of the threshold against the tail turns into a large offset, and Mlm, Mup and the short bias units
+are small. Larger devices slow the first nodes and the bias lines, which is what the failures
+below were about, so the next attempt has to cut the spread without those costs.
+
+Supply currents, schematic (``signoff sim signoff/laota.toml startup powerdown --corner tt
+--schematic --samples 0``): startup.idd33_ua 2.740 uA against 2.013 uA with the referenced clamps,
+so the clamps add 0.73 uA from vdd33, and startup.idd_ua 31.61 uA against 31.69 uA. In power-down
+the bias and the upper tail stay on, and powerdown gives 1.73 uA from vdd33 (1.00 uA before) and
+0.98 uA from vdd (0.53 uA).
+
+With the start-up overshoot still there, the start-up peak at fast_hot is +0.414 V (bench startup,
+schematic), 30 mV over the upper clamp's full level, and the falling-enable peak +0.412 V (bench
+enableoff). The start-up low at slow_cold is -0.307 V, 35 mV under the lower full level of the
+hand run. Both stay inside the window. The other well rows hold at tt, slow_cold and fast_hot
+(``signoff sim signoff/laota.toml enableoff vddramp fastramp sequencing irefabsent powerdown
+--corner tt,slow_cold,fast_hot --schematic --samples 0``), with the lowest well at -0.297 V
+(sequencing, slow_cold) and the highest at +0.414 V.
+
+Failures met
+~~~~~~~~~~~~
+
+Figures marked hand run come from a deck of the clamps and their bias alone, with the well forced
+or pushed by a source (``ngspice -b``, schematic).
+
+- Threshold at the first node. The first form put the threshold sink beside the first diode, as
+  the referenced upper clamp did. That node rests at a rail and is charged only by the excess,
+  which grows from zero with the ramp, so at 1 V/us the clamp reached 0.5 uA 91 to 133 ns after
+  the ramp passed its full level, 100 mV beyond it (hand run). A second version with the threshold
+  after the first mirror, as now, needed 40 to 55 ns.
+- The clamp's own loop rang. With the pairs in weak inversion and a total gain of 40, the loop
+  from the well through the clamp crossed near 47 MHz by estimate, above both internal poles, and with 150 fF
+  on the well and 0.5 uA of push the upper clamp oscillated by 0.28 V peak to peak (hand run). The
+  pairs are now narrow and long, and the output mirrors give three instead of ten. A lower pair
+  twice as wide as now rang again by 0.15 V.
+- A second DC state. Mlx first sat between Mlk and the well with its gate on blk, like Mblk. Below
+  about VDD - 0.47 V its gate drive fell under the hv threshold at slow_cold, and an operating
+  point of the error amplifier alone (bench clamps' second instance, hand run) settled there with
+  the lower clamp cut off. Mlx now sits on the vdd33 side, where its gate sees vdd33 - VDD.
+- Mirror offsets from drain voltage. With the first mirrors at L = 0.45 um, Muq's drain far from
+  its diode's put the upper knee 69 mV below vhc, and the lower knee spread over 63 mV between
+  corners (hand run). L = 1 um, the wide-swing cascode on Mlm and the cascode Mlnc hold each knee
+  at a fixed distance from its reference, so that it moves only with the reference.
+- Slow bias lines. With L = 8 to 16 um units, pb and pg each carried several hundred femtofarads
+  of gates. When vdd33
+  ramped up (bench sequencing), the tie let go before pg had moved, the lower clamp had no tail
+  for 3 us, and the well fell to -0.388 V at slow_cold. The units are now a quarter of that area,
+  and the well stays at -0.297 V.
+
+Open points of the clamps
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Operating points at slow_cold. Benches stb, cm and clamps stop at slow_cold with "Transient op
+  failed", each at its first operating point with the well on the lower clamp; cm did so already
+  with the referenced clamps. Newton's method fails, and ngspice's fallback transient stops at the
+  pair's well junction. The outcome turns on small details: a 1 GOhm resistor on almost any node
+  of the clamps, or dropping one cascode, makes one of those operating points converge and another
+  fail. Bench startup converged with the present schematic, but not with a netlist that differed
+  only in Mlx's gate and in copies instead of fingers. The keepers on the first diodes made bench
+  stb converge once. The bias
+  cell's disabled DC state (Design review, G2) is the likely root, because Newton's method from
+  zero has to find the enabled state first.
+- Lower reference against the well loop at slow_cold. At slow_cold and 0.47 VDD the well loop
+  needs the well at -0.238 V, so the lower knee must lie below that or bench stb finds no point
+  with a crossing. With vlc at 0.79 VDD, bench stb at slow_cold on a netlist of this circuit
+  (before Mlx moved to vdd) gave 58.2 dB of well-loop gain at 0.47 VDD with the well at -0.238 V.
+  A ratio of VDD spreads by 24 mV between 1.14 and 1.26 V, and the clamp needs
+  about 30 mV from 1 nA to 0.5 uA, so with the knee at -0.240 V at slow_cold the full level is
+  -0.294 V at fast_hot, 9 mV below -0.285 V (row clamp_lower_full, pending). With vlc at 0.81 VDD
+  the full level holds at every corner (-0.267 V at fast_hot), but the lower knee at slow_cold
+  is -0.216 V and bench stb has no crossing there. A reference that falls with the pMOS threshold
+  as well as with VDD would fit both, and the band's own shifter removes the conflict.
+
 Open
 ----
 
