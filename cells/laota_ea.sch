@@ -160,189 +160,118 @@ C {lab_pin.sym} 1580 800 0 0 {name=l318 lab=en33}
 C {lab_pin.sym} 1620 830 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=l320 lab=vss}
 T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1073.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.17 MOhm; with Rum and Rub sets vhi near VDD + 0.21 (vdd33 - VDD) for the tie's gate; 61 drawn segments} 20 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 970 0 0 {name=lc1 lab=vdd33}
-C {lab_pin.sym} 0 1030 0 0 {name=lc2 lab=vhi}
-C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rum w=0.5e-6 l=36.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.11 MOhm tap, so that vhc sits at VDD + 0.18 (vdd33 - VDD), the upper clamp's reference} 20 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1110 0 0 {name=lc3 lab=vhi}
-C {lab_pin.sym} 0 1170 0 0 {name=lc4 lab=vhc}
-C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=245.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.72 MOhm; Rum and Rub keep the former 281.4 um, so vhi and the 0.53 uA from vdd33 are unchanged} 20 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1250 0 0 {name=lc5 lab=vhc}
-C {lab_pin.sym} 0 1310 0 0 {name=lc6 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1064.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.15 MOhm; with Rum and Rub sets vhc near VDD + 0.214 (vdd33 - VDD), the upper clamp's reference} 20 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 970 0 0 {name=lc119 lab=vdd33}
+C {lab_pin.sym} 0 1030 0 0 {name=lc120 lab=vhc}
+C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rum w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {25 kOhm tap; Rut and Rum keep the former 1073 um, so vhi, which the tie needs, does not move} 20 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1110 0 0 {name=lc121 lab=vhc}
+C {lab_pin.sym} 0 1170 0 0 {name=lc122 lab=vhi}
+C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=281.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.83 MOhm; vhi near VDD + 0.208 (vdd33 - VDD), 0.53 uA from vdd33 as before} 20 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1250 0 0 {name=lc123 lab=vhi}
+C {lab_pin.sym} 0 1310 0 0 {name=lc124 lab=vdd}
 T {LOWER REFERENCE} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=283.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.84 MOhm; with Rlb sets vlc at 0.79 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1450 0 0 {name=lc7 lab=vdd}
-C {lab_pin.sym} 0 1510 0 0 {name=lc8 lab=vlc}
-C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1066.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.15 MOhm, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1590 0 0 {name=lc9 lab=vlc}
-C {lab_pin.sym} 0 1650 0 0 {name=lc10 lab=vss}
-T {CLAMP BIAS} 300 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=Mp3 l=40u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {about 0.15 uA from vdd33 at Vsg = vdd33 - VDD, present in power-down so the clamps are biased before enable} 340 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 970 0 1 {name=lc11 lab=vdd33}
-C {lab_pin.sym} 280 1000 0 0 {name=lc12 lab=vdd}
-C {lab_pin.sym} 320 1030 0 1 {name=lc13 lab=pb}
-C {lab_pin.sym} 320 1000 0 1 {name=lc14 lab=vdd33}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mpd l=4u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode, two units of 74 nA; L 4 um keeps the pb line light, so it settles soon after vdd33} 340 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1110 0 1 {name=lc15 lab=pb}
-C {lab_pin.sym} 280 1140 0 0 {name=lc16 lab=pb}
-C {lab_pin.sym} 320 1170 0 1 {name=lc17 lab=vss}
-C {lab_pin.sym} 320 1140 0 1 {name=lc18 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mgp l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pMOS bias diode, one unit; short so that the pg line settles soon after vdd33} 640 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 970 0 1 {name=lc19 lab=vdd33}
-C {lab_pin.sym} 580 1000 0 0 {name=lc20 lab=pg}
-C {lab_pin.sym} 620 1030 0 1 {name=lc21 lab=pg}
-C {lab_pin.sym} 620 1000 0 1 {name=lc22 lab=vdd33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1140 0 0 {name=Mgc l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {keeps vdd33 off the lv unit} 640 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1110 0 1 {name=lc23 lab=pg}
-C {lab_pin.sym} 580 1140 0 0 {name=lc24 lab=vdd}
-C {lab_pin.sym} 620 1170 0 1 {name=lc25 lab=sg}
-C {lab_pin.sym} 620 1140 0 1 {name=lc26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=Mgn l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one unit into Mgp} 640 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1250 0 1 {name=lc27 lab=sg}
-C {lab_pin.sym} 580 1280 0 0 {name=lc28 lab=pb}
-C {lab_pin.sym} 620 1310 0 1 {name=lc29 lab=vss}
-C {lab_pin.sym} 620 1280 0 1 {name=lc30 lab=vss}
+C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=341.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.01 MOhm; with Rlb sets vlc at 0.747 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1450 0 0 {name=lc125 lab=vdd}
+C {lab_pin.sym} 0 1510 0 0 {name=lc126 lab=vlc}
+C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1009.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {2.98 MOhm, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1590 0 0 {name=lc127 lab=vlc}
+C {lab_pin.sym} 0 1650 0 0 {name=lc128 lab=vss}
 T {UPPER CLAMP} 900 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=Mut l=4u w=0.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, three units} 940 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1250 0 1 {name=lc31 lab=ut}
-C {lab_pin.sym} 880 1280 0 0 {name=lc32 lab=pb}
-C {lab_pin.sym} 920 1310 0 1 {name=lc33 lab=vss}
-C {lab_pin.sym} 920 1280 0 1 {name=lc34 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1140 0 0 {name=Muw l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {senses the well at its gate only; narrow and long, so the pair stays linear over about 0.2 V and the clamp loop does not ring} 940 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1110 0 1 {name=lc35 lab=p1u}
-C {lab_pin.sym} 880 1140 0 0 {name=lc36 lab=ea_out}
-C {lab_pin.sym} 920 1170 0 1 {name=lc37 lab=ut}
-C {lab_pin.sym} 920 1140 0 1 {name=lc38 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1140 0 0 {name=Mur l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reference side, as Muw} 1240 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1110 0 1 {name=lc39 lab=vdd}
-C {lab_pin.sym} 1180 1140 0 0 {name=lc40 lab=vhc}
-C {lab_pin.sym} 1220 1170 0 1 {name=lc41 lab=ut}
-C {lab_pin.sym} 1220 1140 0 1 {name=lc42 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1000 0 0 {name=Mup l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode of the well side's current, small so that p1u stays fast} 1540 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 970 0 1 {name=lc43 lab=vdd33}
-C {lab_pin.sym} 1480 1000 0 0 {name=lc44 lab=p1u}
-C {lab_pin.sym} 1520 1030 0 1 {name=lc45 lab=p1u}
-C {lab_pin.sym} 1520 1000 0 1 {name=lc46 lab=vdd33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1000 0 0 {name=Muq l=1u w=4.8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {eight times Mup into the threshold node; L 1 um holds the ratio at its drain voltage} 1840 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 970 0 1 {name=lc47 lab=vdd33}
-C {lab_pin.sym} 1780 1000 0 0 {name=lc48 lab=p1u}
-C {lab_pin.sym} 1820 1030 0 1 {name=lc49 lab=n2u}
-C {lab_pin.sym} 1820 1000 0 1 {name=lc50 lab=vdd33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Muzc l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {keeps vdd33 off Muz} 1540 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1250 0 1 {name=lc51 lab=p1u}
-C {lab_pin.sym} 1480 1280 0 0 {name=lc52 lab=vdd}
-C {lab_pin.sym} 1520 1310 0 1 {name=lc53 lab=p1z}
-C {lab_pin.sym} 1520 1280 0 1 {name=lc54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1420 0 0 {name=Muz l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {keeper, a quarter unit, so that p1u is defined while the well is low} 1540 1460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1390 0 1 {name=lc55 lab=p1z}
-C {lab_pin.sym} 1480 1420 0 0 {name=lc56 lab=pb}
-C {lab_pin.sym} 1520 1450 0 1 {name=lc57 lab=vss}
-C {lab_pin.sym} 1520 1420 0 1 {name=lc58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1280 0 0 {name=Mub l=4u w=2.1u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {threshold, 14 units: eight times half the tail and eight times the keeper} 1840 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 1250 0 1 {name=lc59 lab=n2u}
-C {lab_pin.sym} 1780 1280 0 0 {name=lc60 lab=pb}
-C {lab_pin.sym} 1820 1310 0 1 {name=lc61 lab=vss}
-C {lab_pin.sym} 1820 1280 0 1 {name=lc62 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1140 0 0 {name=Mum l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diode of the pull-down; n2u rests at vss below the knee} 2140 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 1110 0 1 {name=lc63 lab=n2u}
-C {lab_pin.sym} 2080 1140 0 0 {name=lc64 lab=n2u}
-C {lab_pin.sym} 2120 1170 0 1 {name=lc65 lab=vss}
-C {lab_pin.sym} 2120 1140 0 1 {name=lc66 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1140 0 0 {name=Muk l=0.5u w=1.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {three times Mum, pulls the well down, about 3.5 uA at most} 2440 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1110 0 1 {name=lc67 lab=clamp_hi}
-C {lab_pin.sym} 2380 1140 0 0 {name=lc68 lab=n2u}
-C {lab_pin.sym} 2420 1170 0 1 {name=lc69 lab=vss}
-C {lab_pin.sym} 2420 1140 0 1 {name=lc70 lab=vss}
+T {The reference side's current, less a third of the well side's, drives the pull-down. The threshold is a copy of the pair's own current, so tail errors cancel, and the pair runs in weak inversion, so the knee sits about 1.1 n Vt below vhc and moves with little else. n2u is the only node in the loop.} 900 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Mut l=40u w=0.45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, three 0.15/40 um units, about 0.45 uA at Vsg = vdd33 - VDD; sets only the sharpness, not the knee} 940 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 970 0 1 {name=lc129 lab=vdd33}
+C {lab_pin.sym} 880 1000 0 0 {name=lc130 lab=vdd}
+C {lab_pin.sym} 920 1030 0 1 {name=lc131 lab=ut}
+C {lab_pin.sym} 920 1000 0 1 {name=lc132 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1140 0 0 {name=Muw l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {senses the well at its gate only; 16 um2 in weak inversion for matching} 940 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1110 0 1 {name=lc133 lab=ut}
+C {lab_pin.sym} 880 1140 0 0 {name=lc134 lab=ea_out}
+C {lab_pin.sym} 920 1170 0 1 {name=lc135 lab=uw}
+C {lab_pin.sym} 920 1140 0 1 {name=lc136 lab=ut}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1140 0 0 {name=Mur l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference side, as Muw; takes the tail as the well rises past vhc} 1240 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1110 0 1 {name=lc137 lab=ut}
+C {lab_pin.sym} 1180 1140 0 0 {name=lc138 lab=vhc}
+C {lab_pin.sym} 1220 1170 0 1 {name=lc139 lab=n2u}
+C {lab_pin.sym} 1220 1140 0 1 {name=lc140 lab=ut}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=Mup l=8u w=1.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode of the well side's current, three 0.5/8 um units} 940 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1250 0 1 {name=lc141 lab=uw}
+C {lab_pin.sym} 880 1280 0 0 {name=lc142 lab=uw}
+C {lab_pin.sym} 920 1310 0 1 {name=lc143 lab=vss}
+C {lab_pin.sym} 920 1280 0 1 {name=lc144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=Mub l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold, one unit of Mup: a third of the well side's current} 1240 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1250 0 1 {name=lc145 lab=n2u}
+C {lab_pin.sym} 1180 1280 0 0 {name=lc146 lab=uw}
+C {lab_pin.sym} 1220 1310 0 1 {name=lc147 lab=vss}
+C {lab_pin.sym} 1220 1280 0 1 {name=lc148 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1280 0 0 {name=Mum l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode of the pull-down; small, so that n2u stays fast; rests at vss below the knee} 1540 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1250 0 1 {name=lc149 lab=n2u}
+C {lab_pin.sym} 1480 1280 0 0 {name=lc150 lab=n2u}
+C {lab_pin.sym} 1520 1310 0 1 {name=lc151 lab=vss}
+C {lab_pin.sym} 1520 1280 0 1 {name=lc152 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1280 0 0 {name=Muk l=0.5u w=1.8u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {six times Mum, pulls the well down, up to about 2.7 uA} 1840 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1250 0 1 {name=lc153 lab=clamp_hi}
+C {lab_pin.sym} 1780 1280 0 0 {name=lc154 lab=n2u}
+C {lab_pin.sym} 1820 1310 0 1 {name=lc155 lab=vss}
+C {lab_pin.sym} 1820 1280 0 1 {name=lc156 lab=vss}
 T {LOWER CLAMP} 900 1560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1620 0 0 {name=Mlt l=2u w=0.9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail, three units} 940 1660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1590 0 1 {name=lc71 lab=vdd33}
-C {lab_pin.sym} 880 1620 0 0 {name=lc72 lab=pg}
-C {lab_pin.sym} 920 1650 0 1 {name=lc73 lab=lt}
-C {lab_pin.sym} 920 1620 0 1 {name=lc74 lab=vdd33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1760 0 0 {name=Mlw l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {senses the well at its gate only; wider would sharpen the knee but let the clamp loop ring} 940 1800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1730 0 1 {name=lc75 lab=lt}
-C {lab_pin.sym} 880 1760 0 0 {name=lc76 lab=ea_out}
-C {lab_pin.sym} 920 1790 0 1 {name=lc77 lab=n1l}
-C {lab_pin.sym} 920 1760 0 1 {name=lc78 lab=lt}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1760 0 0 {name=Mlr l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {reference side, as Mlw} 1240 1800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1730 0 1 {name=lc79 lab=lt}
-C {lab_pin.sym} 1180 1760 0 0 {name=lc80 lab=vlc}
-C {lab_pin.sym} 1220 1790 0 1 {name=lc81 lab=vss}
-C {lab_pin.sym} 1220 1760 0 1 {name=lc82 lab=lt}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=Mlmc l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {wide-swing cascode, so that Mlm sees the drain voltage of Mln} 940 1940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1870 0 1 {name=lc83 lab=n1l}
-C {lab_pin.sym} 880 1900 0 0 {name=lc84 lab=vdd}
-C {lab_pin.sym} 920 1930 0 1 {name=lc85 lab=m1l}
-C {lab_pin.sym} 920 1900 0 1 {name=lc86 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 2040 0 0 {name=Mlm l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diode of the well side's current} 940 2080 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2010 0 1 {name=lc87 lab=m1l}
-C {lab_pin.sym} 880 2040 0 0 {name=lc88 lab=n1l}
-C {lab_pin.sym} 920 2070 0 1 {name=lc89 lab=vss}
-C {lab_pin.sym} 920 2040 0 1 {name=lc90 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2040 0 0 {name=Mln l=1u w=4.8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {eight times Mlm} 1240 2080 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2010 0 1 {name=lc91 lab=l2c}
-C {lab_pin.sym} 1180 2040 0 0 {name=lc92 lab=n1l}
-C {lab_pin.sym} 1220 2070 0 1 {name=lc93 lab=vss}
-C {lab_pin.sym} 1220 2040 0 1 {name=lc94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1900 0 0 {name=Mlnc l=1u w=4.8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode, eight times Mlmc} 1240 1940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1870 0 1 {name=lc95 lab=p2l}
-C {lab_pin.sym} 1180 1900 0 0 {name=lc96 lab=vdd}
-C {lab_pin.sym} 1220 1930 0 1 {name=lc97 lab=l2c}
-C {lab_pin.sym} 1220 1900 0 1 {name=lc98 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1620 0 0 {name=Mlz l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeper, a quarter unit, so that n1l is defined while the well is high} 1540 1660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1590 0 1 {name=lc99 lab=vdd33}
-C {lab_pin.sym} 1480 1620 0 0 {name=lc100 lab=pg}
-C {lab_pin.sym} 1520 1650 0 1 {name=lc101 lab=n1l}
-C {lab_pin.sym} 1520 1620 0 1 {name=lc102 lab=vdd33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1620 0 0 {name=Mlb l=2u w=4.2u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {threshold, 14 units, as Mub} 1840 1660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 1590 0 1 {name=lc103 lab=vdd33}
-C {lab_pin.sym} 1780 1620 0 0 {name=lc104 lab=pg}
-C {lab_pin.sym} 1820 1650 0 1 {name=lc105 lab=p2l}
-C {lab_pin.sym} 1820 1620 0 1 {name=lc106 lab=vdd33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1620 0 0 {name=Mlp l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode of the pull-up; p2l rests at vdd33 above the knee} 2140 1660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 1590 0 1 {name=lc107 lab=vdd33}
-C {lab_pin.sym} 2080 1620 0 0 {name=lc108 lab=p2l}
-C {lab_pin.sym} 2120 1650 0 1 {name=lc109 lab=p2l}
-C {lab_pin.sym} 2120 1620 0 1 {name=lc110 lab=vdd33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1480 0 0 {name=Mlx l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {Off while vdd33 is below vdd, so that the well cannot reach a dead vdd33 through the drain junction of Mlk.} 2440 1520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1450 0 1 {name=lc111 lab=vdd33}
-C {lab_pin.sym} 2380 1480 0 0 {name=lc112 lab=vdd}
-C {lab_pin.sym} 2420 1510 0 1 {name=lc113 lab=sk}
-C {lab_pin.sym} 2420 1480 0 1 {name=lc114 lab=sk}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1620 0 0 {name=Mlk l=1u w=1.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {three times Mlp, pushes up to about 2.5 uA into the well} 2440 1660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1590 0 1 {name=lc115 lab=sk}
-C {lab_pin.sym} 2380 1620 0 0 {name=lc116 lab=p2l}
-C {lab_pin.sym} 2420 1650 0 1 {name=lc117 lab=clamp_lo}
-C {lab_pin.sym} 2420 1620 0 1 {name=lc118 lab=sk}
+T {The mirror image on an nMOS pair: the reference side's current, less a third of the well side's, drives the pull-up through p2l.} 900 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=Mlt l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, about 0.3 uA from bn, so the clamp is on whenever the reference sink is} 940 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1870 0 1 {name=lc157 lab=lt}
+C {lab_pin.sym} 880 1900 0 0 {name=lc158 lab=bn}
+C {lab_pin.sym} 920 1930 0 1 {name=lc159 lab=vss}
+C {lab_pin.sym} 920 1900 0 1 {name=lc160 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1760 0 0 {name=Mlw l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses the well at its gate only; 32 um2 in weak inversion for matching} 940 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1730 0 1 {name=lc161 lab=ld}
+C {lab_pin.sym} 880 1760 0 0 {name=lc162 lab=ea_out}
+C {lab_pin.sym} 920 1790 0 1 {name=lc163 lab=lt}
+C {lab_pin.sym} 920 1760 0 1 {name=lc164 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1760 0 0 {name=Mlr l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference side, as Mlw; takes the tail as the well falls past vlc} 1240 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1730 0 1 {name=lc165 lab=p2l}
+C {lab_pin.sym} 1180 1760 0 0 {name=lc166 lab=vlc}
+C {lab_pin.sym} 1220 1790 0 1 {name=lc167 lab=lt}
+C {lab_pin.sym} 1220 1760 0 1 {name=lc168 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1620 0 0 {name=Mlm l=8u w=1.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode of the well side's current, three 0.5/8 um units} 940 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1590 0 1 {name=lc169 lab=vdd33}
+C {lab_pin.sym} 880 1620 0 0 {name=lc170 lab=ld}
+C {lab_pin.sym} 920 1650 0 1 {name=lc171 lab=ld}
+C {lab_pin.sym} 920 1620 0 1 {name=lc172 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1620 0 0 {name=Mlb l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {threshold, one unit of Mlm; p2l rests at vdd33 above the knee} 1240 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1590 0 1 {name=lc173 lab=vdd33}
+C {lab_pin.sym} 1180 1620 0 0 {name=lc174 lab=ld}
+C {lab_pin.sym} 1220 1650 0 1 {name=lc175 lab=p2l}
+C {lab_pin.sym} 1220 1620 0 1 {name=lc176 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1620 0 0 {name=Mlp l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode of the pull-up; small, so that p2l stays fast} 1540 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1590 0 1 {name=lc177 lab=vdd33}
+C {lab_pin.sym} 1480 1620 0 0 {name=lc178 lab=p2l}
+C {lab_pin.sym} 1520 1650 0 1 {name=lc179 lab=p2l}
+C {lab_pin.sym} 1520 1620 0 1 {name=lc180 lab=vdd33}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1480 0 0 {name=Mlx l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Off while vdd33 is below vdd, so that the well cannot reach a dead vdd33 through the drain junction of Mlk.} 1840 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1450 0 1 {name=lc181 lab=vdd33}
+C {lab_pin.sym} 1780 1480 0 0 {name=lc182 lab=vdd}
+C {lab_pin.sym} 1820 1510 0 1 {name=lc183 lab=sk}
+C {lab_pin.sym} 1820 1480 0 1 {name=lc184 lab=sk}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1620 0 0 {name=Mlk l=0.5u w=2.1u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {seven times Mlp, pushes up to about 2 uA into the well} 1840 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1590 0 1 {name=lc185 lab=sk}
+C {lab_pin.sym} 1780 1620 0 0 {name=lc186 lab=p2l}
+C {lab_pin.sym} 1820 1650 0 1 {name=lc187 lab=clamp_lo}
+C {lab_pin.sym} 1820 1620 0 1 {name=lc188 lab=sk}
