@@ -2179,10 +2179,263 @@ Gate-sensed well clamps
 
 The error amplifier's output is the replica copy less a 0.5 uA sink, so every nanoampere that a
 clamp takes from the well moves the pair current by 0.2%. The referenced clamps above drew that
-current themselves: the lower follower Mcl carried 60 to 250 nA at -0.27 to -0.31 V at slow_cold
-and its level followed the resistor corner, and the upper follower Muf drew 5 to 28 nA below its
-knee at fast_hot (Design review, M1 and M2). Both clamps now see the well only at a MOS gate and
-act on it only through their outputs, clamp_hi and clamp_lo.
+current themselves (Design review, M1 and M2). Both clamps now see the well only at a MOS gate and
+act on it only through their outputs, clamp_hi and clamp_lo. The first round of these clamps (see
+First round below) spread by 17 to 36 mV sigma at its knees, rang in its own loop on a light well
+and left bench clamps without an operating point at slow_cold. The second round keeps the ports
+and the references' principle and redraws both clamps around one node each.
+
+- Upper clamp. An hv pMOS pair on vdd33 compares the well (Muw) with vhc (Mur), on the tail Mut,
+  three 0.15/40 um units with their gate on vdd (about 0.45 uA). The well side drains into the lv
+  nMOS diode Mup, three 0.5/8 um units, and Mub, one unit, sinks a third of that current from n2u.
+  Mur sources the reference side's current into n2u, so n2u receives Ir - Iw/3. The excess flows
+  into Mum, and Muk takes six times that from the well. Below the knee Mub holds n2u at vss.
+- Lower clamp. The mirror image on an hv nMOS pair (Mlw, Mlr) on vlc, with the tail Mlt, about
+  0.3 uA from bn. The well side drains from the hv pMOS diode Mlm, Mlb sources a third of that into
+  p2l, and Mlr sinks the reference side's current from p2l. The deficit flows from Mlp, and Mlk
+  pushes seven times that into the well through Mlx, as before. Above the knee Mlb holds p2l at
+  vdd33.
+- References. vhc is now a tap above vhi, at VDD + 0.214 (vdd33 - VDD): Rut (1064.5 um) from
+  vdd33 to vhc, Rum (8.5 um) from vhc to vhi and Rub (281.4 um) from vhi to vdd. Rut and Rum keep
+  the former 1073 um of Rut and Rub the former 281.4 um of Rum and Rub, so vhi, which the tie
+  needs, does not move. vlc is 0.747 VDD from Rlt (341.0 um) and Rlb (1009.0 um), 0.3 uA from vdd.
+  Both are resistor ratios.
+
+Each threshold is a copy of its own pair's current, so the tail's value and errors cancel, and the
+pairs run in weak inversion at 16 and 32 um2 a device. A current error e of Mup against Mub (or Mlm
+against Mlb) then moves the knee by about n Vt e, and the knee sits where the reference side
+carries a third of the well side's current, about n Vt ln 3 (40 to 45 mV) inside the reference.
+A third rather than a half keeps the slope at the knee low, so that the clamp's own loop stays
+slow, and lets the output grow faster past it, which the upper clamp needs to hold 1.5 uA inside
+the window. Each clamp has one node in its loop, n2u or p2l, so with the well it is a two-pole
+loop that cannot oscillate. The threshold branches (uw, ld) carry the tail at rest and stay fast.
+
+The bias lines pb and pg are gone. The upper tail needs no precision, and the lower tail on bn is
+on whenever the reference sink is, which is the only current that the lower clamp has to answer.
+Devices removed: Mp3, Mpd, Mgp, Mgc, Mgn, Muq, Muz, Muzc, Mlmc, Mln, Mlnc and Mlz. Devices kept by
+name and resized or changed in type: Rut, Rum, Rub, Rlt, Rlb, Mut, Muw, Mur, Mup, Mub, Mum, Muk,
+Mlt, Mlw, Mlr, Mlm, Mlb, Mlp and Mlk. Mlx is unchanged. No device was added.
+
+Figures from bench clamps (``signoff sim signoff/laota.toml clamps stb cm startup --corner
+tt,slow_cold,fast_hot --schematic --samples 0 -j 2``, and ``signoff sim signoff/sweeps/crossings.toml
+clamps --corner slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs --schematic --samples 0 -j 2``
+for the crossings), schematic. The knee is where the clamp carries 1 nA with the well forced by a
+source, and the full level where it carries 0.5 uA. The leakage is the largest current of each
+clamp from 50 mV inside its knee to the end of the sweep. The wake-up time runs from the ramp
+passing the full level until the clamp carries 0.5 uA. The levels are rows clamp_upper_level and
+clamp_lower_level (the error amplifier alone at four times the replica current and at full sink).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - upper knee / full / level (V)
+     - lower knee / full / level (V)
+     - leakage upper / lower (nA)
+     - wake-up upper, 1 / 0.2 V/us (ns)
+     - wake-up lower, 1 / 0.2 V/us (ns)
+   * - tt
+     - +0.368 / +0.399 / +0.451
+     - -0.255 / -0.284 / -0.284
+     - 0.0001 / 0.0006
+     - 56.4 / 41.2
+     - 53.8 / 56.0
+   * - slow_cold
+     - +0.354 / +0.388 / +0.437
+     - -0.244 / -0.274 / -0.273
+     - under 0.0001
+     - 63.4 / 48.8
+     - 61.2 / 69.2
+   * - fast_hot
+     - +0.379 / +0.413 / +0.467
+     - -0.260 / -0.293 / -0.294
+     - 0.017 / 0.070
+     - 47.4 / 33.1
+     - 45.7 / 42.0
+   * - slow_cold_high
+     - +0.391 / +0.417 / +0.462
+     - -0.274 / -0.302 / -0.302
+     - under 0.0001
+     - 64.8 / 51.4
+     - 60.4 / 69.1
+   * - fast_hot_low
+     - +0.341 / +0.383 / +0.445
+     - -0.230 / -0.264 / -0.265
+     - 0.014 / 0.067
+     - 46.2 / 32.4
+     - 45.5 / 41.7
+   * - slow_cold_bcs
+     - +0.354 / +0.388 / +0.437
+     - -0.244 / -0.274 / -0.273
+     - under 0.0001
+     - 54.6 / 34.7
+     - 58.7 / 56.5
+   * - fast_hot_wcs
+     - +0.379 / +0.413 / +0.467
+     - -0.260 / -0.293 / -0.294
+     - 0.017 / 0.070
+     - 56.3 / 45.0
+     - 48.1 / 51.4
+
+Every row of bench clamps holds at tt, slow_cold and fast_hot, and every knee holds at the four
+crossings. The upper knee is +0.379 V at fast_hot, 26 mV further out than in the first round, and
+its full level +0.413 V keeps 37 mV inside +0.45 V. The lower knee is -0.244 V at slow_cold, below
+the -0.238 V that the well loop needs there at 0.4625 VDD, and the lower full level is -0.293 V at
+fast_hot. At slow_cold_high (1.26 V) the lower full level is -0.302 V, 2 mV past -0.30 V, because
+vlc is a ratio of VDD (see Open points of the clamps). The clamps now wake 33 to 69 ns after the
+ramp passes the full level, against 2.4 to 34 ns in the first round, because n2u and p2l rest at a
+rail and are charged by the excess alone.
+
+With the well forced in the band (VDD - 0.15 to + 0.25 V) the two clamps draw at most 0.07 nA, the
+lower clamp's off current at fast_hot. Bench cm prints 0.0005 nA at tt (cm.clamp_na). At slow_cold
+and fast_hot the well still sits on a clamp at two of the three points, as before, so row
+clamp_current misses there (215.7 and 212.4 nA) until the common-mode shifter of the plan lands.
+The pair-current row at fast_hot improves from 47.7% to 44.2% (cm.i_dev_pct), because the well at
+0.4625 VDD now stops at +0.396 V instead of +0.372 V. At slow_cold it is 44.6% (45.0% before).
+
+Mismatch, schematic: ``signoff sim signoff/laota.toml clamps --corner fast_hot,slow_cold
+--schematic --samples 30 -j 2``. All 60 samples found their operating points and gave every
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast_hot, 30 samples: mean / sigma / worst
+     - slow_cold, 30 samples: mean / sigma / worst
+   * - upper knee (V)
+     - +0.379 / 3.7 mV / +0.373
+     - +0.354 / 3.6 mV / +0.349
+   * - upper full level (V)
+     - +0.416 / 12.2 mV / +0.449
+     - +0.394 / 17.9 mV / +0.447
+   * - upper level at 1.5 uA, row clamp_upper_level (V)
+     - +0.476 / 29.0 mV / +0.545
+     - +0.448 / 38.9 mV / +0.558
+   * - lower knee (V)
+     - -0.259 / 2.4 mV / -0.255
+     - -0.243 / 2.3 mV / -0.239
+   * - lower full level (V)
+     - -0.293 / 6.6 mV / -0.304
+     - -0.273 / 7.7 mV / -0.286
+   * - leakage upper / lower, worst (nA)
+     - 0.024 / 0.084
+     - under 0.0001
+
+Both knees now spread by 2.3 to 3.7 mV sigma, against 12.5 to 36.1 mV in the first round. Three
+sigma keeps the upper knee at least 43 mV beyond +0.30 V at slow_cold and the lower knee at least
+48 mV beyond -0.20 V. The full levels and the 1.5 uA level spread more, because Mum, Muk, Mlp and
+Mlk are small to keep n2u and p2l fast: in 6 of 30 samples at fast_hot and 2 of 30 at slow_cold
+the upper clamp holds the error amplifier's push at four times the replica current above +0.5 V
+(see Open points of the clamps). Over 30 samples of bench startup (``signoff sim
+signoff/laota.toml startup --corner fast_hot,slow_cold --schematic --samples 30 -j 2``) the highest
+start-up peak at fast_hot is +0.408 V (sample 4) and the lowest start-up low at slow_cold is
+-0.282 V (sample 7), with settling from 3.33 to 3.53 us and from 2.67 to 2.81 us. Sample 5 at
+slow_cold found no operating point (see Operating points at slow_cold).
+
+The clamp's own loop was checked by hand on a deck of laota_bias and laota_ea from the cell
+netlists (``ngspice -b``, schematic): the error amplifier at its nominal replica current, its
+output joined to both clamps and to 150 fF, and a current source that pushes or sinks 0.1, 0.5 or
+1.5 uA, each held 2 us and then reversed, so that the well runs from one clamp to the other. The
+loop gain was taken from an AC run with the well forced at each clamp's level for that current and
+closed through 150 fF beside the node's own capacitance (about 75 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop phase margin, upper at 0.1 / 0.5 / 1.5 uA (deg)
+     - loop phase margin, lower at 0.1 / 0.5 / 1.5 uA (deg)
+     - crossover (MHz)
+     - overshoot past the held level, 0.1 / 0.5 / 1.5 uA (mV)
+   * - tt
+     - 26.0 / 45.2 / 55.6
+     - 21.8 / 46.3 / 66.6
+     - 6.3 to 8.4
+     - 40 / 124 / 262
+   * - slow_cold
+     - 30.3 / 48.4 / 58.8
+     - 23.7 / 48.5 / 71.4
+     - 5.0 to 7.9
+     - 46 / 144 / 298
+   * - fast_hot
+     - 21.0 / 42.3 / 53.5
+     - 19.8 / 44.0 / 63.3
+     - 6.0 to 8.4
+     - 31 / 102 / 219
+
+At every corner and current the well settles on the clamp with no sustained oscillation: with 0.1 uA
+held 6 us the well stays within 0.01 mV from 3 us on. The overshoot is the wake-up delay at the
+slew that the push gives 150 fF (up to 6.7 V/us at 1.5 uA), not ringing. In the first round the
+same deck rang for about 1.2 us at 0.1 uA (phase margins of 9.3 to 18.5 degrees at tt).
+
+Supply currents, schematic: startup.idd33_ua is 2.606 uA at tt (2.740 uA with the first round), so
+the clamps take 0.59 uA from vdd33, and startup.idd_ua is 31.383 uA (31.618 uA). In power-down the
+upper tail stays on, and powerdown gives 1.279 uA from vdd33 (1.73 uA) and 0.747 uA from vdd.
+The other benches keep their rows at tt, slow_cold and fast_hot (``signoff sim signoff/laota.toml
+enableoff vddramp fastramp sequencing irefabsent powerdown opstart --corner tt,slow_cold,fast_hot
+--schematic --samples 0 -j 2``): the lowest well is -0.276 V (vddramp, enableoff and fastramp at slow_cold)
+and the highest +0.401 V (vddramp, fast_hot). Bench stb keeps a well-loop crossing at slow_cold
+and 0.4625 VDD, with 58.6 dB of loop gain and 83.2 degrees, and the worst well-loop margin is 80.7
+degrees (80.3 degrees before). The start-up peak at fast_hot is +0.399 V and the start-up low at
+slow_cold -0.276 V.
+
+Operating points at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench clamps holds three circuits: the amplifier, the error amplifier alone (xea2) and the error
+amplifier with its output forced (xeaf). With the first round at slow_cold, each of them found its
+operating point alone, and so did the amplifier with xea2, but the amplifier with xeaf did not:
+gmin and source stepping failed, and the transient fallback stopped at the pair's well junction.
+A fixed gate voltage on the lower tail or a 1 GOhm resistor on n1l did not change that, nor, on the
+second round with the pb line, a 1 TOhm shunt on every node or a forced well 0.1 V above or below
+vdd. No node without a DC path was found, and no second state: the
+failure is in Newton's method on the joined matrix, so the bench was left as it is. With the
+second round every corner, every crossing and all 60 mismatch samples of bench clamps converge.
+
+The second round first kept Mp3 and Mpd as a bias line pb for the lower tail, present in every
+state. With it, bench clamps again found no operating point at slow_cold, slow_cold_high and
+slow_cold_bcs, in the same way. With the tail on bn, the lower pair's nodes (lt, ld, p2l) are held
+only by off currents while the bias is down, and one of 30 mismatch samples of bench startup at
+slow_cold (sample 5) found no operating point from power-down, again stopping at the pair's well
+junction. The same deck with the pb tail converged. The other 59 samples and every nominal corner
+converge, so the bn tail was kept.
+
+Second-round attempts
+~~~~~~~~~~~~~~~~~~~~~
+
+Hand runs of a deck of laota_bias and laota_ea from the cell netlists with the clamp sections
+edited (``ngspice -b``, schematic). Sigma figures are from 16 samples with the kit's mismatch
+sections, or from the sum of each device's threshold sensitivity times its own sigma, which agreed
+with the samples within 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - what was tried
+     - result
+   * - the first round's form with wide weak-inversion pairs (8/4 um) and 2.4 um2 first mirrors
+     - knee sigma 5.5 (upper) and 9.9 mV (lower) at fast_hot, but the loop oscillated by about
+       200 mV peak to peak at 0.1 and 0.5 uA at tt and fast_hot (phase margins -16 to -19
+       degrees): the first mirror node of eight units fell to about 2.5 MHz
+   * - the same with 10 and 30 fF from the well to n2u and p2l, to bypass the slow node
+     - 270 to 350 mV peak to peak; the capacitor's path cancels the mirror's near the crossover
+   * - a threshold at a quarter of the tail behind a mirror of three (two nodes a clamp)
+     - upper knee sigma 5.3 to 8.0 mV, phase margin 13 to 22 degrees at 0.1 uA, and a lower
+       clamp that took 55 to 67 mV from 1 nA to 0.5 uA
+   * - a lower clamp on vdd alone, its output an lv pMOS from vdd with its n-well on the well
+     - the output conducted from the well into vdd once the well rose a threshold above its gate,
+       12 uA at +0.55 V
+   * - a lower tail from pb (Mp3 and Mpd kept)
+     - no operating point in bench clamps at slow_cold and at the two slow crossings
+   * - Mum and Muk at 0.5/1 um with a ratio of eight
+     - upper level sigma at 1.5 uA 18 mV instead of 33 mV, but a phase margin of 14 degrees at
+       0.1 uA; not taken
+
+First round
+~~~~~~~~~~~
+
+The first round's circuit and figures, kept for reference.
 
 - Upper clamp. An hv nMOS pair compares the well (Muw) with vhc (Mur) on a tail of three bias
   units. The diode Mup carries the well side's current and Muq copies it eight times into n2u,
@@ -2327,8 +2580,8 @@ hand run. Both stay inside the window. The other well rows hold at tt, slow_cold
 --corner tt,slow_cold,fast_hot --schematic --samples 0``), with the lowest well at -0.297 V
 (sequencing, slow_cold) and the highest at +0.414 V.
 
-Failures met
-~~~~~~~~~~~~
+Failures met in the first round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Figures marked hand run come from a deck of the clamps and their bias alone, with the well forced
 or pushed by a source (``ngspice -b``, schematic).
@@ -2359,6 +2612,27 @@ or pushed by a source (``ngspice -b``, schematic).
 
 Open points of the clamps
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Lower full level at 1.26 V. vlc is a ratio of VDD, so the lower knee moves out by 16 mV from
+  slow_cold to fast_hot, where the well loop does not need it, and the full level is -0.302 V at
+  slow_cold_high, 2 mV past -0.30 V (the crossings are outside CI). A reference that falls with
+  the pMOS threshold as well as with VDD would leave more room, and the band's own shifter removes
+  the conflict.
+- Level spread at 1.5 uA. Mum, Muk, Mlp and Mlk are small to keep n2u and p2l fast, so the upper
+  level at four times the replica current spreads by 29 to 39 mV sigma and passes +0.5 V in 6 of
+  30 samples at fast_hot. Larger output devices halve the spread but lower the loop's margin at
+  0.1 uA to 14 degrees (Second-round attempts).
+- Wake-up. n2u and p2l rest at a rail, so the clamps answer 32 to 69 ns after the ramp passes the
+  full level. At the 0.3 V/us of a start-up that is 10 to 20 mV past the full level.
+- Operating points. One of 30 mismatch samples of bench startup at slow_cold finds no operating
+  point from power-down (see Operating points at slow_cold).
+- Row clamp_current misses at slow_cold and fast_hot, where the well sits on a clamp at two of
+  the three points, until the common-mode shifter lands.
+- The drawn laota_ea lacks the second round: twelve devices are gone, and the pairs, the diodes,
+  the tails and the five resistors have new sizes. laota_core_wells keeps its estimates until it
+  is redrawn.
+
+Earlier open points of the first round, for reference:
 
 - Operating points at slow_cold. Benches stb, cm and clamps stop at slow_cold with "Transient op
   failed", each at its first operating point with the well on the lower clamp; cm did so already
