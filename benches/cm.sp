@@ -40,8 +40,8 @@ Vclamplo clamp_lo well 0
 
 * WELL NEEDED
 * The input stage alone (bias, pair and load) with its well driven from Vwell and its gates set
-* through 10 kOhm. It shows the well that holds the nominal pair current at the gate common mode
-* of each point, also where the amplifier's own well sits on a clamp. Rrd2 stands in for the
+* through 10 kOhm. It shows the well that holds the nominal pair current at each gate common mode,
+* also where the amplifier's own well sits on a clamp. Rrd2 stands in for the
 * error amplifier's input diode, which carries the replica's current only: with the error
 * amplifier there, its output on a bare return made the operating point at slow_cold fall back
 * to a transient.
@@ -88,26 +88,20 @@ wrdata cm_sweep.dat in_cm sum_cm pair well_rel rail hi_sink lo_source
 let out_cm = (v(out_p) + v(out_n)) / 2
 wrdata cm_out.dat in_cm out_cm rail
 
-* WELL NEEDED AT THE THREE POINTS
-* Each source is set so that the pins sit at the point, to first order, and the gate common mode
-* found there is the input stage's.
-foreach point in0463 in0500 in0538
-  alter @vcm[dc] = $point * supply
-  op
-  let source = 2 * $point * supply - (v(in_p) + v(in_n)) / 2
-  alter @vcm[dc] = source
-  op
-  let point_in = (v(in_p) + v(in_n)) / 2
-  set point_in = "$&point_in"
-  alter @vcm2[dc] = (v(sum_p) + v(sum_n)) / 2
-  dc vwell -0.6 1.2 0.01
-  let in_cm = v(cm2) * 0 + $point_in
-  let gate_cm = v(cm2)
-  let pair = i(vpair2)
-  let well_rel = v(well2) - v(vdd)
-  let rail = v(vdd)
-  wrdata cm_need_{$point}.dat in_cm gate_cm pair well_rel rail
-end
+* WELL NEEDED
+* The input stage alone over a grid of gate common modes. The post script takes the need at the
+* gate common mode that the amplifier sets at each point. An operating point of the whole
+* amplifier from zero at each point would not be needed for this, and at ss, 0 C and 1.26 V one
+* at 0.5375 VDD found no solution.
+let gate_lo = 0.45 * supply
+let gate_hi = 0.5501 * supply
+let gate_step = 0.01 * supply
+dc vwell -0.6 1.2 0.01 vcm2 $&gate_lo $&gate_hi $&gate_step
+let gate_cm = v(cm2)
+let pair = i(vpair2)
+let well_rel = v(well2) - v(vdd)
+let rail = v(vdd)
+wrdata cm_need.dat gate_cm pair well_rel rail
 .endc
 
 .end

@@ -583,7 +583,7 @@ CM_POINTS = (("in0463", 0.4625), ("in0500", 0.5), ("in0538", 0.5375))
 
 class PostCm(unittest.TestCase):
     def sweep(self, slope, well_slope, need_slope=-5.0, need_reach=0.7, out_error=lambda position: 0 * position,
-              hi_sink=lambda position: 0 * position, lo_source=lambda position: 0 * position, need_offset=0.0):
+              hi_sink=lambda position: 0 * position, lo_source=lambda position: 0 * position, grid=(0.45, 0.55)):
         # Input common mode at the pins from 0.455 to 0.545 VDD at 1.2 V; the gates sit at 0.8 of
         # it plus 0.1 VDD.
         position = np.linspace(0.455, 0.545, 37)
@@ -595,15 +595,19 @@ class PostCm(unittest.TestCase):
                                   "well_rel": 0.1 + well_slope * (position - 0.5), "rail": rail,
                                   "hi_sink": hi_sink(position), "lo_source": lo_source(position)},
                  "cm_out.dat": {"v-sweep": in_cm - 0.001, "in_cm": in_cm, "out_cm": 0.6 + out_error(position), "rail": rail}}
-        # The input stage alone at each point: the well from -0.6 V to need_reach; the pair
-        # current falls by 3% for each 10 mV of well and is nominal at the well that the point needs.
+        # The input stage alone over gates from grid[0] to grid[1] VDD: the well from -0.6 V to
+        # need_reach. The pair current falls by 3% for each 10 mV of well and is nominal at the
+        # well that the gate needs, which moves by need_slope per VDD of input.
         wells = np.linspace(-0.6, need_reach, 181)
-        for label, at in CM_POINTS:
-            need = 0.1 + need_slope * (at - 0.5)
-            files[f"cm_need_{label}.dat"] = {"v-sweep": wells, "in_cm": np.full_like(wells, (at + need_offset) * 1.2),
-                                           "gate_cm": np.full_like(wells, (0.8 * at + 0.1) * 1.2),
-                                           "pair": 8e-6 * (1 - 3.0 * (wells - need)), "well_rel": wells,
-                                           "rail": np.full_like(wells, 1.2)}
+        columns = {"v-sweep": [], "gate_cm": [], "pair": [], "well_rel": [], "rail": []}
+        for gate in np.arange(grid[0], grid[1] + 1e-9, 0.01):
+            need = 0.1 + need_slope * ((gate - 0.1) / 0.8 - 0.5)
+            columns["v-sweep"].append(wells)
+            columns["gate_cm"].append(np.full_like(wells, gate * 1.2))
+            columns["pair"].append(8e-6 * (1 - 3.0 * (wells - need)))
+            columns["well_rel"].append(wells)
+            columns["rail"].append(np.full_like(wells, 1.2))
+        files["cm_need.dat"] = {name: np.concatenate(parts) for name, parts in columns.items()}
         return files
 
     def test_well_needed_in_both_slopes(self):
@@ -619,8 +623,8 @@ class PostCm(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertNotIn("well_need_in0538_v", figures)
 
-    def test_well_needed_at_another_input_fails(self):
-        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, need_offset=0.005))
+    def test_gates_outside_the_grid_fail(self):
+        code, figures = run_post("post_cm.py", self.sweep(0.0, 1.0, grid=(0.48, 0.55)))
         self.assertNotEqual(code, 0)
         self.assertNotIn("well_need_in0463_v", figures)
 
@@ -694,7 +698,7 @@ class PostCm(unittest.TestCase):
 
     def test_missing_well_sweep_fails(self):
         files = self.sweep(0.0, 1.0)
-        del files["cm_need_in0500.dat"]
+        del files["cm_need.dat"]
         code, figures = run_post("post_cm.py", files)
         self.assertNotEqual(code, 0)
         self.assertNotIn("well_need_in0500_v", figures)
