@@ -164,21 +164,21 @@ C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1073.0e-6 model=rhigh bo
 T {3.17 MOhm; with Rum and Rub sets vhi near VDD + 0.21 (vdd33 - VDD) for the tie's gate; 61 drawn segments} 20 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 970 0 0 {name=lc1 lab=vdd33}
 C {lab_pin.sym} 0 1030 0 0 {name=lc2 lab=vhi}
-C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rum w=0.5e-6 l=36.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.11 MOhm tap, so that vhc sits at VDD + 0.18 (vdd33 - VDD), the upper clamp's reference} 20 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rum w=0.5e-6 l=35.18e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.10 MOhm tap, so that vhc sits at VDD + 0.18 (vdd33 - VDD), the upper clamp's reference; 2 drawn segments} 20 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1110 0 0 {name=lc3 lab=vhi}
 C {lab_pin.sym} 0 1170 0 0 {name=lc4 lab=vhc}
-C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=245.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.72 MOhm; Rum and Rub keep the former 281.4 um, so vhi and the 0.53 uA from vdd33 are unchanged} 20 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=246.26e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.73 MOhm; Rum and Rub keep the former 281.4 um, so vhi and the 0.53 uA from vdd33 are unchanged; 14 drawn segments} 20 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1250 0 0 {name=lc5 lab=vhc}
 C {lab_pin.sym} 0 1310 0 0 {name=lc6 lab=vdd}
 T {LOWER REFERENCE} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=283.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.84 MOhm; with Rlb sets vlc at 0.79 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=281.44e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.83 MOhm; with Rlb sets vlc at 0.79 VDD, a ratio that does not follow the resistor corner; 16 drawn segments} 20 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1450 0 0 {name=lc7 lab=vdd}
 C {lab_pin.sym} 0 1510 0 0 {name=lc8 lab=vlc}
-C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1066.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.15 MOhm, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1055.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.12 MOhm, so the reference takes 0.3 uA from vdd; 60 drawn segments} 20 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1590 0 0 {name=lc9 lab=vlc}
 C {lab_pin.sym} 0 1650 0 0 {name=lc10 lab=vss}
 T {CLAMP BIAS} 300 940 0 0 0.3 0.3 {}
@@ -219,13 +219,13 @@ C {lab_pin.sym} 920 1250 0 1 {name=lc31 lab=ut}
 C {lab_pin.sym} 880 1280 0 0 {name=lc32 lab=pb}
 C {lab_pin.sym} 920 1310 0 1 {name=lc33 lab=vss}
 C {lab_pin.sym} 920 1280 0 1 {name=lc34 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1140 0 0 {name=Muw l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {senses the well at its gate only; narrow and long, so the pair stays linear over about 0.2 V and the clamp loop does not ring} 940 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1140 0 0 {name=Muw l=4u w=0.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses the well at its gate only; narrow and long, so the pair stays linear over about 0.2 V and the clamp loop does not ring; two units} 940 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1110 0 1 {name=lc35 lab=p1u}
 C {lab_pin.sym} 880 1140 0 0 {name=lc36 lab=ea_out}
 C {lab_pin.sym} 920 1170 0 1 {name=lc37 lab=ut}
 C {lab_pin.sym} 920 1140 0 1 {name=lc38 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1140 0 0 {name=Mur l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1140 0 0 {name=Mur l=4u w=0.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {reference side, as Muw} 1240 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1110 0 1 {name=lc39 lab=vdd}
 C {lab_pin.sym} 1180 1140 0 0 {name=lc40 lab=vhc}
@@ -280,13 +280,13 @@ C {lab_pin.sym} 920 1590 0 1 {name=lc71 lab=vdd33}
 C {lab_pin.sym} 880 1620 0 0 {name=lc72 lab=pg}
 C {lab_pin.sym} 920 1650 0 1 {name=lc73 lab=lt}
 C {lab_pin.sym} 920 1620 0 1 {name=lc74 lab=vdd33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1760 0 0 {name=Mlw l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {senses the well at its gate only; wider would sharpen the knee but let the clamp loop ring} 940 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1760 0 0 {name=Mlw l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {senses the well at its gate only; wider would sharpen the knee but let the clamp loop ring; two units} 940 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1730 0 1 {name=lc75 lab=lt}
 C {lab_pin.sym} 880 1760 0 0 {name=lc76 lab=ea_out}
 C {lab_pin.sym} 920 1790 0 1 {name=lc77 lab=n1l}
 C {lab_pin.sym} 920 1760 0 1 {name=lc78 lab=lt}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1760 0 0 {name=Mlr l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1760 0 0 {name=Mlr l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reference side, as Mlw} 1240 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1730 0 1 {name=lc79 lab=lt}
 C {lab_pin.sym} 1180 1760 0 0 {name=lc80 lab=vlc}

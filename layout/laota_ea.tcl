@@ -1,7 +1,6 @@
 drc off
 load laota_ea
-set width 87.5
-set height 70.0
+set width 156.0
 
 # HELPERS
 
@@ -45,9 +44,10 @@ proc place {cell name x y args} {
     select clear
 }
 
-# Units are stacked upwards from base, each as {name w left_net right_net}. ends maps a net to
-# {x via}, and the M1 tail of each source and drain runs out to that x, with a via there for a
-# spine. Facing gate strips are joined in M1 and one tab takes the gate out.
+# Units are stacked upwards from base, each as {name w left_net right_net}, and each unit's
+# centre goes to at(name). ends maps a net to {x via}, and the M1 tail of each source and drain
+# runs out to that x, with a via there for a spine. Facing gate strips are joined in M1 and one
+# tab takes the gate out.
 proc stack {type l x base units ends {tab top} {tabx {}}} {
     set gx [expr {$l/2.0 - 0.02}]
     set y $base
@@ -56,6 +56,7 @@ proc stack {type l x base units ends {tab top} {tabx {}}} {
         lassign $unit name w left right
         set y [expr {$y + $w/2.0 + 0.37}]
         place $type $name $x $y w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0
+        set ::at($name) $y
         set h [expr {$w < 0.4 ? 0.08 : 0.15}]
         foreach net [list $left $right] side {-1 1} {
             lassign [dict get $ends $net] tx v
@@ -97,16 +98,69 @@ proc stack {type l x base units ends {tab top} {tabx {}}} {
     return $ty
 }
 
+# Units of matched devices in one column, each device at the centres of equal shares of the
+# column, so that every device has its centroid in the middle. counts is {name n ...}.
+proc interleave {counts} {
+    set total 0
+    foreach {name n} $counts {incr total $n}
+    set slots {}
+    foreach {name n} $counts {
+        for {set k 0} {$k < $n} {incr k} {
+            lappend slots [list [expr {($k + 0.5)*$total/double($n)}] $name]
+        }
+    }
+    set seq {}
+    foreach slot [lsort -real -index 0 $slots] {lappend seq [lindex $slot 1]}
+    return $seq
+}
+
+# Units named after their device and numbered, from a sequence of device names; nets maps a
+# device to its {left right} nets.
+proc unitlist {seq w nets} {
+    set units {}
+    foreach name $seq {
+        if {![info exists count($name)]} {set count($name) 0}
+        lappend units [list ${name}_$count($name) $w {*}[dict get $nets $name]]
+        incr count($name)
+    }
+    return $units
+}
+
+# The centre of a device's highest or lowest unit, where a spine to the channel below or above
+# starts, so that it passes every other unit's via
+proc highest {device} {
+    set ys {}
+    foreach key [array names ::at ${device}_*] {lappend ys $::at($key)}
+    return [tcl::mathfunc::max {*}$ys]
+}
+
+proc lowest {device} {
+    set ys {}
+    foreach key [array names ::at ${device}_*] {lappend ys $::at($key)}
+    return [tcl::mathfunc::min {*}$ys]
+}
+
 # Channel tracks, bottom up, 0.6 um apart. M2 runs vertically, M3 horizontally in the
-# channels, M4 crosses the bands.
-set order(c0) {vdd33 vhi vdd vlo bn}
-set order(c1) {vss c1 su s1 pb rd uk vdd vdd33 ea_out vgp dn vgn blk pd2 vhi pd1 x1 x2 en33}
-set base(c0) 23.6
-set base(c1) 42.9
+# channels, M4 crosses the bands. Two nets share a track where their runs do not overlap, the
+# error amplifier's to the left and the clamps' to the right.
+set order(c0) {vss vdd33 vhi vhc vdd vlc bn}
+set order(c1) {vss ea_out vdd33 vdd pb {rd ut} {c1 p1u} {s1 n2u} {pd2 clamp_hi} {pd1 n1l}
+    {x1 p2l} {x2 pg} {blk sg} {en33 p1z} {en33b lt} {tie_gate clamp_lo} {vhi vlc} rl tie_ramp}
+set yr 13.0
+set base(c0) 26.1
+set yn 30.6
+set base(c1) [expr {$yn + 23.0}]
+set yp [expr {$base(c1) + 0.6*[llength $order(c1)] - 0.5}]
+set height [expr {$yp + 26.0}]
 set verticals {}
 
 proc track {ch net} {
-    expr {$::base($ch) + 0.6*[lsearch -exact $::order($ch) $net]}
+    set i 0
+    foreach entry $::order($ch) {
+        if {$net in $entry} {return [expr {$::base($ch) + 0.6*$i}]}
+        incr i
+    }
+    error "no track for $net in $ch"
 }
 
 proc spine {net ch x y} {
@@ -118,42 +172,55 @@ proc spine {net ch x y} {
 }
 
 proc riser {net x y1 y2 channels} {
-    rect m4 [expr {$x-0.1}] [expr {$y1-0.1}] [expr {$x+0.1}] [expr {$y2+0.1}]
+    rect m4 [expr {$x-0.1}] [expr {min($y1,$y2)-0.1}] [expr {$x+0.1}] [expr {max($y1,$y2)+0.1}]
     foreach ch $channels {
         via 3 $x [track $ch $net]
         lappend ::span($ch,$net) $x
     }
-    lappend ::verticals [list m4 $net $x $y1 $y2]
+    lappend ::verticals [list m4 $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+
+# A Metal2 strap inside a band, joining the vias of one net in a column
+proc strap {net x y1 y2} {
+    rect m2 [expr {$x-0.1}] [expr {min($y1,$y2)-0.1}] [expr {$x+0.1}] [expr {max($y1,$y2)+0.1}]
+    lappend ::verticals [list m2 $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+
+# A substrate tie beside an nMOS column, with its own line to the vss track
+proc tie {diff cont x y1 y2} {
+    tap $diff $cont [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+    via 1 $x [expr {$y2-0.15}]
+    spine vss c1 $x [expr {$y2-0.15}]
 }
 
 # RESISTOR ARRAY
-# Rut (61) and Rub (16) are 17.59 um segments interleaved with Rub spread evenly, Rld is
-# eight 16.2 um segments at the left end, and a dummy on vss closes each end.
-set yr 12.3
+# Every segment is 17.59 um. The segments of the five resistors sit at the centres of equal
+# shares of the array, so both references keep their ratios across it, and a dummy on vss
+# closes each end. Each resistor is a series chain from its first terminal to its second.
+set segment 17.59
 set pitch 0.98
-set ua 17.59
-set ul 16.2
-set seq [list dummy]
-for {set i 0} {$i < 8} {incr i} {lappend seq rld}
-set rub {}
-for {set k 0} {$k < 16} {incr k} {lappend rub [expr {int(($k+0.5)*77/16.0)}]}
-for {set j 0} {$j < 77} {incr j} {lappend seq [expr {$j in $rub ? "rub" : "rut"}]}
-lappend seq dummy
+set chains {
+    rut 61 vdd33 vhi
+    rum 2  vhi   vhc
+    rub 14 vhc   vdd
+    rlt 16 vdd   vlc
+    rlb 60 vlc   vss
+}
+set counts {}
+foreach {kind n first last} $chains {lappend counts $kind $n}
+set seq [list dummy {*}[interleave $counts] dummy]
 
 proc hx {i} {expr {1.6 + $i*$::pitch}}
-proc hy {i end} {expr {$::yr + $end*$::head($i)}}
+proc hy {i end} {expr {$::yr + $end*($::segment/2.0 + 0.24)}}
 
-set chain(rut) {}; set chain(rub) {}; set chain(rld) {}
 set i 0
 foreach kind $seq {
     set x [hx $i]
-    set l [expr {$kind eq "rld" || $i == 0 ? $ul : $ua}]
-    place rhigh r$i $x $yr w 0.5 l $l nx 1 bar 0 guard 0 vias 0
-    set head($i) [expr {$l/2.0 + 0.24}]
+    place rhigh r$i $x $yr w 0.5 l $segment nx 1 bar 0 guard 0 vias 0
     if {$kind eq "dummy"} {
         set ring [expr {$i == 0 ? 0.3 : $width - 0.3}]
         foreach end {-1 1} {
-            set y [expr {$yr + $end*$head($i)}]
+            set y [hy $i $end]
             rect m1 $ring [expr {$y-0.145}] $x [expr {$y+0.145}]
         }
     } else {
@@ -162,249 +229,416 @@ foreach kind $seq {
     incr i
 }
 
-# Series links alternate ends. Rut and Rub links run on M3 tracks above and below the
-# array, Rld links are M1 between neighbouring heads.
-foreach {kind first outer} {rut 1 0.0 rub 1 0.6} {
-    set end [expr {-$first}]
+# Series links alternate ends, each resistor on its own Metal3 track above and below the
+# array. The first terminal is at the top, and so is the second for an even count.
+set n 0
+foreach {kind count first last} $chains {
     set ids $chain($kind)
-    for {set n 0} {$n < [llength $ids] - 1} {incr n} {
-        set p [lindex $ids $n]; set q [lindex $ids [expr {$n+1}]]
-        set t [expr {$yr + $end*(9.9 + $outer)}]
-        foreach k [list $p $q] {
-            via 1 [hx $k] [hy $k $end]
-            rect m2 [expr {[hx $k]-0.1}] [hy $k $end] [expr {[hx $k]+0.1}] $t
-            via 2 [hx $k] $t
+    set end -1
+    for {set k 0} {$k < [llength $ids] - 1} {incr k} {
+        set p [lindex $ids $k]; set q [lindex $ids [expr {$k+1}]]
+        set t [expr {$yr + $end*(9.9 + 0.6*$n)}]
+        foreach j [list $p $q] {
+            via 1 [hx $j] [hy $j $end]
+            rect m2 [expr {[hx $j]-0.1}] [hy $j $end] [expr {[hx $j]+0.1}] $t
+            via 2 [hx $j] $t
         }
         rect m3 [expr {[hx $p]-0.1}] [expr {$t-0.1}] [expr {[hx $q]+0.1}] [expr {$t+0.1}]
         set end [expr {-$end}]
     }
-}
-set ids $chain(rld)
-for {set n 0} {$n < 7} {incr n} {
-    set p [lindex $ids $n]
-    set end [expr {$n % 2 ? 1 : -1}]
-    rect m1 [hx $p] [expr {[hy $p $end]-0.145}] [hx [expr {$p+1}]] [expr {[hy $p $end]+0.145}]
+    set j [lindex $ids 0]
+    via 1 [hx $j] [hy $j 1]
+    spine $first c0 [hx $j] [hy $j 1]
+    set j [lindex $ids end]
+    if {$end == 1} {
+        via 1 [hx $j] [hy $j 1]
+        spine $last c0 [hx $j] [hy $j 1]
+    } else {
+        # An odd count leaves the second terminal at the bottom, and it rises on Metal4.
+        set y [hy $j -1]
+        via 1 [hx $j] $y
+        via 2 [hx $j] $y
+        via 3 [hx $j] $y
+        pad m2 [hx $j] $y
+        pad m3 [hx $j] $y
+        riser $last [hx $j] $y [track c0 $last] {c0}
+    }
+    incr n
 }
 
-# terminals
-foreach {net k end} [list vdd33 [lindex $chain(rut) 0] 1 \
-                         vhi [lindex $chain(rub) end] 1 vdd [lindex $chain(rld) 0] 1 \
-                         vlo [lindex $chain(rld) end] 1] {
-    via 1 [hx $k] [hy $k $end]
-    spine $net c0 [hx $k] [hy $k $end]
-}
-# Rut's odd count leaves its last free end at the bottom, so it rises to vhi on Metal4
-set k [lindex $chain(rut) end]
-set y [hy $k -1]
-via 1 [hx $k] $y
-via 2 [hx $k] $y
-via 3 [hx $k] $y
-pad m2 [hx $k] $y
-pad m3 [hx $k] $y
-riser vhi [hx $k] $y [track c0 vhi] {c0}
-set k [lindex $chain(rub) 0]
-set y [hy $k 1]
-via 1 [hx $k] $y
-via 2 [hx $k] $y
-via 3 [hx $k] $y
-pad m2 [hx $k] $y
-pad m3 [hx $k] $y
-riser vdd [hx $k] $y [track c1 vdd] {c0 c1}
 riser vdd33 [hx [lindex $chain(rut) 0]] [track c0 vdd33] [track c1 vdd33] {c0 c1}
-riser vhi 84.0 [track c0 vhi] [track c1 vhi] {c0 c1}
+riser vdd 4.0 [track c0 vdd] [track c1 vdd] {c0 c1}
+riser vhi 5.0 [track c0 vhi] [track c1 vhi] {c0 c1}
+riser vlc 134.0 [track c0 vlc] [track c1 vlc] {c0 c1}
 
 # LOW-VOLTAGE NMOS
-set yn 27.2
-set t [stack sg13_lv_nmos 4 4.8 $yn {
-    {Mcl_0 2 ea_out vdd} {Mcl_1 2 ea_out vdd} {Mlo 2 vlo vgn} {Mcl_2 2 ea_out vdd} {Mcl_3 2 ea_out vdd}
-} {ea_out {1.43 1} vlo {2.03 1} vgn {7.57 1} vdd {8.17 1}}]
-rect m2 4.8 [expr {$t-0.1}] 7.57 [expr {$t+0.1}]
-spine ea_out c1 1.43 28.57
-spine vlo c0 2.03 34.49
-spine vgn c1 7.57 34.49
-spine vdd c1 8.17 28.57
-
 set t [stack sg13_lv_nmos 16 18.1 $yn {
     {Mrd_0 1 rd vss} {Mrd_1 1 rd vss} {Mrc 1 c1 vss} {Mrd_2 1 rd vss} {Mrd_3 1 rd vss}
 } {rd {9.33 1} c1 {8.73 1} vss {26.95 0}}]
 rect m2 9.33 [expr {$t-0.1}] 18.1 [expr {$t+0.1}]
-spine rd c1 9.33 28.07
-spine c1 c1 8.73 31.99
+spine rd c1 9.33 $at(Mrd_0)
+spine c1 c1 8.73 $at(Mrc)
+tie psd psc 26.95 [expr {$yn+0.2}] [expr {$yn+10.1}]
 
-tap psd psc 26.75 27.4 27.15 37.3
-via 1 26.95 37.15
-spine vss c1 26.95 37.15
-
-set t [stack sg13_lv_nmos 8 36.0 $yn {
-    {Ms 0.5 vss s1} {Mls 0.5 vss vlo}
-} {vss {26.95 0} s1 {46.6 1} vlo {40.77 1}} bottom]
+set t [stack sg13_lv_nmos 8 36.0 $yn {{Ms 0.5 vss s1}} {vss {26.95 0} s1 {46.6 1}} bottom]
 spine bn c0 36.0 $t
-spine s1 c1 46.6 27.82
-spine vlo c0 40.77 29.28
-
-set t [stack sg13_lv_nmos 16 36.0 30.2 {
-    {Mpd_0 0.15 vss pb} {Mur 0.15 vss su} {Mub 0.15 vss dn} {Mpd_1 0.15 vss pb}
-} {vss {26.95 0} pb {44.8 1} su {45.4 1} dn {46.0 1}}]
-rect m2 36.0 [expr {$t-0.1}] 44.8 [expr {$t+0.1}]
-spine pb c1 44.8 30.645
-spine su c1 45.4 31.755
-spine dn c1 46.0 32.865
+spine s1 c1 46.6 $at(Ms)
 
 # THICK-OXIDE NMOS
 set t [stack sg13_hv_nmos 1 51.7 $yn {
-    {Mrcc 1 c1 pd2} {Msc 1 s1 ea_out} {Musc 1 su vgp}
-} {c1 {50.43 1} s1 {49.83 1} su {49.23 1} pd2 {52.97 1} ea_out {53.57 1} vgp {54.17 1}}]
+    {Mrcc 1 c1 pd2} {Msc 1 s1 ea_out}
+} {c1 {50.43 1} s1 {49.83 1} pd2 {52.97 1} ea_out {53.57 1}}]
 spine vdd c1 51.7 $t
-foreach {net x y} {c1 50.43 28.07 s1 49.83 30.03 su 49.23 31.99 pd2 52.97 28.07 ea_out 53.57 30.03 vgp 54.17 31.99} {
-    spine $net c1 $x $y
-}
+spine c1 c1 50.43 $at(Mrcc)
+spine s1 c1 49.83 $at(Msc)
+spine pd2 c1 52.97 $at(Mrcc)
+spine ea_out c1 53.57 $at(Msc)
 
-# Mum sits in the middle of the 1:12 array of Muk units.
-set units {}
-foreach n {0 1 2 M 3 4 5} {
-    lappend units [expr {$n eq "M" ? {Mum 0.5 vss dn} : "Muk_$n 0.5 vss uk"}]
-}
-set t [stack sg13_hv_nmos 0.45 56.1 $yn $units {vss {55.0 0} dn {57.1 1} uk {57.7 1}}]
-rect m2 56.1 [expr {$t-0.1}] 57.1 [expr {$t+0.1}]
-set units {}
-foreach n {6 7 8 9 10 11} {lappend units "Muk_$n 0.5 uk vss"}
-set s [stack sg13_hv_nmos 0.45 58.7 $yn $units {uk {57.7 1} vss {59.8 0}} none]
-rect m1 58.55 [expr {$s-0.08}] 58.85 [expr {$t+0.3}]
-rect m1 56.1 $t 58.85 [expr {$t+0.3}]
-spine dn c1 57.1 32.2
-spine uk c1 57.7 27.82
-
-foreach x {55.0 59.8} {
-    tap hvpsd hvpsc [expr {$x-0.2}] 27.4 [expr {$x+0.2}] 37.9
-    via 1 $x 37.75
-    spine vss c1 $x 37.75
-}
-
-set t [stack sg13_hv_nmos 0.45 61.4 $yn {
-    {Mbn 0.3 vss blk} {Mue 2 uk ea_out}
-} {vss {59.8 0} uk {60.4 1} blk {62.4 1} ea_out {63.0 1}}]
-spine vdd33 c1 61.4 $t
-spine uk c1 60.4 29.83
-spine blk c1 62.4 27.72
-spine ea_out c1 63.0 29.83
+tie hvpsd hvpsc 54.9 [expr {$yn+0.2}] [expr {$yn+3.0}]
+set t [stack sg13_hv_nmos 0.45 56.0 $yn {{Mbn 0.3 vss blk}} {vss {54.9 0} blk {57.0 1}}]
+spine vdd33 c1 56.0 $t
+spine blk c1 57.0 $at(Mbn)
 
 # THICK-OXIDE PMOS, ONE WELL PER BODY NET
-# vdd33: the Mp1/Mp2 mirror (ABBA) above the long Mp3
-rect nwell 1.15 55.2 12.1 68.6
-rect nwell 1.15 55.2 44.0 56.8
-rect nwell 19.35 54.15 40.65 55.2
-tap hvnsd hvnsc 1.8 55.85 2.2 67.9
-via 1 2.0 56.0
-spine vdd33 c1 2.0 56.0
-# Mp3 reaches past the latch-up distance of the side tap, so a second tap runs under it.
-tap hvnsd hvnsc 20.0 54.8 40.0 55.2
-set t [stack sg13_hv_pmos 40 23.0 55.555 {{Mp3 0.15 vdd33 pb}} {vdd33 {2.0 0} pb {43.8 1}} bottom 16.5]
+# vdd33: the Mp1/Mp2 mirror (ABBA) above the long Mp3 and Mrl
+set ym [expr {$yp + 3.865}]
+rect nwell 1.15 [expr {$yp+1.05}] 12.1 [expr {$ym+12.9}]
+rect nwell 1.15 [expr {$yp+1.05}] 45.0 [expr {$yp+3.8}]
+rect nwell 19.35 $yp 43.65 [expr {$yp+1.05}]
+tap hvnsd hvnsc 1.8 [expr {$yp+1.7}] 2.2 [expr {$ym+12.2}]
+via 1 2.0 [expr {$yp+1.85}]
+spine vdd33 c1 2.0 [expr {$yp+1.85}]
+# The long channels reach past the latch-up distance of the side tap, so a second tap runs
+# under them.
+tap hvnsd hvnsc 20.0 [expr {$yp+0.65}] 43.0 [expr {$yp+1.05}]
+via 1 41.0 [expr {$yp+0.85}]
+spine vdd33 c1 41.0 [expr {$yp+0.85}]
+set t [stack sg13_hv_pmos 40 23.0 [expr {$yp+1.405}] {
+    {Mp3 0.15 vdd33 pb} {Mrl 0.15 vdd33 rl}
+} {vdd33 {2.0 0} pb {43.8 1} rl {44.4 1}} bottom 16.5]
 spine vdd c1 16.5 $t
-spine pb c1 43.8 56.0
-set t [stack sg13_hv_pmos 8 7.1 56.705 {
+spine pb c1 43.8 $at(Mp3)
+spine rl c1 44.4 $at(Mrl)
+set t [stack sg13_hv_pmos 8 7.1 $ym {
     {Mp1_0 2 vdd33 pd1} {Mp2_0 2 vdd33 x1} {Mp2_1 2 vdd33 x1} {Mp1_1 2 vdd33 pd1}
 } {vdd33 {2.0 0} pd1 {11.87 1} x1 {12.47 1}}]
 rect m2 7.1 [expr {$t-0.1}] 11.87 [expr {$t+0.1}]
 spine pd1 c1 11.87 $t
-spine x1 c1 12.47 63.995
+spine x1 c1 12.47 [highest Mp2]
 
 # pd1 and x1: the cascodes, each with its source on its own well
-rect nwell 13.9 58.6 20.66 61.84
-tap hvnsd hvnsc 14.52 59.22 14.92 61.22
-via 1 14.72 59.37
-spine pd1 c1 14.72 59.37
-set t [stack sg13_hv_pmos 4 17.7 58.85 {{Mp1c 2 pd1 pd2}} {pd1 {14.72 0} pd2 {20.47 1}}]
+set yc [expr {$yp + 5.9}]
+rect nwell 13.9 [expr {$yc-0.25}] 20.66 [expr {$yc+2.99}]
+tap hvnsd hvnsc 14.52 [expr {$yc+0.37}] 14.92 [expr {$yc+2.37}]
+via 1 14.72 [expr {$yc+0.52}]
+spine pd1 c1 14.72 [expr {$yc+0.52}]
+set t [stack sg13_hv_pmos 4 17.7 $yc {{Mp1c 2 pd1 pd2}} {pd1 {14.72 0} pd2 {20.47 1}}]
 rect m2 17.7 [expr {$t-0.1}] 20.47 [expr {$t+0.1}]
 spine pd2 c1 20.47 $t
 
-rect nwell 22.46 58.6 29.18 61.84
-tap hvnsd hvnsc 23.08 59.22 23.48 61.22
-via 1 23.28 59.37
-spine x1 c1 23.28 59.37
-set t [stack sg13_hv_pmos 4 26.22 58.85 {{Mp2c 2 x1 x2}} {x1 {23.28 0} x2 {28.99 1}} bottom]
+rect nwell 22.46 [expr {$yc-0.25}] 29.18 [expr {$yc+2.99}]
+tap hvnsd hvnsc 23.08 [expr {$yc+0.37}] 23.48 [expr {$yc+2.37}]
+via 1 23.28 [expr {$yc+0.52}]
+spine x1 c1 23.28 [expr {$yc+0.52}]
+set t [stack sg13_hv_pmos 4 26.22 $yc {{Mp2c 2 x1 x2}} {x1 {23.28 0} x2 {28.99 1}} bottom]
 spine pd2 c1 26.22 $t
-spine x2 c1 28.99 60.22
+spine x2 c1 28.99 $at(Mp2c)
 
-# ea_out: Mblk and Mtie share the tap between them
-rect nwell 31.0 58.6 35.73 60.84
-tap hvnsd hvnsc 33.17 59.22 33.57 60.22
-via 1 33.37 59.72
-spine ea_out c1 33.37 59.72
-set t [stack sg13_hv_pmos 0.45 32.2 58.85 {{Mblk 1 x2 ea_out}} {x2 {31.2 1} ea_out {33.37 0}} bottom]
+# ea_out: Mblk and Mtie share the tap between them, Mts has its own at its drain
+rect nwell 31.0 [expr {$yc-0.25}] 39.4 [expr {$yc+10.4}]
+tap hvnsd hvnsc 33.17 [expr {$yc+0.37}] 33.57 [expr {$yc+1.37}]
+via 1 33.37 [expr {$yc+0.75}]
+spine ea_out c1 33.37 [expr {$yc+0.75}]
+set t [stack sg13_hv_pmos 0.45 32.2 $yc {{Mblk 1 x2 ea_out}} {x2 {31.2 1} ea_out {33.37 0}} bottom]
 spine blk c1 32.2 $t
-spine x2 c1 31.2 59.72
-set t [stack sg13_hv_pmos 0.45 34.54 58.85 {{Mtie 1 ea_out vdd}} {ea_out {33.37 0} vdd {35.54 1}} bottom]
+spine x2 c1 31.2 [expr {$yc+0.87}]
+set t [stack sg13_hv_pmos 0.45 34.54 $yc {{Mtie 0.3 ea_out vdd}} {ea_out {33.37 0} vdd {35.54 1}} bottom]
 spine en33 c1 34.54 $t
-spine vdd c1 35.54 59.72
+
+# SOFT TIE RELEASE
+tap hvnsd hvnsc 38.35 [expr {$yc+0.4}] 38.75 [expr {$yc+9.7}]
+via 1 38.55 [expr {$yc+0.55}]
+spine ea_out c1 38.55 [expr {$yc+0.55}]
+set t [stack sg13_hv_pmos 0.45 37.2 $yc {
+    {Mts_0 4 vdd ea_out} {Mts_1 4 vdd ea_out}
+} {vdd {35.54 1} ea_out {38.55 0}} bottom]
+spine tie_ramp c1 37.2 $t
+spine vdd c1 35.54 $at(Mts_1)
 
 # vdd
-rect nwell 37.62 58.6 40.79 60.62
-tap hvnsd hvnsc 38.24 59.22 38.64 60.0
-via 1 38.44 59.37
-spine vdd c1 38.44 59.37
-set t [stack sg13_hv_pmos 0.45 39.6 58.85 {{Mbp 0.3 vdd blk}} {vdd {38.44 0} blk {40.6 1}} bottom]
-spine vdd33 c1 39.6 $t
-via 1 39.6 55.0
-spine blk c1 40.6 59.37
-
-# vhi: Mud and Muf (ABBA) above Mlf
-rect nwell 43.5 58.6 50.66 66.05
-tap hvnsd hvnsc 44.12 59.22 44.52 65.4
-via 1 44.32 59.37
-spine vhi c1 44.32 59.37
-set t [stack sg13_hv_pmos 4 47.7 58.875 {
-    {Mlf 0.25 vhi vgn} {Mud_0 0.5 vhi vgp} {Muf_0 0.5 ea_out dn} {Muf_1 0.5 ea_out dn} {Mud_1 0.5 vhi vgp}
-} {vhi {44.32 0} ea_out {44.93 1} vgp {50.47 1} dn {51.07 1} vgn {51.67 1}}]
-rect m2 47.7 [expr {$t-0.1}] 50.47 [expr {$t+0.1}]
-spine ea_out c1 44.93 63.625
-spine vgp c1 50.47 $t
-spine dn c1 51.07 63.625
-spine vgn c1 51.67 59.37
+rect nwell 46.62 [expr {$yc-0.25}] 49.79 [expr {$yc+1.77}]
+tap hvnsd hvnsc 47.24 [expr {$yc+0.37}] 47.64 [expr {$yc+1.15}]
+via 1 47.44 [expr {$yc+0.52}]
+spine vdd c1 47.44 [expr {$yc+0.52}]
+set t [stack sg13_hv_pmos 0.45 48.6 $yc {{Mbp 0.3 vdd blk}} {vdd {47.44 0} blk {49.6 1}} bottom]
+spine vdd33 c1 48.6 $t
+spine blk c1 49.6 $at(Mbp)
 
 # LOW-VOLTAGE TIE AND ITS GATE DRIVE
 # Mtl sits more than 5 um from every thick-oxide device, in its own well on ea_out.
-rect nwell 54.9 58.6 58.5 61.84
-tap nsd nsc 57.5 59.22 57.9 61.22
-via 1 57.7 59.37
-spine ea_out c1 57.7 59.37
-set t [stack sg13_lv_pmos 0.13 56.0 58.85 {{Mtl 2 vdd ea_out}} {vdd {55.2 1} ea_out {57.7 0}}]
+rect nwell 54.9 [expr {$yc-0.25}] 58.5 [expr {$yc+2.99}]
+tap nsd nsc 57.5 [expr {$yc+0.37}] 57.9 [expr {$yc+2.37}]
+via 1 57.7 [expr {$yc+0.52}]
+spine ea_out c1 57.7 [expr {$yc+0.52}]
+set t [stack sg13_lv_pmos 0.13 56.0 $yc {{Mtl 2 vdd ea_out}} {vdd {55.2 1} ea_out {57.7 0}} bottom]
 # The stack's end strip is narrower than Metal1 allows on a 0.13 um gate.
-rect m1 55.85 58.6 56.15 59.08
-spine vdd c1 55.2 60.22
+set s [expr {$at(Mtl) + 1.22}]
+rect m1 55.85 [expr {$s-0.08}] 56.15 [expr {$s+0.4}]
+spine tie_gate c1 56.0 $t
+spine vdd c1 55.2 $at(Mtl)
 
-rect nwell 60.5 58.6 64.19 60.62
-tap hvnsd hvnsc 61.2 59.22 61.6 60.0
-via 1 61.4 59.37
-spine vdd33 c1 61.4 59.37
-set s [stack sg13_hv_pmos 0.45 63.0 58.85 {{Mip 0.3 vdd33 en33b}} {vdd33 {61.4 0} en33b {64.0 1}} bottom]
-spine en33 c1 63.0 $s
+# vdd33: Mip and Mrs
+rect nwell 60.5 [expr {$yc-0.25}] 67.4 [expr {$yc+1.77}]
+tap hvnsd hvnsc 61.2 [expr {$yc+0.37}] 61.6 [expr {$yc+1.15}]
+via 1 61.4 [expr {$yc+0.52}]
+spine vdd33 c1 61.4 [expr {$yc+0.52}]
+set t [stack sg13_hv_pmos 0.45 63.0 $yc {{Mip 0.3 vdd33 en33b}} {vdd33 {61.4 0} en33b {64.0 1}} bottom]
+spine en33 c1 63.0 $t
+spine en33b c1 64.0 $at(Mip)
+set t [stack sg13_hv_pmos 0.45 66.0 $yc {{Mrs 0.3 rl tie_ramp}} {rl {65.0 1} tie_ramp {67.0 1}} bottom]
+spine en33b c1 66.0 $t
+spine rl c1 65.0 $at(Mrs)
+spine tie_ramp c1 67.0 $at(Mrs)
 
-set g [stack sg13_hv_nmos 0.45 68.0 58.85 {
+set t [stack sg13_hv_nmos 0.45 72.5 $yc {
     {Min 0.3 en33b vss} {Mgu 0.3 tie_gate vhi}
-} {en33b {66.9 1} tie_gate {66.3 1} vhi {69.0 1} vss {69.6 0}} bottom]
-spine en33 c1 68.0 $g
-spine vhi c1 69.0 60.63
-set d [stack sg13_hv_nmos 2 72.5 58.85 {{Mgd 0.3 tie_gate vss}} {tie_gate {70.9 1} vss {74.8 0}}]
-foreach x {69.6 74.8} {
-    tap hvpsd hvpsc [expr {$x-0.2}] 59.0 [expr {$x+0.2}] 60.0
-    via 1 $x 59.15
-    spine vss c1 $x 59.15
+} {en33b {71.4 1} tie_gate {70.8 1} vhi {73.5 1} vss {74.1 0}} bottom]
+spine en33 c1 72.5 $t
+spine en33b c1 71.4 $at(Min)
+spine tie_gate c1 70.8 $at(Mgu)
+spine vhi c1 73.5 $at(Mgu)
+set t [stack sg13_hv_nmos 2 77.0 $yc {{Mgd 0.3 tie_gate vss}} {tie_gate {75.4 1} vss {79.3 0}} bottom]
+spine en33b c1 77.0 $t
+spine tie_gate c1 75.4 $at(Mgd)
+set t [stack sg13_hv_nmos 0.45 80.4 $yc {{Mrn 0.3 vss tie_ramp}} {vss {79.3 0} tie_ramp {81.4 1}} bottom]
+spine en33b c1 80.4 $t
+spine tie_ramp c1 81.4 $at(Mrn)
+foreach x {74.1 79.3} {
+    tap hvpsd hvpsc [expr {$x-0.2}] [expr {$yc+0.2}] [expr {$x+0.2}] [expr {$yc+1.6}]
+    via 1 $x [expr {$yc+0.35}]
+    spine vss c1 $x [expr {$yc+0.35}]
 }
 
-# tie_gate and en33b join above the devices on Metal3
-proc link {net y points} {
-    set xs {}
-    foreach {x y0} $points {
-        rect m2 [expr {$x-0.1}] [expr {min($y0,$y)-0.1}] [expr {$x+0.1}] [expr {max($y0,$y)+0.1}]
-        via 2 $x $y
-        lappend xs $x
-        lappend ::verticals [list m2 $net $x [expr {min($y0,$y)}] [expr {max($y0,$y)}]]
+# Cr sits over the tie drive. Its top plate comes down through TopVia1 beside the plate and its
+# bottom plate is vss.
+set cx 55.1
+set cy [expr {$yp + 14.0}]
+place cap_cmim Cr $cx $cy w 18 l 18
+set vx 43.8
+rect m6 [expr {$vx-0.85}] [expr {$cy-0.82}] [expr {$cx-8.6}] [expr {$cy+0.82}]
+rect m5 [expr {$vx-0.31}] [expr {$cy-0.31}] [expr {$vx+0.31}] [expr {$cy+0.31}]
+rect via5 [expr {$vx-0.31}] [expr {$cy-0.31}] [expr {$vx+0.31}] [expr {$cy+0.31}]
+via 4 $vx $cy
+riser tie_ramp $vx $cy [track c1 tie_ramp] {c1}
+set y [expr {$cy - 9.3}]
+via 4 $cx $y
+riser vss $cx $y [track c1 vss] {c1}
+
+# UPPER CLAMP
+# The pair is two units a side in a common centroid, the output mirror one column.
+set upper_pair {w 0.15 l 4}
+set upper_out {w 0.5 l 0.5 Muk 3 Mum 1}
+set upper_cascode {Muzc {0.3 1}}
+
+set xa 68.0
+set xb 75.0
+set w [dict get $upper_pair w]
+set l [dict get $upper_pair l]
+set step [expr {$w + 0.96}]
+set ends [list ut [list [expr {$xa-2.77}] 1] p1u [list [expr {$xa+2.77}] 1] vdd [list [expr {$xa+3.37}] 1]]
+set t [stack sg13_hv_nmos $l $xa $yn [list [list Mur_0 $w ut vdd]] $ends bottom]
+spine vhc c0 $xa $t
+set t [stack sg13_hv_nmos $l $xa [expr {$yn+$step}] [list [list Muw_0 $w ut p1u]] $ends]
+spine ea_out c1 $xa $t
+spine ut c1 [expr {$xa-2.77}] $at(Mur_0)
+spine vdd c1 [expr {$xa+3.37}] $at(Mur_0)
+spine p1u c1 [expr {$xa+2.77}] $at(Muw_0)
+set ends [list ut [list [expr {$xb-2.77}] 1] p1u [list [expr {$xb+2.77}] 1] vdd [list [expr {$xb+3.37}] 1]]
+set t [stack sg13_hv_nmos $l $xb $yn [list [list Muw_1 $w ut p1u]] $ends bottom [expr {$xb+1.0}]]
+spine ea_out c1 [expr {$xb+1.0}] $t
+set t [stack sg13_hv_nmos $l $xb [expr {$yn+$step}] [list [list Mur_1 $w ut vdd]] $ends top [expr {$xb-1.0}]]
+spine vhc c0 [expr {$xb-1.0}] $t
+spine ut c1 [expr {$xb-2.77}] $at(Muw_1)
+spine p1u c1 [expr {$xb+2.77}] $at(Muw_1)
+spine vdd c1 [expr {$xb+3.37}] $at(Mur_1)
+
+set x 81.0
+set w [dict get $upper_out w]
+set l [dict get $upper_out l]
+set seq [interleave [list Muk [dict get $upper_out Muk] Mum [dict get $upper_out Mum]]]
+set units [unitlist $seq $w {Muk {vss clamp_hi} Mum {vss n2u}}]
+tie hvpsd hvpsc [expr {$x-1.1}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_hv_nmos $l $x $yn $units \
+           [list vss [list [expr {$x-1.1}] 0] n2u [list [expr {$x+1.0}] 1] clamp_hi [list [expr {$x+1.6}] 1]]]
+spine n2u c1 $x $t
+spine n2u c1 [expr {$x+1.0}] [lowest Mum]
+spine clamp_hi c1 [expr {$x+1.6}] [lowest Muk]
+
+# Muzc sits with Mgc in one column with the gates on vdd.
+set x 94.0
+lassign [dict get $upper_cascode Muzc] w l
+set t [stack sg13_hv_nmos $l $x $yn [list {Mgc 1 sg pg} [list Muzc $w p1z p1u]] \
+           [list sg [list [expr {$x-1.27}] 1] p1z [list [expr {$x-1.87}] 1] \
+                pg [list [expr {$x+1.27}] 1] p1u [list [expr {$x+1.87}] 1]]]
+spine vdd c1 $x $t
+spine sg c1 [expr {$x-1.27}] $at(Mgc)
+spine p1z c1 [expr {$x-1.87}] $at(Muzc)
+spine pg c1 [expr {$x+1.27}] $at(Mgc)
+spine p1u c1 [expr {$x+1.87}] $at(Muzc)
+
+# LOWER CLAMP
+# The 1:8 mirror and its cascode are two columns whose rows face each other, so each
+# device's drain meets its cascode's source in Metal1.
+set lower_mirror {w 0.6 l 1 Mln 8 Mlm 1}
+set lower_pair {w 1 l 4}
+set lower_out {w 0.5 l 1 Mlk 3}
+set lower_switch {Mlx {2 0.45}}
+
+set x1 86.0
+set x2 88.4
+set w [dict get $lower_mirror w]
+set l [dict get $lower_mirror l]
+set seq [interleave [list Mln [dict get $lower_mirror Mln] Mlm [dict get $lower_mirror Mlm]]]
+set tx [expr {($x1+$x2)/2.0}]
+set ends [list vss [list [expr {$x1-1.6}] 0] m1l [list $tx 0] l2c [list $tx 1] \
+              n1l [list [expr {$x2+1.27}] 1] p2l [list [expr {$x2+1.87}] 1]]
+tie hvpsd hvpsc [expr {$x1-1.6}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_hv_nmos $l $x1 $yn [unitlist $seq $w {Mln {vss l2c} Mlm {vss m1l}}] $ends]
+spine n1l c1 $x1 $t
+set cascodes {}
+foreach name $seq {lappend cascodes ${name}c}
+set t [stack sg13_hv_nmos $l $x2 $yn [unitlist $cascodes $w {Mlnc {l2c p2l} Mlmc {m1l n1l}}] $ends]
+spine vdd c1 $x2 $t
+strap l2c $tx [lowest Mlnc] [highest Mlnc]
+spine n1l c1 [expr {$x2+1.27}] $at(Mlmc_0)
+spine p2l c1 [expr {$x2+1.87}] [lowest Mlnc]
+
+# CLAMP BIAS
+# Every lv nMOS on pb is a 0.15/4 unit in one column, and every hv pMOS on pg a 0.3/2 unit in
+# another. The keepers Muz and Mlz are a quarter unit each, by length.
+set pb_units {w 0.15 l 4 Mpd 2 Mgn 1 Mut 3 Mub 14}
+set pg_units {w 0.3 l 2 Mgp 1 Mlt 3 Mlb 14}
+set keepers {Muz {0.15 16} Mlz {0.3 8}}
+
+# Low-voltage nMOS, more than 6 um from the thick-oxide ones
+set x 106.0
+set w [dict get $pb_units w]
+set l [dict get $pb_units l]
+set seq [interleave [dict remove $pb_units w l]]
+tie psd psc [expr {$x-2.85}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_lv_nmos $l $x $yn [unitlist $seq $w {Mpd {vss pb} Mgn {vss sg} Mut {vss ut} Mub {vss n2u}}] \
+           [list vss [list [expr {$x-2.85}] 0] pb [list [expr {$x+2.77}] 1] sg [list [expr {$x+3.37}] 1] \
+                ut [list [expr {$x+3.97}] 1] n2u [list [expr {$x+4.57}] 1]]]
+spine pb c1 $x $t
+spine pb c1 [expr {$x+2.77}] [lowest Mpd]
+spine sg c1 [expr {$x+3.37}] [lowest Mgn]
+spine ut c1 [expr {$x+3.97}] [lowest Mut]
+spine n2u c1 [expr {$x+4.57}] [lowest Mub]
+
+lassign [dict get $keepers Muz] w l
+set x [expr {106.0 + 4.57 + 0.95 + $l/2.0 + 1.35}]
+tie psd psc [expr {$x-$l/2.0-0.85}] [expr {$yn+0.2}] [expr {$yn+2.0}]
+set t [stack sg13_lv_nmos $l $x $yn [list [list Muz $w vss p1z]] \
+           [list vss [list [expr {$x-$l/2.0-0.85}] 0] p1z [list [expr {$x+$l/2.0+0.77}] 1]]]
+spine pb c1 $x $t
+spine p1z c1 [expr {$x+$l/2.0+0.77}] $at(Muz)
+
+# Thick-oxide pMOS on pg, with the upper clamp's first mirror and the lower clamp's diode in the
+# same vdd33 well
+set yq [expr {$yp + 1.0}]
+rect nwell 84.0 [expr {$yp+0.5}] 108.4 [expr {$yp+24.6}]
+
+set x 87.25
+set w [dict get $pg_units w]
+set l [dict get $pg_units l]
+set seq [interleave [dict remove $pg_units w l]]
+tap hvnsd hvnsc [expr {$x-2.05}] [expr {$yq+0.2}] [expr {$x-1.65}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
+via 1 [expr {$x-1.85}] [expr {$yq+0.35}]
+spine vdd33 c1 [expr {$x-1.85}] [expr {$yq+0.35}]
+set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Mgp {vdd33 pg} Mlt {vdd33 lt} Mlb {vdd33 p2l}}] \
+           [list vdd33 [list [expr {$x-1.85}] 0] pg [list [expr {$x+1.77}] 1] lt [list [expr {$x+2.37}] 1] \
+                p2l [list [expr {$x+2.97}] 1]] bottom]
+spine pg c1 $x $t
+spine pg c1 [expr {$x+1.77}] [highest Mgp]
+spine lt c1 [expr {$x+2.37}] [highest Mlt]
+spine p2l c1 [expr {$x+2.97}] [highest Mlb]
+
+lassign [dict get $keepers Mlz] w l
+set x [expr {91.0 + $l/2.0 + 0.85}]
+tap hvnsd hvnsc 90.8 [expr {$yq+0.2}] 91.2 [expr {$yq+1.6}]
+via 1 91.0 [expr {$yq+0.35}]
+spine vdd33 c1 91.0 [expr {$yq+0.35}]
+set t [stack sg13_hv_pmos $l $x $yq [list [list Mlz $w vdd33 n1l]] \
+           [list vdd33 {91.0 0} n1l [list [expr {$x+$l/2.0+0.77}] 1]] bottom]
+spine pg c1 $x $t
+spine n1l c1 [expr {$x+$l/2.0+0.77}] $at(Mlz)
+
+set upper_mirror {w 0.6 l 1 Muq 8 Mup 1}
+set x 102.75
+set w [dict get $upper_mirror w]
+set l [dict get $upper_mirror l]
+set seq [interleave [dict remove $upper_mirror w l]]
+tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
+via 1 [expr {$x-1.35}] [expr {$yq+0.5}]
+spine vdd33 c1 [expr {$x-1.35}] [expr {$yq+0.5}]
+set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Muq {vdd33 n2u} Mup {vdd33 p1u}}] \
+           [list vdd33 [list [expr {$x-1.35}] 0] p1u [list [expr {$x+1.27}] 1] n2u [list [expr {$x+1.87}] 1]] bottom]
+spine p1u c1 $x $t
+spine p1u c1 [expr {$x+1.27}] [highest Mup]
+spine n2u c1 [expr {$x+1.87}] [highest Muq]
+
+# Mlp stays in the vdd33 well beside the sk well of the units it feeds.
+set x 106.75
+set w [dict get $lower_out w]
+set l [dict get $lower_out l]
+tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+1.6}]
+via 1 [expr {$x-1.35}] [expr {$yq+0.35}]
+spine vdd33 c1 [expr {$x-1.35}] [expr {$yq+0.35}]
+set t [stack sg13_hv_pmos $l $x $yq [list [list Mlp $w vdd33 p2l]] \
+           [list vdd33 [list [expr {$x-1.35}] 0] p2l [list [expr {$x+1.27}] 1]] bottom]
+spine p2l c1 $x $t
+spine p2l c1 [expr {$x+1.27}] $at(Mlp)
+
+# sk: Mlx feeds the tap that Mlk's sources share
+rect nwell 111.2 [expr {$yp+0.5}] 116.6 [expr {$yp+6.4}]
+set x 115.05
+set seq [interleave [list Mlk [dict get $lower_out Mlk]]]
+tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
+set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Mlk {sk clamp_lo}}] \
+           [list sk [list [expr {$x-1.35}] 0] clamp_lo [list [expr {$x+1.27}] 1]] bottom]
+spine p2l c1 $x $t
+spine clamp_lo c1 [expr {$x+1.27}] [highest Mlk]
+lassign [dict get $lower_switch Mlx] w l
+set t [stack sg13_hv_pmos $l 112.6 $yq [list [list Mlx $w vdd33 sk]] \
+           [list vdd33 {111.6 1} sk [list [expr {$x-1.35}] 0]] bottom]
+spine vdd c1 112.6 $t
+spine vdd33 c1 111.6 $at(Mlx)
+
+# lt: the lower pair, two units a side in a common centroid
+rect nwell 118.4 [expr {$yp+0.5}] 132.3 [expr {$yp+6.4}]
+set w [dict get $lower_pair w]
+set l [dict get $lower_pair l]
+set step [expr {$w + 0.96}]
+foreach {x first second} {122.25 Mlr_0 Mlw_0 129.25 Mlw_1 Mlr_1} {
+    set nets {Mlw {lt n1l} Mlr {lt vss}}
+    set ends [list lt [list [expr {$x-2.85}] 0] n1l [list [expr {$x+2.77}] 1] vss [list [expr {$x+3.37}] 1]]
+    tap hvnsd hvnsc [expr {$x-3.05}] [expr {$yq+0.2}] [expr {$x-2.65}] [expr {$yq+0.2+2*$step}]
+    via 1 [expr {$x-2.85}] [expr {$yq+0.35}]
+    spine lt c1 [expr {$x-2.85}] [expr {$yq+0.35}]
+    set t [stack sg13_hv_pmos $l $x $yq [list [list $first $w {*}[dict get $nets [string range $first 0 2]]]] \
+               $ends bottom [expr {$x-1.0}]]
+    set gate [expr {[string match Mlw* $first] ? "ea_out" : "vlc"}]
+    spine $gate c1 [expr {$x-1.0}] $t
+    set t [stack sg13_hv_pmos $l $x [expr {$yq+$step}] \
+               [list [list $second $w {*}[dict get $nets [string range $second 0 2]]]] $ends top [expr {$x+1.0}]]
+    set gate [expr {[string match Mlw* $second] ? "ea_out" : "vlc"}]
+    spine $gate c1 [expr {$x+1.0}] $t
+    foreach unit [list $first $second] {
+        set drain [expr {[string match Mlw* $unit] ? "n1l" : "vss"}]
+        set dx [expr {$drain eq "n1l" ? 2.77 : 3.37}]
+        spine $drain c1 [expr {$x+$dx}] $at($unit)
     }
-    set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0]-0.1}] [expr {$y-0.1}] [expr {[lindex $xs end]+0.1}] [expr {$y+0.1}]
 }
-link tie_gate 64.5 [list 56.0 $t 66.3 60.63 70.9 59.37]
-link en33b 65.1 [list 64.0 59.37 66.9 59.37 72.5 $d]
 
 # SUBSTRATE RING
 foreach {x1 y1 x2 y2} [list 0 0 $width 0.6 0 [expr {$height-0.6}] $width $height \
@@ -413,10 +647,12 @@ foreach {x1 y1 x2 y2} [list 0 0 $width 0.6 0 [expr {$height-0.6}] $width $height
     rect m1 $x1 $y1 $x2 $y2
 }
 foreach x [list 0.3 [expr {$width-0.3}]] {
-    via 1 $x [track c1 vss]
-    via 2 $x [track c1 vss]
-    pad m2 $x [track c1 vss]
-    lappend span(c1,vss) $x
+    foreach ch {c0 c1} {
+        via 1 $x [track $ch vss]
+        via 2 $x [track $ch vss]
+        pad m2 $x [track $ch vss]
+        lappend span($ch,vss) $x
+    }
 }
 
 # TRUNKS
@@ -427,9 +663,23 @@ foreach key [array names span] {
     set x2 [expr {max([lindex $xs end], $x1 + 0.8)}]
     set t [track $ch $net]
     rect m3 [expr {$x1-0.1}] [expr {$t-0.1}] [expr {$x2+0.1}] [expr {$t+0.1}]
+    lappend runs($ch,$t) [list $net $x1 $x2]
 }
 
-# Two verticals of different nets on one layer must not come within a via pad's clearance.
+# Nets that share a track must leave a gap, and two verticals of different nets on one layer
+# must not come within a via pad's clearance.
+foreach key [array names runs] {
+    foreach a $runs($key) {
+        foreach b $runs($key) {
+            lassign $a na a1 a2
+            lassign $b nb b1 b2
+            if {$na ne $nb && $a1 < $b2 + 0.6 && $b1 < $a2 + 0.6} {
+                puts stderr "shared track clash: $key $a / $b"
+                exit 1
+            }
+        }
+    }
+}
 foreach a $verticals {
     foreach b $verticals {
         lassign $a la na xa ya1 ya2
@@ -442,7 +692,7 @@ foreach a $verticals {
 }
 
 # PORTS
-foreach {net ch} {vdd c1 vdd33 c1 rd c1 bn c0 en33 c1 ea_out c1} {
+foreach {net ch} {vdd c1 vdd33 c1 rd c1 bn c0 en33 c1 ea_out c1 clamp_hi c1 clamp_lo c1} {
     set x [lindex [lsort -real $span($ch,$net)] 0]
     set t [track $ch $net]
     box values [um [expr {$x-0.1}]] [um [expr {$t-0.1}]] [um [expr {$x+0.1}]] [um [expr {$t+0.1}]]

@@ -34,13 +34,11 @@ xcmfb vdd vss out_p out_n bn en_i cmfb laota_cmfb
 * N-WELL JUNCTIONS
 * Magic's extraction on this kit leaves out an n-well's junction to the substrate, so the drawn
 * wells on the well loop's nodes carry it here, as the kit's n-well diode at the drawn size: the
-* pair's shared well, the error amplifier's well under Mblk and Mtie, and the low-voltage tie Mtl's
-* own well on ea_out. The amplifier's other wells sit on supplies or on nodes whose gate loads are
-* ten times larger.
+* pair's shared well, the error amplifier's well under Mblk, Mtie and Mts, and the low-voltage tie
+* Mtl's own well on ea_out. The amplifier's other wells sit on supplies or on nodes whose gate
+* loads are ten times larger, except the lower clamp's pair well on lt, which is inside laota_ea.
 .subckt laota_core_wells well ea_out vss
 xpair well vss ddnwpsub w=55.1u l=15.8u
-xea ea_out vss ddnwpsub w=4.73u l=2.24u
-* Mts is not drawn yet, so its well is estimated from Mtie's at two fingers of 4 um
-xts ea_out vss ddnwpsub w=5.8u l=3.3u
+xea ea_out vss ddnwpsub w=8.4u l=10.65u
 xtl ea_out vss ddnwpsub w=3.6u l=3.24u
 .ends laota_core_wells
