@@ -142,10 +142,12 @@ proc lowest {device} {
 
 # Channel tracks, bottom up, 0.6 um apart. M2 runs vertically, M3 horizontally in the
 # channels, M4 crosses the bands. Two nets share a track where their runs do not overlap, the
-# error amplifier's to the left and the clamps' to the right.
+# error amplifier's to the left and the clamps' to the right. Each clamp's gain node (n2u, p2l)
+# keeps a quiet or short track between it and its input node (p1u, n1l), because a coupling
+# there is multiplied by the stage's gain and slows the clamp.
 set order(c0) {vss vdd33 vhi vhc vdd vlc bn}
-set order(c1) {vss ea_out vdd33 vdd pb {rd ut} {c1 p1u} {s1 n2u} {pd2 clamp_hi} {pd1 n1l}
-    {x1 p2l} {x2 pg} {blk sg} {en33 p1z} {en33b lt} {tie_gate clamp_lo} {vhi vlc} rl tie_ramp}
+set order(c1) {vss ea_out vdd33 pb vdd {rd ut} {c1 clamp_hi} {s1 p1u} {pd2 vlc} {pd1 n2u}
+    {x1 p2l} {x2 clamp_lo} {blk n1l} en33 {en33b pg} {tie_gate sg} {vhi p1z} {rl lt} tie_ramp}
 set yr 13.0
 set base(c0) 26.1
 set yn 30.6
@@ -184,6 +186,14 @@ proc riser {net x y1 y2 channels} {
 proc strap {net x y1 y2} {
     rect m2 [expr {$x-0.1}] [expr {min($y1,$y2)-0.1}] [expr {$x+0.1}] [expr {max($y1,$y2)+0.1}]
     lappend ::verticals [list m2 $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+
+# The base that hangs a column of units of these widths just under the channel above, so that
+# its lines to the channel stay short
+proc hang {widths} {
+    set h 0.0
+    foreach w $widths {set h [expr {$h + $w + 0.96}]}
+    expr {$::base(c1) - 0.95 - $h}
 }
 
 # A substrate tie beside an nMOS column, with its own line to the vss track
@@ -269,23 +279,26 @@ foreach {kind count first last} $chains {
 riser vdd33 [hx [lindex $chain(rut) 0]] [track c0 vdd33] [track c1 vdd33] {c0 c1}
 riser vdd 4.0 [track c0 vdd] [track c1 vdd] {c0 c1}
 riser vhi 5.0 [track c0 vhi] [track c1 vhi] {c0 c1}
-riser vlc 134.0 [track c0 vlc] [track c1 vlc] {c0 c1}
+riser vlc 139.5 [track c0 vlc] [track c1 vlc] {c0 c1}
 
 # LOW-VOLTAGE NMOS
-set t [stack sg13_lv_nmos 16 18.1 $yn {
+set yb [hang {1 1 1 1 1}]
+set t [stack sg13_lv_nmos 16 18.1 $yb {
     {Mrd_0 1 rd vss} {Mrd_1 1 rd vss} {Mrc 1 c1 vss} {Mrd_2 1 rd vss} {Mrd_3 1 rd vss}
 } {rd {9.33 1} c1 {8.73 1} vss {26.95 0}}]
 rect m2 9.33 [expr {$t-0.1}] 18.1 [expr {$t+0.1}]
 spine rd c1 9.33 $at(Mrd_0)
 spine c1 c1 8.73 $at(Mrc)
-tie psd psc 26.95 [expr {$yn+0.2}] [expr {$yn+10.1}]
+# The tie runs down to Ms, whose source shares it.
+tie psd psc 26.95 [expr {$yn+0.2}] [expr {$yb+10.1}]
 
 set t [stack sg13_lv_nmos 8 36.0 $yn {{Ms 0.5 vss s1}} {vss {26.95 0} s1 {46.6 1}} bottom]
 spine bn c0 36.0 $t
 spine s1 c1 46.6 $at(Ms)
 
 # THICK-OXIDE NMOS
-set t [stack sg13_hv_nmos 1 51.7 $yn {
+set yb [hang {1 1}]
+set t [stack sg13_hv_nmos 1 51.7 $yb {
     {Mrcc 1 c1 pd2} {Msc 1 s1 ea_out}
 } {c1 {50.43 1} s1 {49.83 1} pd2 {52.97 1} ea_out {53.57 1}}]
 spine vdd c1 51.7 $t
@@ -294,8 +307,9 @@ spine s1 c1 49.83 $at(Msc)
 spine pd2 c1 52.97 $at(Mrcc)
 spine ea_out c1 53.57 $at(Msc)
 
-tie hvpsd hvpsc 54.9 [expr {$yn+0.2}] [expr {$yn+3.0}]
-set t [stack sg13_hv_nmos 0.45 56.0 $yn {{Mbn 0.3 vss blk}} {vss {54.9 0} blk {57.0 1}}]
+set yb [hang {0.3}]
+tie hvpsd hvpsc 54.9 [expr {$yb+0.2}] [expr {$yb+1.5}]
+set t [stack sg13_hv_nmos 0.45 56.0 $yb {{Mbn 0.3 vss blk}} {vss {54.9 0} blk {57.0 1}}]
 spine vdd33 c1 56.0 $t
 spine blk c1 57.0 $at(Mbn)
 
@@ -434,192 +448,211 @@ set y [expr {$cy - 9.3}]
 via 4 $cx $y
 riser vss $cx $y [track c1 vss] {c1}
 
-# UPPER CLAMP
-# The pair is two units a side in a common centroid, the output mirror one column.
-set upper_pair {w 0.15 l 4}
-set upper_out {w 0.5 l 0.5 Muk 3 Mum 1}
-set upper_cascode {Muzc {0.3 1}}
+# CLAMPS
+# Each clamp's gain node (p2l, n2u) has its devices within a few um of each other: the lower
+# clamp's nMOS mirror sits under the pMOS on pg and beside the output units, the upper clamp's
+# pair and output mirror between its pMOS mirror and the lv nMOS on pb. The nMOS hang from the
+# channel above, the pMOS stand on it.
 
-set xa 68.0
-set xb 75.0
+# Units, W/L in um, and unit counts
+set pg_units {w 0.3 l 2 Mgp 1 Mlt 3 Mlb 14}
+set pb_units {w 0.15 l 4 Mpd 2 Mgn 1 Mut 3 Mub 14}
+set keepers {Muz {0.15 16} Mlz {0.3 8} Muzc {0.3 1}}
+set lower_mirror {w 0.6 l 1 Mln 8 Mlm 1}
+set lower_pair {w 1 l 4}
+set lower_out {w 0.5 l 1 Mlk 3}
+set lower_switch {w 2 l 0.45}
+set upper_pair {w 0.15 l 4}
+set upper_mirror {w 0.6 l 1 Muq 8 Mup 1}
+set upper_out {w 0.5 l 0.5 Muk 3 Mum 1}
+
+# LOWER CLAMP, NMOS
+# The 1:8 mirror and its cascode are two columns whose rows face each other, so each
+# device's drain meets its cascode's source in Metal1.
+set x1 86.0
+set x2 88.4
+set w [dict get $lower_mirror w]
+set l [dict get $lower_mirror l]
+set seq [interleave [dict remove $lower_mirror w l]]
+set tx [expr {($x1+$x2)/2.0}]
+set ends [list vss [list [expr {$x1-1.6}] 0] m1l [list $tx 0] l2c [list $tx 1] \
+              n1l [list [expr {$x2+1.27}] 1] p2l [list [expr {$x2+2.47}] 1]]
+set yb [hang [lrepeat [llength $seq] $w]]
+tie hvpsd hvpsc [expr {$x1-1.6}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_hv_nmos $l $x1 $yb [unitlist $seq $w {Mln {vss l2c} Mlm {vss m1l}}] $ends]
+spine n1l c1 $x1 $t
+set cascodes {}
+foreach name $seq {lappend cascodes ${name}c}
+set t [stack sg13_hv_nmos $l $x2 $yb [unitlist $cascodes $w {Mlnc {l2c p2l} Mlmc {m1l n1l}}] $ends]
+spine vdd c1 $x2 $t
+strap l2c $tx [lowest Mlnc] [highest Mlnc]
+spine n1l c1 [expr {$x2+1.27}] [lowest Mlmc]
+spine p2l c1 [expr {$x2+2.47}] [lowest Mlnc]
+
+# Mgc and Muzc share a column with the gates on vdd.
+set x 94.0
+lassign [dict get $keepers Muzc] w l
+set t [stack sg13_hv_nmos $l $x [hang [list 1 $w]] [list {Mgc 1 sg pg} [list Muzc $w p1z p1u]] \
+           [list sg [list [expr {$x-1.27}] 1] p1z [list [expr {$x-1.87}] 1] \
+                pg [list [expr {$x+1.27}] 1] p1u [list [expr {$x+2.47}] 1]]]
+spine vdd c1 $x $t
+spine sg c1 [expr {$x-1.27}] $at(Mgc)
+spine p1z c1 [expr {$x-1.87}] $at(Muzc)
+spine pg c1 [expr {$x+1.27}] $at(Mgc)
+spine p1u c1 [expr {$x+2.47}] $at(Muzc)
+
+# UPPER CLAMP, NMOS
+# The pair is two units a side in a common centroid, each column's lower gate taken out at
+# the bottom and run up over the column.
+set xa 100.5
+set xb 107.5
 set w [dict get $upper_pair w]
 set l [dict get $upper_pair l]
 set step [expr {$w + 0.96}]
+set yb [hang [list $w $w]]
 set ends [list ut [list [expr {$xa-2.77}] 1] p1u [list [expr {$xa+2.77}] 1] vdd [list [expr {$xa+3.37}] 1]]
-set t [stack sg13_hv_nmos $l $xa $yn [list [list Mur_0 $w ut vdd]] $ends bottom]
+set t [stack sg13_hv_nmos $l $xa $yb [list [list Mur_0 $w ut vdd]] $ends bottom]
 spine vhc c0 $xa $t
-set t [stack sg13_hv_nmos $l $xa [expr {$yn+$step}] [list [list Muw_0 $w ut p1u]] $ends]
+set t [stack sg13_hv_nmos $l $xa [expr {$yb+$step}] [list [list Muw_0 $w ut p1u]] $ends]
 spine ea_out c1 $xa $t
 spine ut c1 [expr {$xa-2.77}] $at(Mur_0)
 spine vdd c1 [expr {$xa+3.37}] $at(Mur_0)
 spine p1u c1 [expr {$xa+2.77}] $at(Muw_0)
 set ends [list ut [list [expr {$xb-2.77}] 1] p1u [list [expr {$xb+2.77}] 1] vdd [list [expr {$xb+3.37}] 1]]
-set t [stack sg13_hv_nmos $l $xb $yn [list [list Muw_1 $w ut p1u]] $ends bottom [expr {$xb+1.0}]]
+set t [stack sg13_hv_nmos $l $xb $yb [list [list Muw_1 $w ut p1u]] $ends bottom [expr {$xb+1.0}]]
 spine ea_out c1 [expr {$xb+1.0}] $t
-set t [stack sg13_hv_nmos $l $xb [expr {$yn+$step}] [list [list Mur_1 $w ut vdd]] $ends top [expr {$xb-1.0}]]
+set t [stack sg13_hv_nmos $l $xb [expr {$yb+$step}] [list [list Mur_1 $w ut vdd]] $ends top [expr {$xb-1.0}]]
 spine vhc c0 [expr {$xb-1.0}] $t
 spine ut c1 [expr {$xb-2.77}] $at(Muw_1)
 spine p1u c1 [expr {$xb+2.77}] $at(Muw_1)
 spine vdd c1 [expr {$xb+3.37}] $at(Mur_1)
 
-set x 81.0
+set x 114.0
 set w [dict get $upper_out w]
 set l [dict get $upper_out l]
-set seq [interleave [list Muk [dict get $upper_out Muk] Mum [dict get $upper_out Mum]]]
-set units [unitlist $seq $w {Muk {vss clamp_hi} Mum {vss n2u}}]
-tie hvpsd hvpsc [expr {$x-1.1}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
-set t [stack sg13_hv_nmos $l $x $yn $units \
+set seq [interleave [dict remove $upper_out w l]]
+set yb [hang [lrepeat [llength $seq] $w]]
+tie hvpsd hvpsc [expr {$x-1.1}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_hv_nmos $l $x $yb [unitlist $seq $w {Muk {vss clamp_hi} Mum {vss n2u}}] \
            [list vss [list [expr {$x-1.1}] 0] n2u [list [expr {$x+1.0}] 1] clamp_hi [list [expr {$x+1.6}] 1]]]
 spine n2u c1 $x $t
 spine n2u c1 [expr {$x+1.0}] [lowest Mum]
 spine clamp_hi c1 [expr {$x+1.6}] [lowest Muk]
 
-# Muzc sits with Mgc in one column with the gates on vdd.
-set x 94.0
-lassign [dict get $upper_cascode Muzc] w l
-set t [stack sg13_hv_nmos $l $x $yn [list {Mgc 1 sg pg} [list Muzc $w p1z p1u]] \
-           [list sg [list [expr {$x-1.27}] 1] p1z [list [expr {$x-1.87}] 1] \
-                pg [list [expr {$x+1.27}] 1] p1u [list [expr {$x+1.87}] 1]]]
-spine vdd c1 $x $t
-spine sg c1 [expr {$x-1.27}] $at(Mgc)
-spine p1z c1 [expr {$x-1.87}] $at(Muzc)
-spine pg c1 [expr {$x+1.27}] $at(Mgc)
-spine p1u c1 [expr {$x+1.87}] $at(Muzc)
-
-# LOWER CLAMP
-# The 1:8 mirror and its cascode are two columns whose rows face each other, so each
-# device's drain meets its cascode's source in Metal1.
-set lower_mirror {w 0.6 l 1 Mln 8 Mlm 1}
-set lower_pair {w 1 l 4}
-set lower_out {w 0.5 l 1 Mlk 3}
-set lower_switch {Mlx {2 0.45}}
-
-set x1 86.0
-set x2 88.4
-set w [dict get $lower_mirror w]
-set l [dict get $lower_mirror l]
-set seq [interleave [list Mln [dict get $lower_mirror Mln] Mlm [dict get $lower_mirror Mlm]]]
-set tx [expr {($x1+$x2)/2.0}]
-set ends [list vss [list [expr {$x1-1.6}] 0] m1l [list $tx 0] l2c [list $tx 1] \
-              n1l [list [expr {$x2+1.27}] 1] p2l [list [expr {$x2+1.87}] 1]]
-tie hvpsd hvpsc [expr {$x1-1.6}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
-set t [stack sg13_hv_nmos $l $x1 $yn [unitlist $seq $w {Mln {vss l2c} Mlm {vss m1l}}] $ends]
-spine n1l c1 $x1 $t
-set cascodes {}
-foreach name $seq {lappend cascodes ${name}c}
-set t [stack sg13_hv_nmos $l $x2 $yn [unitlist $cascodes $w {Mlnc {l2c p2l} Mlmc {m1l n1l}}] $ends]
-spine vdd c1 $x2 $t
-strap l2c $tx [lowest Mlnc] [highest Mlnc]
-spine n1l c1 [expr {$x2+1.27}] $at(Mlmc_0)
-spine p2l c1 [expr {$x2+1.87}] [lowest Mlnc]
-
-# CLAMP BIAS
-# Every lv nMOS on pb is a 0.15/4 unit in one column, and every hv pMOS on pg a 0.3/2 unit in
-# another. The keepers Muz and Mlz are a quarter unit each, by length.
-set pb_units {w 0.15 l 4 Mpd 2 Mgn 1 Mut 3 Mub 14}
-set pg_units {w 0.3 l 2 Mgp 1 Mlt 3 Mlb 14}
-set keepers {Muz {0.15 16} Mlz {0.3 8}}
-
-# Low-voltage nMOS, more than 6 um from the thick-oxide ones
-set x 106.0
+# CLAMP BIAS, LOW-VOLTAGE NMOS
+# Every lv nMOS on pb is a unit in one column, more than 3 um from the thick-oxide ones, and
+# n2u keeps an empty pitch beside it. Muz is a quarter unit by length.
+set x 121.0
 set w [dict get $pb_units w]
 set l [dict get $pb_units l]
 set seq [interleave [dict remove $pb_units w l]]
 tie psd psc [expr {$x-2.85}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
 set t [stack sg13_lv_nmos $l $x $yn [unitlist $seq $w {Mpd {vss pb} Mgn {vss sg} Mut {vss ut} Mub {vss n2u}}] \
-           [list vss [list [expr {$x-2.85}] 0] pb [list [expr {$x+2.77}] 1] sg [list [expr {$x+3.37}] 1] \
-                ut [list [expr {$x+3.97}] 1] n2u [list [expr {$x+4.57}] 1]]]
+           [list vss [list [expr {$x-2.85}] 0] n2u [list [expr {$x+2.77}] 1] sg [list [expr {$x+3.97}] 1] \
+                pb [list [expr {$x+4.57}] 1] ut [list [expr {$x+5.17}] 1]]]
 spine pb c1 $x $t
-spine pb c1 [expr {$x+2.77}] [lowest Mpd]
-spine sg c1 [expr {$x+3.37}] [lowest Mgn]
-spine ut c1 [expr {$x+3.97}] [lowest Mut]
-spine n2u c1 [expr {$x+4.57}] [lowest Mub]
+spine n2u c1 [expr {$x+2.77}] [lowest Mub]
+spine sg c1 [expr {$x+3.97}] [lowest Mgn]
+spine pb c1 [expr {$x+4.57}] [lowest Mpd]
+spine ut c1 [expr {$x+5.17}] [lowest Mut]
 
 lassign [dict get $keepers Muz] w l
-set x [expr {106.0 + 4.57 + 0.95 + $l/2.0 + 1.35}]
-tie psd psc [expr {$x-$l/2.0-0.85}] [expr {$yn+0.2}] [expr {$yn+2.0}]
-set t [stack sg13_lv_nmos $l $x $yn [list [list Muz $w vss p1z]] \
-           [list vss [list [expr {$x-$l/2.0-0.85}] 0] p1z [list [expr {$x+$l/2.0+0.77}] 1]]]
+set x [expr {127.0 + 0.85 + $l/2.0}]
+set yb [hang [list $w]]
+tie psd psc 127.0 [expr {$yb+0.2}] [expr {$yb+1.3}]
+set t [stack sg13_lv_nmos $l $x $yb [list [list Muz $w vss p1z]] \
+           [list vss {127.0 0} p1z [list [expr {$x+$l/2.0+0.77}] 1]]]
 spine pb c1 $x $t
 spine p1z c1 [expr {$x+$l/2.0+0.77}] $at(Muz)
 
-# Thick-oxide pMOS on pg, with the upper clamp's first mirror and the lower clamp's diode in the
-# same vdd33 well
+# LOWER CLAMP, PMOS
+# Every hv pMOS on pg is a unit in one column beside Mlp, whose sk well of the output units
+# and Mlx follows. The vdd33 taps of the clamps' pMOS join on a Metal3 rail in the band, so
+# that only one line drops through the channel among the nMOS lines.
 set yq [expr {$yp + 1.0}]
-rect nwell 84.0 [expr {$yp+0.5}] 108.4 [expr {$yp+24.6}]
-
+set rail [expr {$yq + 0.5}]
+set taps33 {}
+rect nwell 84.0 [expr {$yp+0.5}] 94.4 [expr {$yp+24.6}]
 set x 87.25
 set w [dict get $pg_units w]
 set l [dict get $pg_units l]
 set seq [interleave [dict remove $pg_units w l]]
 tap hvnsd hvnsc [expr {$x-2.05}] [expr {$yq+0.2}] [expr {$x-1.65}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
-via 1 [expr {$x-1.85}] [expr {$yq+0.35}]
-spine vdd33 c1 [expr {$x-1.85}] [expr {$yq+0.35}]
+lappend taps33 [expr {$x-1.85}]
 set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Mgp {vdd33 pg} Mlt {vdd33 lt} Mlb {vdd33 p2l}}] \
-           [list vdd33 [list [expr {$x-1.85}] 0] pg [list [expr {$x+1.77}] 1] lt [list [expr {$x+2.37}] 1] \
-                p2l [list [expr {$x+2.97}] 1]] bottom]
+           [list vdd33 [list [expr {$x-1.85}] 0] lt [list [expr {$x+1.77}] 1] pg [list [expr {$x+2.37}] 1] \
+                p2l [list [expr {$x+3.57}] 1]] bottom]
 spine pg c1 $x $t
-spine pg c1 [expr {$x+1.77}] [highest Mgp]
-spine lt c1 [expr {$x+2.37}] [highest Mlt]
-spine p2l c1 [expr {$x+2.97}] [highest Mlb]
+spine lt c1 [expr {$x+1.77}] [highest Mlt]
+spine pg c1 [expr {$x+2.37}] [highest Mgp]
+spine p2l c1 [expr {$x+3.57}] [highest Mlb]
 
-lassign [dict get $keepers Mlz] w l
-set x [expr {91.0 + $l/2.0 + 0.85}]
-tap hvnsd hvnsc 90.8 [expr {$yq+0.2}] 91.2 [expr {$yq+1.6}]
-via 1 91.0 [expr {$yq+0.35}]
-spine vdd33 c1 91.0 [expr {$yq+0.35}]
-set t [stack sg13_hv_pmos $l $x $yq [list [list Mlz $w vdd33 n1l]] \
-           [list vdd33 {91.0 0} n1l [list [expr {$x+$l/2.0+0.77}] 1]] bottom]
-spine pg c1 $x $t
-spine n1l c1 [expr {$x+$l/2.0+0.77}] $at(Mlz)
-
-set upper_mirror {w 0.6 l 1 Muq 8 Mup 1}
-set x 102.75
-set w [dict get $upper_mirror w]
-set l [dict get $upper_mirror l]
-set seq [interleave [dict remove $upper_mirror w l]]
-tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
-via 1 [expr {$x-1.35}] [expr {$yq+0.5}]
-spine vdd33 c1 [expr {$x-1.35}] [expr {$yq+0.5}]
-set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Muq {vdd33 n2u} Mup {vdd33 p1u}}] \
-           [list vdd33 [list [expr {$x-1.35}] 0] p1u [list [expr {$x+1.27}] 1] n2u [list [expr {$x+1.87}] 1]] bottom]
-spine p1u c1 $x $t
-spine p1u c1 [expr {$x+1.27}] [highest Mup]
-spine n2u c1 [expr {$x+1.87}] [highest Muq]
-
-# Mlp stays in the vdd33 well beside the sk well of the units it feeds.
-set x 106.75
+set x 92.95
 set w [dict get $lower_out w]
 set l [dict get $lower_out l]
 tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+1.6}]
-via 1 [expr {$x-1.35}] [expr {$yq+0.35}]
-spine vdd33 c1 [expr {$x-1.35}] [expr {$yq+0.35}]
+lappend taps33 [expr {$x-1.35}]
 set t [stack sg13_hv_pmos $l $x $yq [list [list Mlp $w vdd33 p2l]] \
-           [list vdd33 [list [expr {$x-1.35}] 0] p2l [list [expr {$x+1.27}] 1]] bottom]
-spine p2l c1 $x $t
+           [list vdd33 [list [expr {$x-1.35}] 0] p2l [list [expr {$x+1.27}] 1]] bottom [expr {$x+0.3}]]
+spine p2l c1 [expr {$x+0.3}] $t
 spine p2l c1 [expr {$x+1.27}] $at(Mlp)
 
-# sk: Mlx feeds the tap that Mlk's sources share
-rect nwell 111.2 [expr {$yp+0.5}] 116.6 [expr {$yp+6.4}]
-set x 115.05
-set seq [interleave [list Mlk [dict get $lower_out Mlk]]]
+rect nwell 96.2 [expr {$yp+0.5}] 101.6 [expr {$yp+6.4}]
+set x 100.05
+set seq [interleave [dict remove $lower_out w l]]
 tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
 set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Mlk {sk clamp_lo}}] \
            [list sk [list [expr {$x-1.35}] 0] clamp_lo [list [expr {$x+1.27}] 1]] bottom]
 spine p2l c1 $x $t
 spine clamp_lo c1 [expr {$x+1.27}] [highest Mlk]
-lassign [dict get $lower_switch Mlx] w l
-set t [stack sg13_hv_pmos $l 112.6 $yq [list [list Mlx $w vdd33 sk]] \
-           [list vdd33 {111.6 1} sk [list [expr {$x-1.35}] 0]] bottom]
-spine vdd c1 112.6 $t
-spine vdd33 c1 111.6 $at(Mlx)
+set w [dict get $lower_switch w]
+set l [dict get $lower_switch l]
+set t [stack sg13_hv_pmos $l 97.6 $yq [list [list Mlx $w vdd33 sk]] \
+           [list vdd33 {95.9 1} sk [list [expr {$x-1.35}] 0]] bottom]
+# Mlx's gate line steps left, off the pair's tail line below.
+rect m2 96.9 [expr {$t-0.1}] 97.7 [expr {$t+0.1}]
+spine vdd c1 97.0 $t
+strap vdd33 95.9 $rail $at(Mlx)
+lappend taps33 95.9
+
+# UPPER CLAMP, PMOS
+# The 1:8 mirror shares a vdd33 well with the lower clamp's keeper Mlz.
+rect nwell 103.4 [expr {$yp+0.5}] 118.7 [expr {$yp+16.2}]
+set x 105.6
+set w [dict get $upper_mirror w]
+set l [dict get $upper_mirror l]
+set seq [interleave [dict remove $upper_mirror w l]]
+tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
+lappend taps33 [expr {$x-1.35}]
+set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Muq {vdd33 n2u} Mup {vdd33 p1u}}] \
+           [list vdd33 [list [expr {$x-1.35}] 0] p1u [list [expr {$x+1.27}] 1] n2u [list [expr {$x+2.47}] 1]] bottom]
+spine p1u c1 $x $t
+spine p1u c1 [expr {$x+1.27}] [highest Mup]
+spine n2u c1 [expr {$x+2.47}] [highest Muq]
+
+lassign [dict get $keepers Mlz] w l
+set x [expr {108.9 + 0.85 + $l/2.0}]
+tap hvnsd hvnsc 108.7 [expr {$yq+0.2}] 109.1 [expr {$yq+1.6}]
+lappend taps33 108.9
+set t [stack sg13_hv_pmos $l $x $yq [list [list Mlz $w vdd33 n1l]] \
+           [list vdd33 {108.9 0} n1l [list [expr {$x+$l/2.0+0.77}] 1]] bottom]
+spine pg c1 $x $t
+spine n1l c1 [expr {$x+$l/2.0+0.77}] $at(Mlz)
+
+foreach x $taps33 {
+    if {$x != 95.9} {via 1 $x $rail}
+    via 2 $x $rail
+    pad m2 $x $rail
+}
+rect m3 [expr {[lindex $taps33 0]-0.1}] [expr {$rail-0.1}] [expr {[lindex $taps33 end]+0.1}] [expr {$rail+0.1}]
+spine vdd33 c1 [lindex $taps33 0] $rail
 
 # lt: the lower pair, two units a side in a common centroid
-rect nwell 118.4 [expr {$yp+0.5}] 132.3 [expr {$yp+6.4}]
+rect nwell 123.5 [expr {$yp+0.5}] 137.2 [expr {$yp+6.4}]
 set w [dict get $lower_pair w]
 set l [dict get $lower_pair l]
 set step [expr {$w + 0.96}]
-foreach {x first second} {122.25 Mlr_0 Mlw_0 129.25 Mlw_1 Mlr_1} {
+foreach {x first second} {127.2 Mlr_0 Mlw_0 134.2 Mlw_1 Mlr_1} {
     set nets {Mlw {lt n1l} Mlr {lt vss}}
     set ends [list lt [list [expr {$x-2.85}] 0] n1l [list [expr {$x+2.77}] 1] vss [list [expr {$x+3.37}] 1]]
     tap hvnsd hvnsc [expr {$x-3.05}] [expr {$yq+0.2}] [expr {$x-2.65}] [expr {$yq+0.2+2*$step}]
