@@ -1071,155 +1071,340 @@ Drawn error amplifier
 The error amplifier and its clamps (laota_ea) are drawn by a Magic script, layout/laota_ea.tcl,
 which places the kit's own device and rhigh generators and paints every wire. ``make
 build/layout/laota_ea.gds`` runs it and then layout/laota_ea_marks.py, which adds the nSD and
-EXTBlock layers that Magic leaves off rhigh. The cell is 87.5 um by 70.0 um inside its vss
-substrate ring.
+EXTBlock layers that Magic leaves off rhigh. The cell is 156.0 um by 90.5 um inside its vss
+substrate ring. It was redrawn for the gate-sensed clamps and the soft tie release, and the
+figures of the first draw (87.5 um by 70.0 um, 35 devices) are kept under Figures.
 
 Floorplan
 ~~~~~~~~~
 
-From the bottom up the cell holds the resistor array, a routing channel, a band of nMOS, a
-second channel and the pMOS wells. The thin-oxide nMOS sit on the left of their band and the
-thick-oxide nMOS on the right, more than 6 um apart, so the ThickGateOx marker that Magic grows
-around each thick-oxide device never reaches a thin-oxide one. Metal1 stays inside the devices, Metal2 runs
-vertically and Metal3 horizontally in the channels. Metal4 carries vdd, vdd33 and vhi from the
-resistor channel over the nMOS band.
+From the bottom up the cell holds the resistor array, a routing channel (c0), a band of nMOS, a
+second channel (c1) and a band of pMOS wells. The error amplifier proper, the ties and the soft
+tie release fill the left 82 um of both bands. The clamps, their bias and the clamp references'
+users fill the right-hand part, so that a resize of a clamp moves nothing of the rest. Their unit
+sizes and unit counts are variables at the head of the CLAMPS part of the script, and the
+resistor segment counts at the head of the RESISTOR ARRAY part.
 
-Matched devices are drawn as equal units in one column, with their gate strips joined in Metal1.
-Parallel units merge in LVS.
+- Metal1 stays inside the devices, Metal2 runs vertically and Metal3 horizontally in the
+  channels, and Metal4 carries vdd33, vdd, vhi and vlc from c0 over the nMOS band to c1.
+- A net of the error amplifier and a net of the clamps share a c1 track where their runs do not
+  overlap. The script checks the gap, and that no two vertical lines of different nets come
+  within a via pad of each other.
+- The nMOS columns hang from c1 and the pMOS columns stand on it, so that their lines through
+  the channel stay short. Only Ms (gate bn from c0) and the column of lv nMOS on pb, which fills
+  the band, start at its bottom.
+- Thin- and thick-oxide devices keep at least 3 um apart. Magic grows ThickGateOx 0.27 um around
+  thick-oxide diffusion and bridges gaps under 0.86 um, so that is well clear.
+- Cr (cap_cmim, 18 x 18 um) sits over the tie drive. Its bottom plate is vss on Metal5 and
+  shields the devices below, and its top plate comes down through TopVia1 beside the plate to
+  the tie_ramp track, so that tie_ramp stays within 45 um of Mts, Mrs and Mrn.
+- The vdd33 taps of the clamps' pMOS join on a Metal3 rail inside the pMOS band, so that only
+  one vdd33 line crosses c1 among the clamps' nMOS lines.
+
+Matched devices are drawn as equal units in one column, with their gate strips joined in Metal1,
+and each device's units sit at the centres of equal shares of the column, so that every device
+has its centroid in the middle. Parallel units merge in LVS. The schematic gives every unitized
+device its drawn finger count.
 
 .. list-table::
    :header-rows: 1
 
    * - group
      - unit W/L (um)
-     - units, bottom to top
-   * - Mcl, Mlo (lv)
-     - 2 / 4
-     - Mcl Mcl Mlo Mcl Mcl
+     - units
    * - Mrd, Mrc (lv)
      - 1 / 16
      - Mrd Mrd Mrc Mrd Mrd
-   * - Mpd, Mur, Mub (lv)
-     - 0.15 / 16
-     - Mpd Mur Mub Mpd, above Ms and Mls (0.5 / 8)
-   * - Mrcc, Msc, Musc (hv)
-     - 1 / 1
-     - one column with the gates on vdd
-   * - Mum, Muk (hv)
-     - 0.5 / 0.45
-     - two columns, three Muk on each side of Mum in the first and six Muk in the second
-   * - Mbn, Mue (hv)
-     - 0.3 and 2 / 0.45
-     - one column with the gates on vdd33
    * - Mp1, Mp2 (hv)
      - 2 / 8
-     - Mp1 Mp2 Mp2 Mp1, above Mp3
-   * - Mud, Muf, Mlf (hv)
-     - 0.5 / 4 (Mlf 0.25 / 4)
-     - Mlf Mud Muf Muf Mud
+     - Mp1 Mp2 Mp2 Mp1, above Mp3 and Mrl (0.15 / 40 each, one strip above the other)
+   * - Mts (hv)
+     - 4 / 0.45
+     - two, in the ea_out well beside Mblk and Mtie
+   * - Mpd, Mgn, Mut, Mub (lv, on pb)
+     - 0.15 / 4
+     - 2, 1, 3 and 14 units interleaved in one column; the keeper Muz is one 0.15 / 16 unit
+   * - Mgp, Mlt, Mlb (hv, on pg)
+     - 0.3 / 2
+     - 1, 3 and 14 units interleaved in one column; the keeper Mlz is one 0.3 / 8 unit
+   * - Muw, Mur (hv)
+     - 0.15 / 4
+     - two a side in a common centroid of two columns, all in one orientation
+   * - Mlw, Mlr (hv)
+     - 1 / 4
+     - two a side in a common centroid of two columns, all in one orientation
+   * - Mup, Muq (hv)
+     - 0.6 / 1
+     - Muq x4, Mup, Muq x4
+   * - Mlm, Mln and Mlmc, Mlnc (hv)
+     - 0.6 / 1
+     - Mln x4, Mlm, Mln x4, and the cascodes in a second column whose rows face the first, so
+       that each drain meets its cascode's source in Metal1
+   * - Mum, Muk (hv)
+     - 0.5 / 0.5
+     - Muk Muk Mum Muk
+   * - Mlp, Mlk (hv)
+     - 0.5 / 1
+     - Mlp in the vdd33 well, Mlk x3 in the sk well beside it, both in one orientation
+
+Each clamp pair has a unit of each side at the bottom and at the top of two columns. The lower
+gate of a column leaves at the bottom and its line runs over the column, so no gate crosses
+another. Mlp cannot share the sk well with Mlk because its body is vdd33, so the 1:3 output
+mirror of the lower clamp is two neighbouring wells, about 8 um apart.
 
 Wells
 ~~~~~
 
-Every pMOS body net has one n-well with its own tap in thick-oxide N+ diffusion, and every nMOS
-body is the substrate. The wells are 1.8 um apart and enclose their taps by 0.62 um.
+Every pMOS body net has its own n-well with its own tap in thick-oxide N+ diffusion, and every
+nMOS body is the substrate. The wells are at least 1.8 um apart and enclose their taps by at least
+0.62 um.
 
 .. list-table::
    :header-rows: 1
 
    * - well net
      - devices
-     - taps
+     - drawn size (um)
    * - vdd33
-     - Mp1, Mp2, Mp3
-     - one beside the mirror, one under Mp3
-   * - pd1
-     - Mp1c
-     - beside its source
-   * - x1
-     - Mp2c
-     - beside its source
-   * - ea_out
-     - Mblk, Mtie
-     - between the two drains
+     - Mp1, Mp2, Mp3, Mrl (left); Mip, Mrs; Mgp, Mlt, Mlb, Mlp; Muq, Mup, Mlz
+     - four wells, each with taps beside its columns and one under the long strips
+   * - pd1, x1
+     - Mp1c, Mp2c
+     - 6.76 x 3.24 each
+   * - ea_out (thick oxide)
+     - Mblk, Mtie, Mts
+     - 8.4 x 10.65
+   * - ea_out (thin oxide)
+     - Mtl
+     - 3.6 x 3.24
    * - vdd
      - Mbp
-     - beside its source
-   * - vhi
-     - Mud, Muf, Mlf
-     - beside the column
+     - 3.17 x 2.02
+   * - lt
+     - Mlw, Mlr
+     - 13.7 x 5.9
+   * - sk
+     - Mlx, Mlk
+     - 5.4 x 5.9
 
-Substrate ties run between the nMOS columns as well as in the ring, so that no N+ diffusion is
-more than 20 um from a tie.
+Substrate ties run beside every nMOS column as well as in the ring, so that no N+ diffusion is
+more than 14.1 um from a tie (``make layout-rules``).
+
+The junctions of the two ea_out wells are in laota_core_wells (spice/laota_ota.spice) as the kit's
+n-well diode at the drawn size, xea at 8.4 x 10.65 um in place of the estimate of 4.73 x 2.24 um
+for Mblk and Mtie and 5.8 x 3.3 um for Mts, and xtl unchanged. The lt well is driven by the well
+through Mlw's gate, but it is inside laota_ea, where laota_core_wells cannot reach it. Its
+junction, about 24 fF with the diode's zero-bias figures, is therefore missing from the extracted
+core (see Open).
 
 Resistor array
 ~~~~~~~~~~~~~~
 
-All three resistors are straight rhigh segments of 0.5 um width at a pitch of 0.98 um, joined in
-series on metal. Rut and Rub share one segment length of 17.59 um. Rub's 16 segments are spread
-evenly among Rut's 61, so the ratio that sets the upper clamp tracks across the array. Rld is
-eight segments of 16.2 um at the left end. Rut's odd count leaves its last free end at the bottom
-of the array, and it rises to vhi on Metal4. A dummy segment on vss closes each end of the array, and LVS drops it as shorted. The Rut
-and Rub links run on their own Metal3 tracks above and below the array. Rld's links are Metal1
-between neighbouring heads.
+All five reference resistors are straight rhigh segments of 17.59 um by 0.5 um at a pitch of
+0.98 um in one row, 155 segments with a dummy on vss at each end. Each resistor's segments sit at
+the centres of equal shares of the array, so both ratios (Rut/Rum/Rub and Rlt/Rlb) track across
+it. Each resistor is a series chain from its first terminal to its second. Its links alternate
+between the ends of the segments on its own Metal3 track above and below the array, and its
+terminals rise to c0 on Metal2. Rut's odd count leaves its second terminal at the bottom, and it
+rises to vhi on Metal4. LVS drops the dummies as shorted.
 
 .. list-table::
    :header-rows: 1
 
    * - resistor
-     - schematic l (um)
-     - drawn
-     - l seen by LVS (um)
+     - schematic l before (um)
+     - drawn and now in the schematic
    * - Rut
      - 1073.0
-     - 61 x 17.59
-     - 1072.99
+     - 61 x 17.59 = 1072.99
+   * - Rum
+     - 36.3
+     - 2 x 17.59 = 35.18
    * - Rub
-     - 281.4
-     - 16 x 17.59
-     - 281.44
-   * - Rld
-     - 129.6
-     - 8 x 16.2
-     - 129.60
+     - 245.1
+     - 14 x 17.59 = 246.26
+   * - Rlt
+     - 283.5
+     - 16 x 17.59 = 281.44
+   * - Rlb
+     - 1066.5
+     - 60 x 17.59 = 1055.4
 
-The first draw had 60 and 17 segments of 17.59 um for Rut and Rub and eight of 18.34 um for Rld,
-the schematic's lengths at the time. The extracted core then moved both clamps, and the counts
-and lengths above are the ones that hold the well in its window (see Extracted core in the
-loop). The schematic now carries the drawn lengths. Note that each segment brings its own two
-contact heads (160 Ohm each in the kit's model), while the schematic device has one pair, so the
-extracted resistors are larger by about 0.6%, by the same fraction for Rut and Rub.
+LVS asks the lengths within 1%, which Rum and Rlb missed, so the schematic carries the drawn
+lengths. Rum and Rub keep their sum, so vhi does not move, and vhc rises by 0.85 thousandths of
+vdd33 - VDD (1.8 mV at tt). vlc falls from 0.790 to 0.789 VDD (0.6 mV at tt). Note that each
+segment brings its own two contact heads, while the schematic device has one pair, so the
+extracted chains are longer by the same heads in proportion to their counts.
 
 Figures
 ~~~~~~~
 
-Figures from the extracted layout, by ``signoff run signoff/laota_core.toml --only drc,lvs,pex``
-after ``make build/layout/laota_ea.gds``. The capacitance of a net is the sum of the wiring
-capacitors on it in build/extracted/laota_ea.spice, written by ``signoff extract
-signoff/laota_core.toml laota_ea``. The resistor lengths above are the series sums in that
-netlist.
+Figures from ``signoff run signoff/laota_core.toml`` on the drawn cell, which ended SIGNOFF PASS.
+The capacitance of a net is the sum of the wiring capacitors on it in build/extracted/laota_ea.spice,
+written by ``signoff extract signoff/laota_core.toml laota_ea``.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - first draw
+     - redrawn
    * - KLayout DRC
      - no violation
+     - no violation
    * - LVS
-     - 30 devices and 7 ports match
+     - 35 devices and 7 ports match
+     - 55 devices and 9 ports match
    * - laota_ea.area_um2 (bounding box, with the implant overhang)
      - 6134.5
+     - 14132.8
    * - laota_ea.wiring_fF (all wiring capacitance)
-     - 403.0 fF
+     - 416.1 fF
+     - 825.8 fF
    * - ea_out
-     - 24.7 fF, of which 6.6 fF to vdd33, 4.9 fF to vss, 2.9 fF to blk and 2.6 fF to vgp
-   * - rd
-     - 21.5 fF, of which 18.7 fF to vss
+     - 26.45 fF
+     - 39.3 fF, of which 17.1 fF to vss, 6.2 fF to vdd33 and 2.3 fF to lt
+   * - n2u, p2l (the clamps' gain nodes)
+     -
+     - 10.7 fF, 12.7 fF
+   * - p1u, n1l (their inputs)
+     -
+     - 9.4 fF, 13.1 fF
+   * - core.pm_well_deg at tt, slow_cold, fast_hot
+     - 79.0, 106.6, 91.2 (referenced clamps)
+     - 79.3, 79.5, 80.3
 
-The low-voltage tie and its gate drive (see Well on a fast power-on) were drawn later. With them
-LVS matches 35 devices, the wiring is 416.1 fF and ea_out carries 26.45 fF (``signoff run
-signoff/laota_core.toml``).
+Bench core now finds a well-loop crossing only at 0.47 VDD at slow_cold and at 0.53 VDD at
+fast_hot. At the other points the well sits on a clamp, where the well loop's gain is far below
+1, as in bench stb on the schematic.
+
+Extracted core against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/laota.toml clamps startup enableoff cm stb --corner tt,slow_cold,fast_hot
+--samples 0 -j 2``, once with ``--schematic`` (folder build/runs/sch) and once on the extracted
+laota_pair and laota_ea (build/runs/ext4, the layout as committed). Wells are given from VDD. The
+well-loop margin is the worst point that crosses unity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic / extracted
+     - slow_cold, schematic / extracted
+     - fast_hot, schematic / extracted
+   * - stb.pm_well_deg
+     - 81.0 / 81.6
+     - 82.7 / 83.1
+     - 80.3 / 81.4
+   * - stb.pm_sig_deg, stb.pm_cm_deg
+     - 81.9, 92.0 / 81.3, 91.6
+     - 82.8, 80.1 / 82.3, 79.9
+     - 80.5, 90.5 / 79.8, 90.1
+   * - cm, lowest and highest well (V)
+     - -0.184, +0.203 / the same
+     - -0.254, -0.229 / the same
+     - +0.267, +0.367 / the same
+   * - startup, low / peak (V)
+     - -0.002 / +0.008 and -0.002 / +0.010
+     - -0.262 / +0.006 and -0.278 / +0.007
+     - -0.002 / +0.367 and -0.002 / +0.373
+   * - startup.settle_us
+     - 1.08 / 1.08
+     - 2.70 / 2.75
+     - 3.29 / 3.35
+   * - enableoff, low / peak (V)
+     - -0.015 / +0.009 and -0.018 / +0.010
+     - -0.262 / +0.006 and -0.279 / +0.007
+     - -0.007 / +0.366 and -0.006 / +0.373
+   * - clamps, upper knee / full (V)
+     - +0.342 / +0.364, the same
+     - +0.329 / +0.351, the same
+     - +0.352 / +0.376, the same
+   * - clamps, lower knee / full (V)
+     - -0.253 / -0.283, the same
+     - -0.240 / -0.272, the same
+     - -0.264 / -0.295, the same
+   * - clamps, upper wake-up at 1 / 0.2 V/us (ns)
+     - 26.0 / 13.4 and 51.4 / 47.0
+     - 28.5 / 12.4 and 57.6 / 52.3
+     - 23.7 / 14.4 and 45.8 / 40.4
+   * - clamps, lower wake-up at 1 / 0.2 V/us (ns)
+     - 30.6 / 8.5 and 72.3 / 72.9
+     - 33.6 / 6.0 and 80.7 / 83.8
+     - 27.9 / 12.1 and 65.0 / 59.7
+
+Bench clamps finds no operating point for its amplifier at tt and slow_cold on the extracted core
+("Transient op failed", then "Timestep too small" at the pair's well diode in the common-mode
+sweep), also with ``rshunt=1e15``. Those columns come from hand runs of the decks that the
+command writes, with the amplifier and its sweep removed and the error amplifier's instances
+kept (``ngspice -b``, schematic and extracted alike). The schematic
+figures of the hand runs agree with the bench's own within 0.1 mV and 0.1 ns.
+
+The static levels, the loop margins and the common-mode sweep agree within 1 mV and 1.1 degrees.
+The clamps wake up two to ten times slower on the extracted core, and the start-up and
+falling-enable extremes pass their settled wells by 16 mV more at slow_cold (lower clamp) and
+6 mV more at fast_hot (upper clamp). Every row still holds (well_startup_low is at least -0.30 V).
+
+The cause is the wiring on the clamps' gain nodes, p2l and n2u. Each rests at a rail below its
+knee and must slew from there on the small excess of the eight-fold mirror over the threshold
+source, so every femtofarad delays the output. Hand runs of the startup deck at slow_cold and
+fast_hot with the extracted netlist, with the wiring capacitors of chosen nets removed, gave
+(against -0.262 and +0.367 V on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring removed
+     - startup low at slow_cold (V)
+     - startup peak at fast_hot (V)
+   * - none (extracted, layout as committed)
+     - -0.278
+     - +0.373
+   * - p2l only
+     - -0.261
+     -
+   * - n1l, lt or pg only
+     - -0.272, -0.277, -0.277
+     -
+   * - n2u only (third draw)
+     -
+     - +0.365
+   * - all of laota_ea (third draw)
+     - -0.261
+     - +0.364
+
+Removing only p2l's and n2u's wiring in the clamps-alone hand run at tt restores the wake-up times
+to 30.2 / 18.1 ns (lower) and 24.3 / 10.5 ns (upper), and removing the references' (vhc, vlc,
+vhi) changes nothing. Attempts on the layout, each run by the startup deck (hand runs, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - draw
+     - p2l / n2u wiring (fF)
+     - startup low, slow_cold / peak, fast_hot (V)
+   * - first draw: nMOS columns at the band's bottom, p1u next to n2u and n1l next to p2l on c1
+     - 19.4 / 21.9
+     - -0.295 / +0.386
+   * - c1 reordered so that each gain node has a short or empty track beside it, and its lines
+       an empty pitch from its input's
+     - 15.0 / 17.2
+     - -0.283 / +0.378
+   * - nMOS columns hung from c1
+     - 14.9 / 14.0
+     - -0.280 / +0.376
+   * - each clamp's devices grouped (lower: pg column, Mlp and the sk well above the nMOS mirror;
+       upper: pair and output mirror between Muq and the pb column), vdd33 rail (as committed)
+     - 12.7 / 10.7
+     - -0.278 / +0.373
+
+The rest of p2l is mostly the two long lines that collect the drains of units spread over the
+column on pg (22.7 um tall) and the cascode column (14 um), which the interleaving needs. Even
+half the wiring would leave about 8 mV at slow_cold. A gain node that does not rest at a rail,
+or a larger multiplication into it, would make the clamps insensitive to its wiring. That is a
+change of the clamps' schematic, which is under rework at the same time, so it is left to that
+work with the figures above.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1227,7 +1412,7 @@ Failures met while drawing
 Mp3 beyond the latch-up distance
    The 40 um channel of Mp3 left P+ diffusion more than 20 um from the vdd33 well's only tap
    (LU.a). A second tap runs under Mp3 and is tied to vdd33 through the Mbp gate line that
-   passes over it.
+   passes over it. In the redrawn cell the tap has its own line to vdd33.
 
 Gaps in the rhigh marks
    nSD and EXTBlock copied segment by segment left 0.12 um gaps, below the 0.31 um EXTBlock space
@@ -1248,11 +1433,53 @@ Muf drain left open
    drain had no metal. LVS showed it as a twelfth pMOS. Every spine that leaves a column now
    starts at the unit farthest from its channel.
 
+Magic's units command overridden
+   A helper of the script named units replaced Magic's own command, which the kit's device
+   generators call, and every generator stopped with "wrong # args". The helper is now unitlist.
+
+Spines from the wrong end of the new pMOS columns
+   The new pMOS columns took their drain lines from the lowest unit while their channel lies
+   below, the same slip as the open Muf drain. It left isolated vias (M2.d, 25 places) and 25
+   extra nets in LVS. The script now starts every spine at the highest or lowest unit of a device
+   by the channel's side.
+
+Lines of different nets too close
+   The script's own check stopped on pairs of vertical lines 0.03 to 0.3 um apart where a line
+   from the nMOS band and one from the pMOS band pass the same tracks: s1 and the vdd tap (Mbp's
+   well moved 0.6 um), blk and Mtl's ea_out tap (Mbn moved 1 um), the pair's ea_out and a vss tie
+   (the tabs of the pair's second column swapped), sg and Mlp's gate (Mlp's tab moved 0.3 um),
+   the pair's tail and Mlx's gate (Mlx's gate line steps 0.6 um aside), and sg and the lower
+   pair's gate (the lt well moved 3 um).
+
+Enclosures at the new taps and the ring
+   Three taps ended 0.4 to 0.5 um short of their well's edge (NW.e1), and the column on pg came
+   within the ThickGateOx space of the top ring (TGO.b). The wells were extended and the cell made
+   1 um taller.
+
+Notches beside tap vias
+   A tap's via pad reached 0.02 um past the tap beside the 0.16 um tail of a narrow unit (Mtie at
+   0.3 um, Muq), a 0.12 um notch (M1.b). The vias moved onto the tails. On c0 the vdd33 riser's
+   via sat 0.42 um from Rut's terminal via, a notch in the track (M3.b), and the riser now stands
+   on the terminal.
+
+TopVia1 at the edge of its TopMetal1
+   The TopMetal1 tab to Cr's top plate started at the via's centre (TV1.d, TM1.a). It now
+   reaches 0.85 um past it.
+
+Isolated rail vias
+   The stacked vias that join the clamps' vdd33 taps to their rail had 0.09 um^2 of Metal2
+   (M2.d, 0.144 um^2). Each has a larger pad.
+
 Open
 ~~~~
 
-- The right-hand part of the nMOS and pMOS bands is empty, because the resistor array sets the
-  width of the cell.
+- The clamps' gain nodes carry 10.7 and 12.7 fF of wiring, which slows both clamps on the
+  extracted core (see above). The remedy is in the clamps' schematic.
+- The lt well's junction (about 24 fF) is not in the extracted core, because lt is inside
+  laota_ea. A port for it, or the junction in the cell, would need a change of the cell's pins.
+- Bench clamps finds no operating point on the extracted core at tt and slow_cold.
+- The array sets the width of the cell, and the right 20 um of both bands are empty, as is most
+  of the nMOS band below the hanging columns.
 
 Extracted core in the loop
 --------------------------

@@ -63,7 +63,7 @@ LAOTA has no clocked or synthesised logic (enable and level shifting are transis
 
 ## Drawn core
 
-The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units and its resistors as one array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run, in the same CI run, gave SIGNOFF PASS.
+The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units, each clamp's pair as a common centroid of units and its five reference resistors as one interleaved array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run, in the same CI run, gave SIGNOFF PASS.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -76,13 +76,13 @@ The bias figures are the largest source-to-well and well-to-source voltages over
 | cell | size (um) | DRC | LVS | wiring (fF) |
 |---|---|---|---|---|
 | laota_pair | 64.0 x 18.3 | no violation | 5 devices, 12 ports | 160 |
-| laota_ea | 87.5 x 70.0 | no violation | 35 devices, 7 ports | 416 |
+| laota_ea | 156.0 x 90.5 | no violation | 55 devices, 9 ports | 826 |
 
 ![laota_pair](doc/laota_pair.png)
 
 ![laota_ea](doc/laota_ea.png)
 
-`make layout-rules` measures LU.b and the wide-line spacing on the drawn GDS with the project's own KLayout script: the largest distance from N+ to a substrate tie is 13.83 um (rule 20 um, laota_ea), and the smallest space beside a wide line is 0.45 um on Metal1 (rule 0.22 um).
+`make layout-rules` measures LU.b and the wide-line spacing on the drawn GDS with the project's own KLayout script: the largest distance from N+ to a substrate tie is 14.10 um (rule 20 um, laota_ea), and the smallest space beside a wide line is 0.45 um on Metal1 (rule 0.22 um).
 
 ## Use
 
