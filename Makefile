@@ -40,6 +40,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 build/layout/laota_ea.gds: layout/laota_ea.tcl layout/laota_ea_marks.py
 	@mkdir -p build/layout/laota_ea
+	@rm -f build/layout/laota_ea/laota_ea.gds
 	cd build/layout/laota_ea && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/laota_ea.tcl \
 	    < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/laota_ea_marks.py build/layout/laota_ea/laota_ea.gds $@
