@@ -160,25 +160,25 @@ C {lab_pin.sym} 1580 800 0 0 {name=l318 lab=en33}
 C {lab_pin.sym} 1620 830 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=l320 lab=vss}
 T {UPPER REFERENCE} 0 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1064.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.15 MOhm; with Rum and Rub sets vhc near VDD + 0.214 (vdd33 - VDD), the upper clamp's reference} 20 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=Rut w=0.5e-6 l=1062.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.14 MOhm, 125 segments of 8.5 um; with Rum and Rub sets vhc near VDD + 0.214 (vdd33 - VDD), the upper clamp's reference} 20 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 970 0 0 {name=lc119 lab=vdd33}
 C {lab_pin.sym} 0 1030 0 0 {name=lc120 lab=vhc}
 C {sg13g2_pr/rhigh.sym} 0 1140 0 0 {name=Rum w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {25 kOhm tap; Rut and Rum keep the former 1073 um, so vhi, which the tie needs, does not move} 20 1180 0 0 0.2 0.2 {}
+T {25 kOhm tap, one segment, which sets the array's segment length; vhi, which the tie needs, stays where it was} 20 1180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1110 0 0 {name=lc121 lab=vhc}
 C {lab_pin.sym} 0 1170 0 0 {name=lc122 lab=vhi}
-C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=281.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {0.83 MOhm; vhi near VDD + 0.208 (vdd33 - VDD), 0.53 uA from vdd33 as before} 20 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1280 0 0 {name=Rub w=0.5e-6 l=280.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.83 MOhm, 33 segments; vhi near VDD + 0.208 (vdd33 - VDD), 0.53 uA from vdd33 as before} 20 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1250 0 0 {name=lc123 lab=vhi}
 C {lab_pin.sym} 0 1310 0 0 {name=lc124 lab=vdd}
 T {LOWER REFERENCE} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=341.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {1.01 MOhm; with Rlb sets vlc at 0.747 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=348.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.03 MOhm, 41 segments; with Rlb sets vlc at 0.747 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1450 0 0 {name=lc125 lab=vdd}
 C {lab_pin.sym} 0 1510 0 0 {name=lc126 lab=vlc}
-C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1009.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {2.98 MOhm, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1028.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.04 MOhm, 121 segments, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1590 0 0 {name=lc127 lab=vlc}
 C {lab_pin.sym} 0 1650 0 0 {name=lc128 lab=vss}
 T {UPPER CLAMP} 900 940 0 0 0.3 0.3 {}

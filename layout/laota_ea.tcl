@@ -1,6 +1,6 @@
 drc off
 load laota_ea
-set width 156.0
+set width 132.0
 
 # HELPERS
 
@@ -47,13 +47,18 @@ proc place {cell name x y args} {
 # Units are stacked upwards from base, each as {name w left_net right_net}, and each unit's
 # centre goes to at(name). ends maps a net to {x via}, and the M1 tail of each source and drain
 # runs out to that x, with a via there for a spine. Facing gate strips are joined in M1 and one
-# tab takes the gate out.
+# tab takes the gate out. A unit named gap only adds its w to the height, and the gate strips
+# are joined across it.
 proc stack {type l x base units ends {tab top} {tabx {}}} {
     set gx [expr {$l/2.0 - 0.02}]
     set y $base
     set strips {}
     foreach unit $units {
         lassign $unit name w left right
+        if {$name eq "gap"} {
+            set y [expr {$y + $w}]
+            continue
+        }
         set y [expr {$y + $w/2.0 + 0.37}]
         place $type $name $x $y w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0
         set ::at($name) $y
@@ -140,17 +145,24 @@ proc lowest {device} {
     return [tcl::mathfunc::min {*}$ys]
 }
 
+# The drain of a diode unit of length 0.5 um joined in Metal1 to the gate strip above it, on the
+# drain's side (1 right, -1 left)
+proc diode {x y w side} {
+    set g [expr {max($w/2.0 + 0.22, 0.305)}]
+    rect m1 [expr {$x + $side*0.1}] [expr {$y-0.08}] [expr {$x + $side*0.57}] [expr {$y+$g+0.08}]
+}
+
 # Channel tracks, bottom up, 0.6 um apart. M2 runs vertically, M3 horizontally in the
 # channels, M4 crosses the bands. Two nets share a track where their runs do not overlap, the
-# error amplifier's to the left and the clamps' to the right. Each clamp's gain node (n2u, p2l)
-# keeps a quiet or short track between it and its input node (p1u, n1l), because a coupling
-# there is multiplied by the stage's gain and slows the clamp.
+# error amplifier's to the left and the clamps' to the right, the lower clamp's left of the
+# upper clamp's. The clamps' gain nodes (p2l, n2u) have empty tracks on both sides, and the
+# well's nets (ea_out, clamp_lo, clamp_hi) and the gain nodes' inputs (ld, uw) are at least two
+# tracks away, because a coupling there is multiplied by the stage's gain and slows the clamp.
 set order(c0) {vss vdd33 vhi vhc vdd vlc bn}
-set order(c1) {vss ea_out vdd33 pb vdd {rd ut} {c1 clamp_hi} {s1 p1u} {pd2 vlc} {pd1 n2u}
-    {x1 p2l} {x2 clamp_lo} {blk n1l} en33 {en33b pg} {tie_gate sg} {vhi p1z} {rl lt} tie_ramp}
-set yr 13.0
-set base(c0) 26.1
-set yn 30.6
+set order(c1) {vss ea_out vdd33 {clamp_lo clamp_hi} vdd {rd vhc} c1 {s1 p2l n2u} pd2 {pd1 ld uw}
+    x1 x2 blk en33 en33b tie_gate vhi rl tie_ramp}
+set base(c0) 46.95
+set yn [expr {$base(c0) + 4.5}]
 set base(c1) [expr {$yn + 23.0}]
 set yp [expr {$base(c1) + 0.6*[llength $order(c1)] - 0.5}]
 set height [expr {$yp + 26.0}]
@@ -188,6 +200,13 @@ proc strap {net x y1 y2} {
     lappend ::verticals [list m2 $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
 }
 
+# A Metal3 jumper inside a band between two Metal2 straps of one net
+proc jumper {x1 x2 y} {
+    via 2 $x1 $y
+    via 2 $x2 $y
+    rect m3 [expr {min($x1,$x2)-0.1}] [expr {$y-0.1}] [expr {max($x1,$x2)+0.1}] [expr {$y+0.1}]
+}
+
 # The base that hangs a column of units of these widths just under the channel above, so that
 # its lines to the channel stay short
 proc hang {widths} {
@@ -204,82 +223,134 @@ proc tie {diff cont x y1 y2} {
 }
 
 # RESISTOR ARRAY
-# Every segment is 17.59 um. The segments of the five resistors sit at the centres of equal
-# shares of the array, so both references keep their ratios across it, and a dummy on vss
-# closes each end. Each resistor is a series chain from its first terminal to its second.
-set segment 17.59
+# Every segment is 8.5 um, the length of Rum. Three rows of 107 segments, each resistor's
+# segments at the centres of equal shares of its rows and the outer rows alike, so that every
+# ratio keeps across the array in both directions. A dummy on vss closes each row's ends. Each
+# resistor is one series chain from its first terminal to its second, left to right along the
+# top row, back along the middle row and on along the bottom row.
+set segment 8.5
 set pitch 0.98
+set rows {39.0 24.1 8.6}
 set chains {
-    rut 61 vdd33 vhi
-    rum 2  vhi   vhc
-    rub 14 vhc   vdd
-    rlt 16 vdd   vlc
-    rlb 60 vlc   vss
+    rut {42 41 42} vdd33 vhc
+    rum {0 1 0}    vhc   vhi
+    rub {11 11 11} vhi   vdd
+    rlt {14 13 14} vdd   vlc
+    rlb {40 41 40} vlc   vss
 }
-set counts {}
-foreach {kind n first last} $chains {lappend counts $kind $n}
-set seq [list dummy {*}[interleave $counts] dummy]
 
-proc hx {i} {expr {1.6 + $i*$::pitch}}
-proc hy {i end} {expr {$::yr + $end*($::segment/2.0 + 0.24)}}
+proc hx {i} {expr {4.0 + $i*$::pitch}}
+proc hy {row i end} {expr {[lindex $::rows $row] + $end*($::segment/2.0 + 0.24)}}
+proc ht {row end n} {expr {[lindex $::rows $row] + $end*($::segment/2.0 + 1.1 + 0.6*$n)}}
 
-set i 0
-foreach kind $seq {
-    set x [hx $i]
-    place rhigh r$i $x $yr w 0.5 l $segment nx 1 bar 0 guard 0 vias 0
-    if {$kind eq "dummy"} {
-        set ring [expr {$i == 0 ? 0.3 : $width - 0.3}]
-        foreach end {-1 1} {
-            set y [hy $i $end]
-            rect m1 $ring [expr {$y-0.145}] $x [expr {$y+0.145}]
-        }
-    } else {
-        lappend chain($kind) $i
+# A terminal at a head that rises to its c0 track on Metal4
+proc lift {net x y} {
+    via 1 $x $y
+    via 2 $x $y
+    via 3 $x $y
+    pad m2 $x $y
+    pad m3 $x $y
+    riser $net $x $y [track c0 $net] {c0}
+}
+
+foreach y $rows row {0 1 2} {
+    set counts {}
+    foreach {kind n first last} $chains {
+        if {[lindex $n $row] > 0} {lappend counts $kind [lindex $n $row]}
     }
-    incr i
+    set seq [list dummy {*}[interleave $counts] dummy]
+    set i 0
+    foreach kind $seq {
+        set x [hx $i]
+        place rhigh r${row}_$i $x $y w 0.5 l $segment nx 1 bar 0 guard 0 vias 0
+        if {$kind eq "dummy"} {
+            set ring [expr {$i == 0 ? 0.3 : $width - 0.3}]
+            foreach end {-1 1} {
+                set yh [hy $row $i $end]
+                rect m1 $ring [expr {$yh-0.145}] $x [expr {$yh+0.145}]
+            }
+        } else {
+            lappend column($kind,$row) $i
+        }
+        incr i
+    }
+    set lastcol [expr {$i - 1}]
 }
 
-# Series links alternate ends, each resistor on its own Metal3 track above and below the
-# array. The first terminal is at the top, and so is the second for an even count.
+# Series links alternate ends, each resistor on its own Metal3 track above and below each row.
+# A chain enters every row at the top. Between rows it turns on a Metal2 line beside the array,
+# at the right end below the top row and at the left end below the middle row.
 set n 0
 foreach {kind count first last} $chains {
-    set ids $chain($kind)
-    set end -1
-    for {set k 0} {$k < [llength $ids] - 1} {incr k} {
-        set p [lindex $ids $k]; set q [lindex $ids [expr {$k+1}]]
-        set t [expr {$yr + $end*(9.9 + 0.6*$n)}]
-        foreach j [list $p $q] {
-            via 1 [hx $j] [hy $j $end]
-            rect m2 [expr {[hx $j]-0.1}] [hy $j $end] [expr {[hx $j]+0.1}] $t
-            via 2 [hx $j] $t
+    if {$kind eq "rum"} continue
+    set path {}
+    foreach row {0 1 2} {
+        set ids [lsort -integer $column($kind,$row)]
+        if {$row == 1} {set ids [lreverse $ids]}
+        set end 1
+        if {$row > 0} {
+            set side [expr {$row == 1 ? [hx $lastcol] + 1.0 + 0.6*$n : [hx 0] - 1.0 - 0.6*$n}]
+            set from [ht [expr {$row-1}] $exit $n]
+            set to [ht $row 1 $n]
+            rect m3 [expr {min($xexit,$side)-0.1}] [expr {$from-0.1}] [expr {max($xexit,$side)+0.1}] [expr {$from+0.1}]
+            via 2 $side $from
+            strap r$kind $side $from $to
+            via 2 $side $to
+            set j [lindex $ids 0]
+            rect m3 [expr {min([hx $j],$side)-0.1}] [expr {$to-0.1}] [expr {max([hx $j],$side)+0.1}] [expr {$to+0.1}]
+            via 1 [hx $j] [hy $row $j 1]
+            rect m2 [expr {[hx $j]-0.1}] [hy $row $j 1] [expr {[hx $j]+0.1}] $to
+            via 2 [hx $j] $to
         }
-        rect m3 [expr {[hx $p]-0.1}] [expr {$t-0.1}] [expr {[hx $q]+0.1}] [expr {$t+0.1}]
-        set end [expr {-$end}]
+        for {set k 0} {$k < [llength $ids] - 1} {incr k} {
+            set p [lindex $ids $k]; set q [lindex $ids [expr {$k+1}]]
+            set end [expr {-$end}]
+            set t [ht $row $end $n]
+            foreach j [list $p $q] {
+                via 1 [hx $j] [hy $row $j $end]
+                rect m2 [expr {[hx $j]-0.1}] [hy $row $j $end] [expr {[hx $j]+0.1}] $t
+                via 2 [hx $j] $t
+            }
+            rect m3 [expr {[hx $p]-0.1}] [expr {$t-0.1}] [expr {[hx $q]+0.1}] [expr {$t+0.1}]
+        }
+        set exit [expr {-$end}]
+        set xexit [hx [lindex $ids end]]
+        if {$row < 2} {
+            set y [hy $row [lindex $ids end] $exit]
+            set t [ht $row $exit $n]
+            via 1 $xexit $y
+            rect m2 [expr {$xexit-0.1}] $y [expr {$xexit+0.1}] $t
+            via 2 $xexit $t
+        }
     }
-    set j [lindex $ids 0]
-    via 1 [hx $j] [hy $j 1]
-    spine $first c0 [hx $j] [hy $j 1]
-    set j [lindex $ids end]
-    if {$end == 1} {
-        via 1 [hx $j] [hy $j 1]
-        spine $last c0 [hx $j] [hy $j 1]
-    } else {
-        # An odd count leaves the second terminal at the bottom, and it rises on Metal4.
-        set y [hy $j -1]
-        via 1 [hx $j] $y
-        via 2 [hx $j] $y
-        via 3 [hx $j] $y
-        pad m2 [hx $j] $y
-        pad m3 [hx $j] $y
-        riser $last [hx $j] $y [track c0 $last] {c0}
-    }
+    set j [lindex [lsort -integer $column($kind,0)] 0]
+    via 1 [hx $j] [hy 0 $j 1]
+    spine $first c0 [hx $j] [hy 0 $j 1]
+    set terminal($kind) [hx $j]
+    lift $last $xexit [hy 2 [lindex $ids end] $exit]
+    set lifted($kind) $xexit
     incr n
 }
 
-riser vdd33 [hx [lindex $chain(rut) 0]] [track c0 vdd33] [track c1 vdd33] {c0 c1}
+# Rum is the middle row's centre segment. Its lower terminal steps one pitch aside on a track
+# of its own, so that both terminals can rise on Metal4.
+set j [lindex $column(rum,1) 0]
+lift vhc [hx $j] [hy 1 $j 1]
+set y [hy 1 $j -1]
+set t [ht 1 -1 4]
+via 1 [hx $j] $y
+rect m2 [expr {[hx $j]-0.1}] $y [expr {[hx $j]+0.1}] $t
+via 2 [hx $j] $t
+rect m3 [expr {[hx $j]-0.1}] [expr {$t-0.1}] [expr {[hx [expr {$j+1}]]+0.1}] [expr {$t+0.1}]
+pad m3 [hx [expr {$j+1}]] $t
+via 3 [hx [expr {$j+1}]] $t
+riser vhi [hx [expr {$j+1}]] $t [track c0 vhi] {c0}
+
+riser vdd33 $terminal(rut) [track c0 vdd33] [track c1 vdd33] {c0 c1}
 riser vdd 4.0 [track c0 vdd] [track c1 vdd] {c0 c1}
-riser vhi 5.0 [track c0 vhi] [track c1 vhi] {c0 c1}
-riser vlc 139.5 [track c0 vlc] [track c1 vlc] {c0 c1}
+riser vhi 6.0 [track c0 vhi] [track c1 vhi] {c0 c1}
+# vhc rises to c1 on the Metal4 of Rut's second terminal.
+riser vhc $lifted(rut) [track c0 vhc] [track c1 vhc] {c1}
 
 # LOW-VOLTAGE NMOS
 set yb [hang {1 1 1 1 1}]
@@ -314,7 +385,7 @@ spine vdd33 c1 56.0 $t
 spine blk c1 57.0 $at(Mbn)
 
 # THICK-OXIDE PMOS, ONE WELL PER BODY NET
-# vdd33: the Mp1/Mp2 mirror (ABBA) above the long Mp3 and Mrl
+# vdd33: the Mp1/Mp2 mirror (ABBA) above the long Mrl
 set ym [expr {$yp + 3.865}]
 rect nwell 1.15 [expr {$yp+1.05}] 12.1 [expr {$ym+12.9}]
 rect nwell 1.15 [expr {$yp+1.05}] 45.0 [expr {$yp+3.8}]
@@ -327,11 +398,8 @@ spine vdd33 c1 2.0 [expr {$yp+1.85}]
 tap hvnsd hvnsc 20.0 [expr {$yp+0.65}] 43.0 [expr {$yp+1.05}]
 via 1 41.0 [expr {$yp+0.85}]
 spine vdd33 c1 41.0 [expr {$yp+0.85}]
-set t [stack sg13_hv_pmos 40 23.0 [expr {$yp+1.405}] {
-    {Mp3 0.15 vdd33 pb} {Mrl 0.15 vdd33 rl}
-} {vdd33 {2.0 0} pb {43.8 1} rl {44.4 1}} bottom 16.5]
+set t [stack sg13_hv_pmos 40 23.0 [expr {$yp+1.405}] {{Mrl 0.15 vdd33 rl}} {vdd33 {2.0 0} rl {44.4 1}} bottom 16.5]
 spine vdd c1 16.5 $t
-spine pb c1 43.8 $at(Mp3)
 spine rl c1 44.4 $at(Mrl)
 set t [stack sg13_hv_pmos 8 7.1 $ym {
     {Mp1_0 2 vdd33 pd1} {Mp2_0 2 vdd33 x1} {Mp2_1 2 vdd33 x1} {Mp1_1 2 vdd33 pd1}
@@ -449,229 +517,206 @@ via 4 $cx $y
 riser vss $cx $y [track c1 vss] {c1}
 
 # CLAMPS
-# Each clamp's gain node (p2l, n2u) has its devices within a few um of each other: the lower
-# clamp's nMOS mirror sits under the pMOS on pg and beside the output units, the upper clamp's
-# pair and output mirror between its pMOS mirror and the lv nMOS on pb. The nMOS hang from the
-# channel above, the pMOS stand on it.
-
-# Units, W/L in um, and unit counts
-set pg_units {w 0.3 l 2 Mgp 1 Mlt 3 Mlb 14}
-set pb_units {w 0.15 l 4 Mpd 2 Mgn 1 Mut 3 Mub 14}
-set keepers {Muz {0.15 16} Mlz {0.3 8} Muzc {0.3 1}}
-set lower_mirror {w 0.6 l 1 Mln 8 Mlm 1}
-set lower_pair {w 1 l 4}
-set lower_out {w 0.5 l 1 Mlk 3}
-set lower_switch {w 2 l 0.45}
-set upper_pair {w 0.15 l 4}
-set upper_mirror {w 0.6 l 1 Muq 8 Mup 1}
-set upper_out {w 0.5 l 0.5 Muk 3 Mum 1}
-
-# LOWER CLAMP, NMOS
-# The 1:8 mirror and its cascode are two columns whose rows face each other, so each
-# device's drain meets its cascode's source in Metal1.
-set x1 86.0
-set x2 88.4
-set w [dict get $lower_mirror w]
-set l [dict get $lower_mirror l]
-set seq [interleave [dict remove $lower_mirror w l]]
-set tx [expr {($x1+$x2)/2.0}]
-set ends [list vss [list [expr {$x1-1.6}] 0] m1l [list $tx 0] l2c [list $tx 1] \
-              n1l [list [expr {$x2+1.27}] 1] p2l [list [expr {$x2+2.47}] 1]]
-set yb [hang [lrepeat [llength $seq] $w]]
-tie hvpsd hvpsc [expr {$x1-1.6}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
-set t [stack sg13_hv_nmos $l $x1 $yb [unitlist $seq $w {Mln {vss l2c} Mlm {vss m1l}}] $ends]
-spine n1l c1 $x1 $t
-set cascodes {}
-foreach name $seq {lappend cascodes ${name}c}
-set t [stack sg13_hv_nmos $l $x2 $yb [unitlist $cascodes $w {Mlnc {l2c p2l} Mlmc {m1l n1l}}] $ends]
-spine vdd c1 $x2 $t
-strap l2c $tx [lowest Mlnc] [highest Mlnc]
-spine n1l c1 [expr {$x2+1.27}] [lowest Mlmc]
-spine p2l c1 [expr {$x2+2.47}] [lowest Mlnc]
-
-# Mgc and Muzc share a column with the gates on vdd.
-set x 94.0
-lassign [dict get $keepers Muzc] w l
-set t [stack sg13_hv_nmos $l $x [hang [list 1 $w]] [list {Mgc 1 sg pg} [list Muzc $w p1z p1u]] \
-           [list sg [list [expr {$x-1.27}] 1] p1z [list [expr {$x-1.87}] 1] \
-                pg [list [expr {$x+1.27}] 1] p1u [list [expr {$x+2.47}] 1]]]
-spine vdd c1 $x $t
-spine sg c1 [expr {$x-1.27}] $at(Mgc)
-spine p1z c1 [expr {$x-1.87}] $at(Muzc)
-spine pg c1 [expr {$x+1.27}] $at(Mgc)
-spine p1u c1 [expr {$x+2.47}] $at(Muzc)
-
-# UPPER CLAMP, NMOS
-# The pair is two units a side in a common centroid, each column's lower gate taken out at
-# the bottom and run up over the column.
-set xa 100.5
-set xb 107.5
-set w [dict get $upper_pair w]
-set l [dict get $upper_pair l]
-set step [expr {$w + 0.96}]
-set yb [hang [list $w $w]]
-set ends [list ut [list [expr {$xa-2.77}] 1] p1u [list [expr {$xa+2.77}] 1] vdd [list [expr {$xa+3.37}] 1]]
-set t [stack sg13_hv_nmos $l $xa $yb [list [list Mur_0 $w ut vdd]] $ends bottom]
-spine vhc c0 $xa $t
-set t [stack sg13_hv_nmos $l $xa [expr {$yb+$step}] [list [list Muw_0 $w ut p1u]] $ends]
-spine ea_out c1 $xa $t
-spine ut c1 [expr {$xa-2.77}] $at(Mur_0)
-spine vdd c1 [expr {$xa+3.37}] $at(Mur_0)
-spine p1u c1 [expr {$xa+2.77}] $at(Muw_0)
-set ends [list ut [list [expr {$xb-2.77}] 1] p1u [list [expr {$xb+2.77}] 1] vdd [list [expr {$xb+3.37}] 1]]
-set t [stack sg13_hv_nmos $l $xb $yb [list [list Muw_1 $w ut p1u]] $ends bottom [expr {$xb+1.0}]]
-spine ea_out c1 [expr {$xb+1.0}] $t
-set t [stack sg13_hv_nmos $l $xb [expr {$yb+$step}] [list [list Mur_1 $w ut vdd]] $ends top [expr {$xb-1.0}]]
-spine vhc c0 [expr {$xb-1.0}] $t
-spine ut c1 [expr {$xb-2.77}] $at(Muw_1)
-spine p1u c1 [expr {$xb+2.77}] $at(Muw_1)
-spine vdd c1 [expr {$xb+3.37}] $at(Mur_1)
-
-set x 114.0
-set w [dict get $upper_out w]
-set l [dict get $upper_out l]
-set seq [interleave [dict remove $upper_out w l]]
-set yb [hang [lrepeat [llength $seq] $w]]
-tie hvpsd hvpsc [expr {$x-1.1}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
-set t [stack sg13_hv_nmos $l $x $yb [unitlist $seq $w {Muk {vss clamp_hi} Mum {vss n2u}}] \
-           [list vss [list [expr {$x-1.1}] 0] n2u [list [expr {$x+1.0}] 1] clamp_hi [list [expr {$x+1.6}] 1]]]
-spine n2u c1 $x $t
-spine n2u c1 [expr {$x+1.0}] [lowest Mum]
-spine clamp_hi c1 [expr {$x+1.6}] [lowest Muk]
-
-# CLAMP BIAS, LOW-VOLTAGE NMOS
-# Every lv nMOS on pb is a unit in one column, more than 3 um from the thick-oxide ones, and
-# n2u keeps an empty pitch beside it. Muz is a quarter unit by length.
-set x 121.0
-set w [dict get $pb_units w]
-set l [dict get $pb_units l]
-set seq [interleave [dict remove $pb_units w l]]
-tie psd psc [expr {$x-2.85}] [expr {$yn+0.2}] [expr {$yn+0.4+[llength $seq]*($w+0.96)}]
-set t [stack sg13_lv_nmos $l $x $yn [unitlist $seq $w {Mpd {vss pb} Mgn {vss sg} Mut {vss ut} Mub {vss n2u}}] \
-           [list vss [list [expr {$x-2.85}] 0] n2u [list [expr {$x+2.77}] 1] sg [list [expr {$x+3.97}] 1] \
-                pb [list [expr {$x+4.57}] 1] ut [list [expr {$x+5.17}] 1]]]
-spine pb c1 $x $t
-spine n2u c1 [expr {$x+2.77}] [lowest Mub]
-spine sg c1 [expr {$x+3.97}] [lowest Mgn]
-spine pb c1 [expr {$x+4.57}] [lowest Mpd]
-spine ut c1 [expr {$x+5.17}] [lowest Mut]
-
-lassign [dict get $keepers Muz] w l
-set x [expr {127.0 + 0.85 + $l/2.0}]
-set yb [hang [list $w]]
-tie psd psc 127.0 [expr {$yb+0.2}] [expr {$yb+1.3}]
-set t [stack sg13_lv_nmos $l $x $yb [list [list Muz $w vss p1z]] \
-           [list vss {127.0 0} p1z [list [expr {$x+$l/2.0+0.77}] 1]]]
-spine pb c1 $x $t
-spine p1z c1 [expr {$x+$l/2.0+0.77}] $at(Muz)
-
-# LOWER CLAMP, PMOS
-# Every hv pMOS on pg is a unit in one column beside Mlp, whose sk well of the output units
-# and Mlx follows. The vdd33 taps of the clamps' pMOS join on a Metal3 rail in the band, so
-# that only one line drops through the channel among the nMOS lines.
+# The lower clamp fills x 77 to 106 and the upper clamp x 106 to 130. In each, the gain node's
+# devices in one band sit over or under its devices in the other band, so that n2u and p2l each
+# cross c1 in two straight lines joined by a short track. The nMOS hang from the channel above,
+# the pMOS stand on it.
 set yq [expr {$yp + 1.0}]
 set rail [expr {$yq + 0.5}]
 set taps33 {}
-rect nwell 84.0 [expr {$yp+0.5}] 94.4 [expr {$yp+24.6}]
-set x 87.25
-set w [dict get $pg_units w]
-set l [dict get $pg_units l]
-set seq [interleave [dict remove $pg_units w l]]
-tap hvnsd hvnsc [expr {$x-2.05}] [expr {$yq+0.2}] [expr {$x-1.65}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
-lappend taps33 [expr {$x-1.85}]
-set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Mgp {vdd33 pg} Mlt {vdd33 lt} Mlb {vdd33 p2l}}] \
-           [list vdd33 [list [expr {$x-1.85}] 0] lt [list [expr {$x+1.77}] 1] pg [list [expr {$x+2.37}] 1] \
-                p2l [list [expr {$x+3.57}] 1]] bottom]
-spine pg c1 $x $t
-spine lt c1 [expr {$x+1.77}] [highest Mlt]
-spine pg c1 [expr {$x+2.37}] [highest Mgp]
-spine p2l c1 [expr {$x+3.57}] [highest Mlb]
 
-set x 92.95
-set w [dict get $lower_out w]
-set l [dict get $lower_out l]
-tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+1.6}]
-lappend taps33 [expr {$x-1.35}]
-set t [stack sg13_hv_pmos $l $x $yq [list [list Mlp $w vdd33 p2l]] \
-           [list vdd33 [list [expr {$x-1.35}] 0] p2l [list [expr {$x+1.27}] 1]] bottom [expr {$x+0.3}]]
-spine p2l c1 [expr {$x+0.3}] $t
-spine p2l c1 [expr {$x+1.27}] $at(Mlp)
+# LOWER CLAMP, NMOS
+# The pair is two units a side in a common centroid, all in one orientation. Each column's
+# lower gate leaves at the bottom, the upper one at the top, and a gate that must reach the
+# other channel runs over its column. lt collects both columns' sources and Mlt below.
+set xa 90.0
+set xb 98.03
+set w 4
+set l 4
+set step [expr {$w + 0.96}]
+set yb [hang [list $w $w]]
+set nets {Mlw {lt ld} Mlr {lt p2l}}
+set gates {Mlw ea_out Mlr vlc}
+set channel {ea_out c1 vlc c0}
+foreach {x bottom top btab ttab} [list $xa Mlr_0 Mlw_0 $xa $xa $xb Mlw_1 Mlr_1 [expr {$xb+1.0}] [expr {$xb-1.0}]] {
+    set ends [list lt [list [expr {$x-2.77}] 1] p2l [list [expr {$x+2.77}] 1] ld [list [expr {$x+3.97}] 1]]
+    set device [string range $bottom 0 2]
+    set t [stack sg13_hv_nmos $l $x $yb [list [list $bottom $w {*}[dict get $nets $device]]] $ends bottom $btab]
+    set gate [dict get $gates $device]
+    spine $gate [dict get $channel $gate] $btab $t
+    set device [string range $top 0 2]
+    set t [stack sg13_hv_nmos $l $x [expr {$yb+$step}] [list [list $top $w {*}[dict get $nets $device]]] $ends top $ttab]
+    set gate [dict get $gates $device]
+    spine $gate [dict get $channel $gate] $ttab $t
+    foreach unit [list $bottom $top] {
+        set drain [lindex [dict get $nets [string range $unit 0 2]] 1]
+        spine $drain c1 [expr {$x + ($drain eq "p2l" ? 2.77 : 3.97)}] $at($unit)
+    }
+}
+tie hvpsd hvpsc [expr {$xa-3.9}] [expr {$yb+0.2}] [expr {$yb+2*$step-0.2}]
+tie hvpsd hvpsc [expr {$xb+5.0}] [expr {$yb+0.2}] [expr {$yb+2*$step-0.2}]
 
-rect nwell 96.2 [expr {$yp+0.5}] 101.6 [expr {$yp+6.4}]
-set x 100.05
-set seq [interleave [dict remove $lower_out w l]]
-tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
-set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Mlk {sk clamp_lo}}] \
-           [list sk [list [expr {$x-1.35}] 0] clamp_lo [list [expr {$x+1.27}] 1]] bottom]
-spine p2l c1 $x $t
-spine clamp_lo c1 [expr {$x+1.27}] [highest Mlk]
-set w [dict get $lower_switch w]
-set l [dict get $lower_switch l]
-set t [stack sg13_hv_pmos $l 97.6 $yq [list [list Mlx $w vdd33 sk]] \
-           [list vdd33 {95.9 1} sk [list [expr {$x-1.35}] 0]] bottom]
-# Mlx's gate line steps left, off the pair's tail line below.
-rect m2 96.9 [expr {$t-0.1}] 97.7 [expr {$t+0.1}]
-spine vdd c1 97.0 $t
-strap vdd33 95.9 $rail $at(Mlx)
-lappend taps33 95.9
+# Mlt stands at the bottom of the band, off the pair's gate lines, with bn from c0 below.
+set x 82.5
+set t [stack sg13_lv_nmos 8 $x $yn {{Mlt 0.3 vss lt}} [list vss {77.5 0} lt [list [expr {$xa-2.77}] 1]] bottom]
+spine bn c0 $x $t
+tie psd psc 77.5 [expr {$yn+0.2}] [expr {$yn+1.3}]
+set yj [expr {$yb - 1.3}]
+strap lt [expr {$xa-2.77}] $at(Mlt) $at(Mlw_0)
+strap lt [expr {$xb-2.77}] $yj $at(Mlr_1)
+jumper [expr {$xa-2.77}] [expr {$xb-2.77}] $yj
+
+# LOWER CLAMP, PMOS
+# The threshold mirror Mlm:Mlb is one column of equal units on vdd33. The output mirror is
+# the column to its right, Mlp among Mlk's units in a vdd33 island of its own between the two
+# parts of the sk well, which are joined by a strap. Mlx stands in the upper part. The vdd33
+# taps of the clamps' pMOS join on a Metal3 rail in the band, so that only one vdd33 line
+# crosses c1 among the clamps' lines.
+set x1 91.3
+set w 0.5
+set l 8
+set seq [interleave {Mlb 1 Mlm 3}]
+set top [expr {$yq + 0.2 + [llength $seq]*($w+0.96)}]
+rect nwell [expr {$x1-5.67}] [expr {$yq-0.5}] [expr {$x1+4.96}] [expr {$top+0.62}]
+tap hvnsd hvnsc [expr {$x1-5.05}] [expr {$yq+0.37}] [expr {$x1-4.65}] $top
+lappend taps33 [list [expr {$x1-4.85}] 1]
+set t [stack sg13_hv_pmos $l $x1 $yq [unitlist $seq $w {Mlm {vdd33 ld} Mlb {vdd33 p2l}}] \
+           [list vdd33 [list [expr {$x1-4.85}] 0] ld [list [expr {$x1+4.77}] 1] p2l [list [expr {$x1+5.97}] 1]] bottom]
+spine ld c1 $x1 $t
+spine ld c1 [expr {$x1+4.77}] [highest Mlm]
+spine p2l c1 [expr {$x1+5.97}] $at(Mlb_0)
+
+set x2 [expr {$x1 + 9.5}]
+set w 0.3
+set l 0.5
+set seq {}
+foreach name [interleave {Mlp 1 Mlk 7}] {
+    if {$name eq "Mlp"} {lappend seq gap Mlp gap} else {lappend seq Mlk}
+}
+set units {}
+foreach unit [unitlist [lsearch -all -inline -not $seq gap] $w {Mlk {clamp_lo sk} Mlp {p2l vdd33}}] {
+    while {[lindex $seq [llength $units]] eq "gap"} {lappend units {gap 2.2}}
+    lappend units $unit
+}
+set t [stack sg13_hv_pmos $l $x2 $yq $units \
+           [list clamp_lo [list [expr {$x2-1.27}] 1] sk [list [expr {$x2+1.35}] 0] \
+                p2l [list [expr {$x2-0.45}] 0] vdd33 [list [expr {$x2+1.95}] 1]] bottom]
+spine p2l c1 $x2 $t
+diode $x2 $at(Mlp_0) $w -1
+spine clamp_lo c1 [expr {$x2-1.27}] [highest Mlk]
+
+set ym $at(Mlp_0)
+set lower [list [expr {$at(Mlk_0)-0.77}] [expr {$at(Mlk_2)+0.77}]]
+set upper [list [expr {$at(Mlk_3)-0.77}] [expr {$at(Mlk_6)+0.77}]]
+set xx [expr {$x2 + 3.5}]
+rect nwell [expr {$x2-1.21}] [lindex $lower 0] [expr {$x2+2.17}] [lindex $lower 1]
+rect nwell [expr {$x2-1.21}] [expr {$ym-0.82}] [expr {$x2+2.17}] [expr {$ym+0.82}]
+rect nwell [expr {$x2-1.21}] [lindex $upper 0] [expr {$xx+1.19}] [lindex $upper 1]
+foreach part [list $lower $upper] {
+    tap hvnsd hvnsc [expr {$x2+1.15}] [expr {[lindex $part 0]+0.62}] [expr {$x2+1.55}] [expr {[lindex $part 1]-0.62}]
+}
+tap hvnsd hvnsc [expr {$x2+1.15}] [expr {$ym-0.2}] [expr {$x2+1.55}] [expr {$ym+0.2}]
+strap vdd33 [expr {$x2+1.95}] $rail $ym
+lappend taps33 [list [expr {$x2+1.95}] 0]
+
+set t [stack sg13_hv_pmos 0.45 $xx [expr {([lindex $upper 0]+[lindex $upper 1])/2.0 - 1.37}] {{Mlx 2 sk vdd33}} \
+           [list sk [list [expr {$x2+1.35}] 1] vdd33 [list [expr {$xx+1.5}] 1]] bottom]
+spine vdd c1 $xx $t
+set y [expr {[lindex $lower 1]-0.77}]
+via 1 [expr {$x2+1.35}] $y
+strap sk [expr {$x2+1.35}] $y $at(Mlx)
+strap vdd33 [expr {$xx+1.5}] $rail $at(Mlx)
+lappend taps33 [list [expr {$xx+1.5}] 0]
+
+# UPPER CLAMP, NMOS
+# The threshold mirror Mup:Mub is one column of equal lv units, the output mirror Mum:Muk a
+# column of hv units under the pair's second column, its diode joined to its gate in Metal1.
+set xu 113.5
+set w 0.5
+set l 8
+set seq [interleave {Mup 3 Mub 1}]
+set yb [hang [lrepeat [llength $seq] $w]]
+tie psd psc [expr {$xu-5.0}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_lv_nmos $l $xu $yb [unitlist $seq $w {Mup {vss uw} Mub {vss n2u}}] \
+           [list vss [list [expr {$xu-5.0}] 0] uw [list [expr {$xu+4.77}] 1] n2u [list [expr {$xu+5.97}] 1]]]
+spine uw c1 $xu $t
+spine uw c1 [expr {$xu+4.77}] [lowest Mup]
+spine n2u c1 [expr {$xu+5.97}] $at(Mub_0)
+
+set xa [expr {$xu + 3.2}]
+set xb [expr {$xa + 7.6}]
+set x [expr {$xb + 2.77}]
+set w 0.3
+set l 0.5
+set seq [interleave {Mum 1 Muk 6}]
+set yb [hang [lrepeat [llength $seq] $w]]
+tie hvpsd hvpsc [expr {$x-1.1}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
+set t [stack sg13_hv_nmos $l $x $yb [unitlist $seq $w {Muk {vss clamp_hi} Mum {vss n2u}}] \
+           [list vss [list [expr {$x-1.1}] 0] clamp_hi [list [expr {$x+1.27}] 1] n2u [list [expr {$x+0.45}] 0]]]
+spine n2u c1 $x $t
+diode $x $at(Mum_0) $w 1
+spine clamp_hi c1 [expr {$x+1.27}] [lowest Muk]
 
 # UPPER CLAMP, PMOS
-# The 1:8 mirror shares a vdd33 well with the lower clamp's keeper Mlz.
-rect nwell 103.4 [expr {$yp+0.5}] 118.7 [expr {$yp+16.2}]
-set x 105.6
-set w [dict get $upper_mirror w]
-set l [dict get $upper_mirror l]
-set seq [interleave [dict remove $upper_mirror w l]]
-tap hvnsd hvnsc [expr {$x-1.55}] [expr {$yq+0.2}] [expr {$x-1.15}] [expr {$yq+0.2+[llength $seq]*($w+0.96)}]
-lappend taps33 [expr {$x-1.35}]
-set t [stack sg13_hv_pmos $l $x $yq [unitlist $seq $w {Muq {vdd33 n2u} Mup {vdd33 p1u}}] \
-           [list vdd33 [list [expr {$x-1.35}] 0] p1u [list [expr {$x+1.27}] 1] n2u [list [expr {$x+2.47}] 1]] bottom]
-spine p1u c1 $x $t
-spine p1u c1 [expr {$x+1.27}] [highest Mup]
-spine n2u c1 [expr {$x+2.47}] [highest Muq]
+# The pair is two units a side in a common centroid in its own well on ut, all in one
+# orientation, its tail Mut a column of three long units across the top of both clamps.
+set w 2
+set l 4
+set step [expr {$w + 0.96}]
+set top [expr {$yq + 0.2 + 2*$step}]
+set yj [expr {$top + 1.0}]
+rect nwell [expr {$xa-3.67}] [expr {$yq-0.5}] [expr {$xb+2.96}] [expr {$top+0.62}]
+set nets {Muw {ut uw} Mur {ut n2u}}
+set gates {Muw ea_out Mur vhc}
+foreach {x bottom top_unit} [list $xa Mur_0 Muw_0 $xb Muw_1 Mur_1] {
+    set ends [list ut [list [expr {$x-2.85}] 0] n2u [list [expr {$x+2.77}] 1] uw [list [expr {$x+3.97}] 1]]
+    tap hvnsd hvnsc [expr {$x-3.05}] [expr {$yq+0.2}] [expr {$x-2.65}] $top
+    set device [string range $bottom 0 2]
+    set t [stack sg13_hv_pmos $l $x $yq [list [list $bottom $w {*}[dict get $nets $device]]] \
+               $ends bottom [expr {$x-0.5}]]
+    spine [dict get $gates $device] c1 [expr {$x-0.5}] $t
+    set device [string range $top_unit 0 2]
+    set t [stack sg13_hv_pmos $l $x [expr {$yq+$step}] [list [list $top_unit $w {*}[dict get $nets $device]]] \
+               $ends top [expr {$x+0.5}]]
+    spine [dict get $gates $device] c1 [expr {$x+0.5}] $t
+    foreach unit [list $bottom $top_unit] {
+        set drain [lindex [dict get $nets [string range $unit 0 2]] 1]
+        spine $drain c1 [expr {$x + ($drain eq "n2u" ? 2.77 : 3.97)}] $at($unit)
+    }
+    via 1 [expr {$x-2.85}] [expr {$top-0.15}]
+    strap ut [expr {$x-2.85}] [expr {$top-0.15}] $yj
+}
 
-lassign [dict get $keepers Mlz] w l
-set x [expr {108.9 + 0.85 + $l/2.0}]
-tap hvnsd hvnsc 108.7 [expr {$yq+0.2}] 109.1 [expr {$yq+1.6}]
-lappend taps33 108.9
-set t [stack sg13_hv_pmos $l $x $yq [list [list Mlz $w vdd33 n1l]] \
-           [list vdd33 {108.9 0} n1l [list [expr {$x+$l/2.0+0.77}] 1]] bottom]
-spine pg c1 $x $t
-spine n1l c1 [expr {$x+$l/2.0+0.77}] $at(Mlz)
+# Mut's tap runs along its units above them, and a Metal1 line at the left end joins its
+# sources to it.
+set xm 108.73
+set l 40
+set w 0.15
+set yt [expr {$yq + 16.8}]
+set t [stack sg13_hv_pmos $l $xm $yt {{Mut_0 0.15 vdd33 ut} {Mut_1 0.15 vdd33 ut} {Mut_2 0.15 vdd33 ut}} \
+           [list vdd33 [list [expr {$xm-20.8}] 0] ut [list [expr {$xm+20.77}] 1]] bottom 89.0]
+spine vdd c1 89.0 $t
+set ys [expr {$at(Mut_2) + 1.3}]
+tap hvnsd hvnsc [expr {$xm-21.2}] [expr {$ys-0.2}] [expr {$xm+20.0}] [expr {$ys+0.2}]
+rect m1 [expr {$xm-20.9}] [expr {$at(Mut_0)-0.08}] [expr {$xm-20.7}] $ys
+rect nwell [expr {$xm-21.85}] [expr {$at(Mut_0)-0.77}] [expr {$xm+21.0}] [expr {$ys+0.82}]
+via 1 [expr {$xm-20.8}] $ys
+strap vdd33 [expr {$xm-20.8}] $rail $ys
+lappend taps33 [list [expr {$xm-20.8}] 0]
+strap ut [expr {$xm+20.77}] $yj $at(Mut_2)
+jumper [expr {$xa-2.85}] [expr {$xm+20.77}] $yj
+via 2 [expr {$xb-2.85}] $yj
 
-foreach x $taps33 {
-    if {$x != 95.9} {via 1 $x $rail}
+# vdd33 rail
+foreach tapx [lsort -real -index 0 $taps33] {
+    lassign $tapx x v
+    if {$v} {via 1 $x $rail}
     via 2 $x $rail
     pad m2 $x $rail
 }
-rect m3 [expr {[lindex $taps33 0]-0.1}] [expr {$rail-0.1}] [expr {[lindex $taps33 end]+0.1}] [expr {$rail+0.1}]
-spine vdd33 c1 [lindex $taps33 0] $rail
-
-# lt: the lower pair, two units a side in a common centroid
-rect nwell 123.5 [expr {$yp+0.5}] 137.2 [expr {$yp+6.4}]
-set w [dict get $lower_pair w]
-set l [dict get $lower_pair l]
-set step [expr {$w + 0.96}]
-foreach {x first second} {127.2 Mlr_0 Mlw_0 134.2 Mlw_1 Mlr_1} {
-    set nets {Mlw {lt n1l} Mlr {lt vss}}
-    set ends [list lt [list [expr {$x-2.85}] 0] n1l [list [expr {$x+2.77}] 1] vss [list [expr {$x+3.37}] 1]]
-    tap hvnsd hvnsc [expr {$x-3.05}] [expr {$yq+0.2}] [expr {$x-2.65}] [expr {$yq+0.2+2*$step}]
-    via 1 [expr {$x-2.85}] [expr {$yq+0.35}]
-    spine lt c1 [expr {$x-2.85}] [expr {$yq+0.35}]
-    set t [stack sg13_hv_pmos $l $x $yq [list [list $first $w {*}[dict get $nets [string range $first 0 2]]]] \
-               $ends bottom [expr {$x-1.0}]]
-    set gate [expr {[string match Mlw* $first] ? "ea_out" : "vlc"}]
-    spine $gate c1 [expr {$x-1.0}] $t
-    set t [stack sg13_hv_pmos $l $x [expr {$yq+$step}] \
-               [list [list $second $w {*}[dict get $nets [string range $second 0 2]]]] $ends top [expr {$x+1.0}]]
-    set gate [expr {[string match Mlw* $second] ? "ea_out" : "vlc"}]
-    spine $gate c1 [expr {$x+1.0}] $t
-    foreach unit [list $first $second] {
-        set drain [expr {[string match Mlw* $unit] ? "n1l" : "vss"}]
-        set dx [expr {$drain eq "n1l" ? 2.77 : 3.37}]
-        spine $drain c1 [expr {$x+$dx}] $at($unit)
-    }
-}
+set xs [lsort -real [lmap tapx $taps33 {lindex $tapx 0}]]
+rect m3 [expr {[lindex $xs 0]-0.1}] [expr {$rail-0.1}] [expr {[lindex $xs end]+0.1}] [expr {$rail+0.1}]
+spine vdd33 c1 [lindex $xs 0] $rail
 
 # SUBSTRATE RING
 foreach {x1 y1 x2 y2} [list 0 0 $width 0.6 0 [expr {$height-0.6}] $width $height \
