@@ -519,9 +519,10 @@ riser vss $cx $y [track c1 vss] {c1}
 # CLAMPS
 # The lower clamp fills x 77 to 106 and the upper clamp x 106 to 130. In each, the gain node's
 # devices in one band sit over or under its devices in the other band, so that n2u and p2l each
-# cross c1 in two straight lines joined by a short track. The nMOS hang from the channel above,
-# the pMOS stand on it.
-set yq [expr {$yp + 1.0}]
+# cross c1 in two straight lines joined by a short track. The nMOS hang from the channel above.
+# The pMOS stand on the clamps' last track, because c1's upper tracks are the error amplifier's
+# alone and end short of the clamps, and every line between the bands is shorter for it.
+set yq [expr {[track c1 uw] + 1.0}]
 set rail [expr {$yq + 0.5}]
 set taps33 {}
 
