@@ -938,7 +938,7 @@ passes.
 - A class with no wide line prints that finding instead of a figure.
 
 Its tests draw their own cases in a temporary folder and also compare the layer numbers and
-rule values with the kit's own tables. On the drawn core (``make layout-rules``) LU.b is 13.83 um
+rule values with the kit's own tables. On the drawn core (``make layout-rules``) LU.b is 13.19 um
 at worst in laota_ea, and the pair has no N+ outside its wells. The smallest space beside a wide
 Metal1 line is 0.45 um in laota_ea (rule 0.22 um), and no other class of wide line comes within
 its search distance of a neighbour or exists in either cell.
@@ -1071,40 +1071,53 @@ Drawn error amplifier
 The error amplifier and its clamps (laota_ea) are drawn by a Magic script, layout/laota_ea.tcl,
 which places the kit's own device and rhigh generators and paints every wire. ``make
 build/layout/laota_ea.gds`` runs it and then layout/laota_ea_marks.py, which adds the nSD and
-EXTBlock layers that Magic leaves off rhigh. The cell is 156.0 um by 90.5 um inside its vss
-substrate ring. It was redrawn for the gate-sensed clamps and the soft tie release, and the
-figures of the first draw (87.5 um by 70.0 um, 35 devices) are kept under Figures.
+EXTBlock layers that Magic leaves off rhigh. The cell is 132.0 um by 111.35 um inside its vss
+substrate ring. It was redrawn for the second round of the gate-sensed clamps, with the five
+reference resistors in three rows. The figures of the first draw (87.5 um by 70.0 um, 35
+devices) and of the draw for the first round of the clamps (156.0 um by 90.5 um, 55 devices) are
+kept under Figures.
 
 Floorplan
 ~~~~~~~~~
 
 From the bottom up the cell holds the resistor array, a routing channel (c0), a band of nMOS, a
 second channel (c1) and a band of pMOS wells. The error amplifier proper, the ties and the soft
-tie release fill the left 82 um of both bands. The clamps, their bias and the clamp references'
-users fill the right-hand part, so that a resize of a clamp moves nothing of the rest. Their unit
-sizes and unit counts are variables at the head of the CLAMPS part of the script, and the
-resistor segment counts at the head of the RESISTOR ARRAY part.
+tie release fill the left 82 um of both bands. The lower clamp fills x 77 to 106 um and the upper
+clamp x 106 to 130 um, so that a resize of a clamp moves nothing of the rest. The resistor
+segment counts are at the head of the RESISTOR ARRAY part of the script.
 
 - Metal1 stays inside the devices, Metal2 runs vertically and Metal3 horizontally in the
-  channels, and Metal4 carries vdd33, vdd, vhi and vlc from c0 over the nMOS band to c1.
+  channels, and Metal4 carries vdd33, vdd, vhi and vhc from c0 over the nMOS band to c1.
 - A net of the error amplifier and a net of the clamps share a c1 track where their runs do not
-  overlap. The script checks the gap, and that no two vertical lines of different nets come
-  within a via pad of each other.
-- The nMOS columns hang from c1 and the pMOS columns stand on it, so that their lines through
-  the channel stay short. Only Ms (gate bn from c0) and the column of lv nMOS on pb, which fills
-  the band, start at its bottom.
+  overlap, and so do a net of the lower and one of the upper clamp. The script checks the gap,
+  and that no two vertical lines of different nets come within a via pad of each other.
+- The nMOS columns hang from c1, so that their lines through the channel stay short. Only Ms and
+  Mlt, whose gates take bn from c0, start at the band's bottom.
+- The error amplifier's pMOS columns stand on c1. The clamps' pMOS stand just above the clamps' last
+  c1 track (ld and uw), because the tracks above it belong to the error amplifier and end short of
+  the clamps, and every line between the bands is 5.5 um shorter for it.
 - Thin- and thick-oxide devices keep at least 3 um apart. Magic grows ThickGateOx 0.27 um around
   thick-oxide diffusion and bridges gaps under 0.86 um, so that is well clear.
 - Cr (cap_cmim, 18 x 18 um) sits over the tie drive. Its bottom plate is vss on Metal5 and
   shields the devices below, and its top plate comes down through TopVia1 beside the plate to
   the tie_ramp track, so that tie_ramp stays within 45 um of Mts, Mrs and Mrn.
 - The vdd33 taps of the clamps' pMOS join on a Metal3 rail inside the pMOS band, so that only
-  one vdd33 line crosses c1 among the clamps' nMOS lines.
+  one vdd33 line crosses c1 among the clamps' lines.
+
+Each gain node's devices in one band sit straight over or under its devices in the other band.
+n2u is two straight Metal2 lines from the upper pair's Mur units down through c1, one of them on
+into Mub and the other onto the gate of the Mum:Muk column, joined by 7.6 um of track 7. p2l is
+the same with the lower pair's Mlr units below and Mlb and the Mlp:Mlk column above (8.0 um of
+track 7). Their tracks have empty tracks on both sides in the clamps' part of c1, and the well's
+nets (ea_out, clamp_hi, clamp_lo) and the gain nodes' inputs (uw, ld) are at least two tracks
+away. The diodes Mum and Mlp join their drains to their gates in Metal1 inside the column, so
+that no line of the gain node runs beside the output lines (clamp_hi, clamp_lo) of the column.
 
 Matched devices are drawn as equal units in one column, with their gate strips joined in Metal1,
 and each device's units sit at the centres of equal shares of the column, so that every device
-has its centroid in the middle. Parallel units merge in LVS. The schematic gives every unitized
-device its drawn finger count.
+has its centroid in the middle, or as close as the unit counts allow. Parallel units merge in
+LVS. The schematic gives every unitized device its drawn finger count, which the second round's
+schematic already had.
 
 .. list-table::
    :header-rows: 1
@@ -1117,40 +1130,44 @@ device its drawn finger count.
      - Mrd Mrd Mrc Mrd Mrd
    * - Mp1, Mp2 (hv)
      - 2 / 8
-     - Mp1 Mp2 Mp2 Mp1, above Mp3 and Mrl (0.15 / 40 each, one strip above the other)
+     - Mp1 Mp2 Mp2 Mp1, above Mrl (0.15 / 40)
    * - Mts (hv)
      - 4 / 0.45
      - two, in the ea_out well beside Mblk and Mtie
-   * - Mpd, Mgn, Mut, Mub (lv, on pb)
-     - 0.15 / 4
-     - 2, 1, 3 and 14 units interleaved in one column; the keeper Muz is one 0.15 / 16 unit
-   * - Mgp, Mlt, Mlb (hv, on pg)
-     - 0.3 / 2
-     - 1, 3 and 14 units interleaved in one column; the keeper Mlz is one 0.3 / 8 unit
-   * - Muw, Mur (hv)
-     - 0.15 / 4
-     - two a side in a common centroid of two columns, all in one orientation
-   * - Mlw, Mlr (hv)
-     - 1 / 4
-     - two a side in a common centroid of two columns, all in one orientation
-   * - Mup, Muq (hv)
-     - 0.6 / 1
-     - Muq x4, Mup, Muq x4
-   * - Mlm, Mln and Mlmc, Mlnc (hv)
-     - 0.6 / 1
-     - Mln x4, Mlm, Mln x4, and the cascodes in a second column whose rows face the first, so
-       that each drain meets its cascode's source in Metal1
+   * - Muw, Mur (hv pMOS)
+     - 2 / 4
+     - two a side in a common centroid of two columns in the ut well, all in one orientation
+   * - Mut (hv)
+     - 0.15 / 40
+     - three, one above the other across the top of both clamps, with a vdd33 tap along them
+   * - Mup, Mub (lv)
+     - 0.5 / 8
+     - Mup Mup Mub Mup, bottom to top
    * - Mum, Muk (hv)
-     - 0.5 / 0.5
-     - Muk Muk Mum Muk
+     - 0.3 / 0.5
+     - Muk Muk Muk Mum Muk Muk Muk, under the pair's second column
+   * - Mlw, Mlr (hv nMOS)
+     - 4 / 4
+     - two a side in a common centroid of two columns, all in one orientation
+   * - Mlt (lv)
+     - 0.3 / 8
+     - one, at the bottom of the band beside the pair
+   * - Mlm, Mlb (hv)
+     - 0.5 / 8
+     - Mlm Mlb Mlm Mlm, bottom to top
    * - Mlp, Mlk (hv)
-     - 0.5 / 1
-     - Mlp in the vdd33 well, Mlk x3 in the sk well beside it, both in one orientation
+     - 0.3 / 0.5
+     - Mlk Mlk Mlk Mlp Mlk Mlk Mlk Mlk, bottom to top, Mlp in a vdd33 island of its own between
+       the two parts of the sk well; Mlx (2 / 0.45) in the upper part beside it
 
 Each clamp pair has a unit of each side at the bottom and at the top of two columns. The lower
-gate of a column leaves at the bottom and its line runs over the column, so no gate crosses
-another. Mlp cannot share the sk well with Mlk because its body is vdd33, so the 1:3 output
-mirror of the lower clamp is two neighbouring wells, about 8 um apart.
+gate of a column leaves at the bottom and its line runs over the column where it has to reach the
+other channel, so no gate crosses another. In the three-to-one threshold mirrors the single unit
+sits one slot off the middle, 0.67 unit pitch from the centroid of the other three. Mlp's body
+is vdd33 and Mlk's is sk, so the island around Mlp has its own tap and keeps the 1.8 um between
+wells of different nets from both parts of the sk well. The two parts are joined by a strap and
+their units' gates by the column's Metal1, so the mirror pays 4.4 um of height for its
+interleaving.
 
 Wells
 ~~~~~
@@ -1166,8 +1183,8 @@ nMOS body is the substrate. The wells are at least 1.8 um apart and enclose thei
      - devices
      - drawn size (um)
    * - vdd33
-     - Mp1, Mp2, Mp3, Mrl (left); Mip, Mrs; Mgp, Mlt, Mlb, Mlp; Muq, Mup, Mlz
-     - four wells, each with taps beside its columns and one under the long strips
+     - Mp1, Mp2, Mrl (left); Mip, Mrs; Mlm, Mlb; Mlp; Mut
+     - five wells, each with taps beside its columns, and one under Mrl and one along Mut
    * - pd1, x1
      - Mp1c, Mp2c
      - 6.76 x 3.24 each
@@ -1180,61 +1197,108 @@ nMOS body is the substrate. The wells are at least 1.8 um apart and enclose thei
    * - vdd
      - Mbp
      - 3.17 x 2.02
-   * - lt
-     - Mlw, Mlr
-     - 13.7 x 5.9
+   * - ut
+     - Muw, Mur
+     - 14.23 x 7.24
    * - sk
-     - Mlx, Mlk
-     - 5.4 x 5.9
+     - Mlk, Mlx
+     - 3.38 x 4.06 and 5.9 x 5.32, joined by a strap
 
 Substrate ties run beside every nMOS column as well as in the ring, so that no N+ diffusion is
-more than 14.1 um from a tie (``make layout-rules``).
+more than 13.19 um from a tie (``make layout-rules``).
 
-The junctions of the two ea_out wells are in laota_core_wells (spice/laota_ota.spice) as the kit's
-n-well diode at the drawn size, xea at 8.4 x 10.65 um in place of the estimate of 4.73 x 2.24 um
-for Mblk and Mtie and 5.8 x 3.3 um for Mts, and xtl unchanged. The lt well is driven by the well
-through Mlw's gate, but it is inside laota_ea, where laota_core_wells cannot reach it. Its
-junction, about 24 fF with the diode's zero-bias figures, is therefore missing from the extracted
-core (see Open).
+The junctions of the two ea_out wells are in laota_core_wells (spice/laota_ota.spice and bench
+core) as the kit's n-well diode at the drawn size, xea at 8.4 x 10.65 um and xtl at 3.6 x 3.24 um.
+Neither well changed in this draw. The ut well follows the well through Muw's sources while the
+upper clamp is off, but it is inside laota_ea, where laota_core_wells cannot reach it. Its
+junction, about 27 fF with the diode's zero-bias figures, is therefore missing from the extracted
+core (see Open), as was the lt well's of the first round.
 
 Resistor array
 ~~~~~~~~~~~~~~
 
-All five reference resistors are straight rhigh segments of 17.59 um by 0.5 um at a pitch of
-0.98 um in one row, 155 segments with a dummy on vss at each end. Each resistor's segments sit at
-the centres of equal shares of the array, so both ratios (Rut/Rum/Rub and Rlt/Rlb) track across
-it. Each resistor is a series chain from its first terminal to its second. Its links alternate
-between the ends of the segments on its own Metal3 track above and below the array, and its
-terminals rise to c0 on Metal2. Rut's odd count leaves its second terminal at the bottom, and it
-rises to vhi on Metal4. LVS drops the dummies as shorted.
+All five reference resistors are straight rhigh segments of 8.5 um by 0.5 um, the length of Rum,
+at a pitch of 0.98 um, in three rows of 107 segments with a dummy on vss at each end of each row.
+In every row each resistor's segments sit at the centres of equal shares of the row, and the top
+and bottom rows hold the same counts, so both ratios (Rut/Rum/Rub and Rlt/Rlb) track across the
+array in both directions. Rum is the single segment at the centre of the middle row.
 
 .. list-table::
    :header-rows: 1
 
    * - resistor
+     - segments, top / middle / bottom row
      - schematic l before (um)
-     - drawn and now in the schematic
+     - drawn and now in the schematic (um)
    * - Rut
-     - 1073.0
-     - 61 x 17.59 = 1072.99
+     - 42 / 41 / 42
+     - 1064.5
+     - 125 x 8.5 = 1062.5
    * - Rum
-     - 36.3
-     - 2 x 17.59 = 35.18
+     - 0 / 1 / 0
+     - 8.5
+     - 8.5
    * - Rub
-     - 245.1
-     - 14 x 17.59 = 246.26
+     - 11 / 11 / 11
+     - 281.4
+     - 33 x 8.5 = 280.5
    * - Rlt
-     - 283.5
-     - 16 x 17.59 = 281.44
+     - 14 / 13 / 14
+     - 341.0
+     - 41 x 8.5 = 348.5
    * - Rlb
-     - 1066.5
-     - 60 x 17.59 = 1055.4
+     - 40 / 41 / 40
+     - 1009.0
+     - 121 x 8.5 = 1028.5
 
-LVS asks the lengths within 1%, which Rum and Rlb missed, so the schematic carries the drawn
-lengths. Rum and Rub keep their sum, so vhi does not move, and vhc rises by 0.85 thousandths of
-vdd33 - VDD (1.8 mV at tt). vlc falls from 0.790 to 0.789 VDD (0.6 mV at tt). Note that each
-segment brings its own two contact heads, while the schematic device has one pair, so the
-extracted chains are longer by the same heads in proportion to their counts.
+Each resistor is one series chain, left to right along the top row, back along the middle row
+and on along the bottom row. Its links alternate between the ends of the segments on its own
+Metal3 track above and below each row, and between rows it turns on a Metal2 line beside the
+array, at the right end below the top row and at the left end below the middle row. The first
+terminals rise to c0 on Metal2 from the top row, and the second terminals on Metal4 from the
+bottom row. Rum's lower terminal steps one pitch aside on a fifth track below the middle row, so
+that both of its terminals can rise on Metal4. LVS drops the dummies as shorted. Rum sets the segment length, because
+a longer single segment would widen the 13 mV between vhc and vhi, and a single row of 8.5 um
+segments would be 312 um wide.
+
+The drawn totals are in the schematic. Rlt and Rlb move 2.2% and 1.9%, beyond LVS's 1%, but keep
+their ratio, and the lower reference takes 2% less current. Hand runs of the two dividers alone
+at tt (``ngspice -b`` with the kit's rhigh, schematic, and a chain of 8.5 um devices as drawn)
+and bench clamps (``signoff sim signoff/laota.toml clamps --corner tt --schematic --samples 0``,
+before and after the change) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - schematic before
+     - schematic now
+     - chain of segments
+   * - vhc - VDD (V)
+     - 0.44970
+     - 0.44926
+     - 0.44906
+   * - vhi - VDD (V)
+     - 0.43637
+     - 0.43591
+     - 0.43585
+   * - vlc (V)
+     - 0.89685
+     - 0.89625
+     - 0.89630
+   * - upper knee / full level (V), bench clamps
+     - +0.36754 / +0.39919
+     - +0.36715 / +0.39876
+     -
+   * - lower knee / full level (V), bench clamps
+     - -0.25545 / -0.28355
+     - -0.25611 / -0.28414
+     -
+
+Every reference moves by 0.6 mV or less, and the knees by 0.7 mV or less. The same dividers at
+slow_cold and fast_hot move by 0.4 to 0.6 mV. Each segment brings its own two contact heads,
+while the schematic device has one pair, so the extracted chains carry heads in proportion to
+their counts and their ratios are exactly the count ratios.
 
 Figures
 ~~~~~~~
@@ -1248,38 +1312,174 @@ written by ``signoff extract signoff/laota_core.toml laota_ea``.
 
    * - figure
      - first draw
-     - redrawn
+     - first round of the clamps
+     - second round of the clamps
    * - KLayout DRC
+     - no violation
      - no violation
      - no violation
    * - LVS
      - 35 devices and 7 ports match
      - 55 devices and 9 ports match
+     - 43 devices and 9 ports match
    * - laota_ea.area_um2 (bounding box, with the implant overhang)
      - 6134.5
      - 14132.8
+     - 14712.8
    * - laota_ea.wiring_fF (all wiring capacitance)
      - 416.1 fF
      - 825.8 fF
+     - 926.2 fF
    * - ea_out
      - 26.45 fF
      - 39.3 fF, of which 17.1 fF to vss, 6.2 fF to vdd33 and 2.3 fF to lt
+     - 41.6 fF, of which 18.5 fF to vss, 6.4 fF to vdd33 and 3.1 fF to ut
    * - n2u, p2l (the clamps' gain nodes)
      -
      - 10.7 fF, 12.7 fF
-   * - p1u, n1l (their inputs)
+     - 5.34 fF, 6.96 fF
+   * - their inputs (p1u, n1l in the first round; uw, ld now)
      -
      - 9.4 fF, 13.1 fF
+     - 10.9 fF, 12.5 fF
    * - core.pm_well_deg at tt, slow_cold, fast_hot
      - 79.0, 106.6, 91.2 (referenced clamps)
      - 79.3, 79.5, 80.3
+     - 79.7, 80.1, 80.7
 
-Bench core now finds a well-loop crossing only at 0.47 VDD at slow_cold and at 0.53 VDD at
-fast_hot. At the other points the well sits on a clamp, where the well loop's gain is far below
-1, as in bench stb on the schematic.
+Of n2u's 5.34 fF, 2.79 fF is to vss, 1.16 fF to uw, 0.64 fF to vhc, 0.30 fF to ut, 0.23 fF to
+clamp_hi and 0.22 fF to ea_out. Of p2l's 6.96 fF, 2.20 fF is to vss, 1.54 fF to ld, 1.20 fF to sk
+(Mlk's sources beside its gates), 0.45 fF to clamp_lo, 0.40 fF to vlc and 0.33 fF to vdd33. The
+couplings to uw and ld come from the lines of the input and of the gain node that run 1.2 um
+apart through c1 and from the threshold mirrors' gate strips beside Mub's and Mlb's drains.
+
+The array's three rows bring most of the extra 100 fF of wiring, on nets that are held by a
+supply or a divider. The cell is 24% shorter and 21 um taller than the draw for the first round,
+and 4% larger.
+
+Bench core finds a well-loop crossing at all three points at tt, only at 0.47 VDD at slow_cold
+and only at 0.53 VDD at fast_hot. At the other points the well sits on a clamp, where the well
+loop's gain is far below 1, as in bench stb on the schematic.
 
 Extracted core against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/laota.toml clamps startup enableoff cm stb opstart --corner
+tt,slow_cold,fast_hot --samples 0 -j 2``, once with ``--schematic`` (folder build/runs/sch1) and
+once on the extracted laota_pair and laota_ea (build/runs/ext2, the layout as committed). Wells
+are given from VDD. The well-loop margin is the worst point that crosses unity. Every bench ran
+to its figures at all three corners on both netlists, bench clamps included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic / extracted
+     - slow_cold, schematic / extracted
+     - fast_hot, schematic / extracted
+   * - clamps, upper knee / full level (V)
+     - +0.367 / +0.399, the same
+     - +0.354 / +0.387 and +0.353 / +0.387
+     - +0.378 / +0.412, the same
+   * - clamps, lower knee / full level (V)
+     - -0.256 / -0.284, the same
+     - -0.244 / -0.274, the same
+     - -0.260 / -0.294, the same
+   * - clamps, upper / lower level, rows clamp_upper_level and clamp_lower_level (V)
+     - +0.451 / -0.284 and +0.450 / -0.284
+     - +0.436 / -0.274, the same
+     - +0.467 / -0.295, the same
+   * - clamps, leakage upper / lower (nA)
+     - 0.0001 / 0.0006 and 0.0001 / 0.0007
+     - under 0.0001
+     - 0.0173 / 0.0704 and 0.0171 / 0.0694
+   * - clamps, upper wake-up at 1 / 0.2 V/us (ns)
+     - 56.4 / 41.1 and 78.6 / 63.7
+     - 63.3 / 48.7 and 87.6 / 74.2
+     - 47.3 / 33.1 and 67.6 / 48.7
+   * - clamps, lower wake-up at 1 / 0.2 V/us (ns)
+     - 53.8 / 56.3 and 75.6 / 82.8
+     - 61.2 / 69.6 and 87.4 / 101.0
+     - 45.7 / 42.4 and 63.6 / 61.7
+   * - startup, low / peak (V)
+     - -0.002 / +0.008 and -0.003 / +0.010
+     - -0.277 / +0.006 and -0.283 / +0.008
+     - -0.002 / +0.399 and -0.003 / +0.404
+   * - startup.settle_us
+     - 1.08 / 1.08
+     - 2.72 / 2.78
+     - 3.40 / 3.47
+   * - enableoff, low / peak (V)
+     - -0.015 / +0.009 and -0.019 / +0.010
+     - -0.277 / +0.006 and -0.284 / +0.007
+     - -0.008 / +0.399 and -0.006 / +0.404
+   * - stb.pm_well_deg
+     - 81.3 / 81.9
+     - 83.2 / 83.5
+     - 80.7 / 81.6
+   * - stb.pm_sig_deg, stb.pm_cm_deg
+     - 81.9, 92.0 / 81.3, 91.5
+     - 82.8, 80.2 / 82.3, 80.0
+     - 80.5, 90.5 / 79.8, 90.1
+   * - cm, lowest and highest well (V)
+     - -0.184, +0.203 / the same
+     - -0.257, -0.229 / the same
+     - +0.267, +0.395 / the same
+   * - cm.clamp_na
+     - 0.00049 / 0.00050
+     - 215.4 / 215.4
+     - 212.7 / 212.9
+   * - opstart, enabled from zero
+     - yes / yes
+     - yes / yes
+     - yes / yes
+
+The static levels, the loop margins and the common-mode sweep agree within 1 mV and 1 degree.
+The rows on the start-up and falling-enable extremes hold on the extracted core at every corner:
+the lowest well is -0.284 V at slow_cold (limit -0.30 V) and the highest +0.404 V at fast_hot
+(limit +0.45 V). The extracted wiring takes the extremes 7 mV further at slow_cold and 5 mV at
+fast_hot, less than with the first round's draw (16 and 6 mV).
+
+The clamps still wake 16 to 31 ns later on the extracted core, against 22 to 78 ns with the first
+round's draw. Hand runs of the deck that bench clamps writes at tt (extracted, build/runs/ext2),
+with the wiring capacitors of chosen nets removed, place almost all of it on the gain nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring removed
+     - upper wake-up at 1 V/us (ns)
+     - lower wake-up at 1 V/us (ns)
+   * - none (extracted, layout as committed)
+     - 78.5
+     - 75.5
+   * - n2u and p2l
+     - 52.9
+     - 49.4
+   * - uw and ld
+     - 72.2
+     - 68.4
+   * - ut and lt
+     - 74.9
+     - 74.5
+   * - schematic (bench clamps)
+     - 56.4
+     - 53.8
+
+Each femtofarad on n2u or p2l costs 4 to 5 ns at 1 V/us, because the node rests at a rail and
+is charged by the excess of the reference side over a third of the well side alone. At the
+0.3 V/us of a start-up that is 1 to 2 mV of the well per femtofarad. With the wiring of both
+gain nodes removed too, the deck found no operating point, as other hand-cut decks of the clamps
+have done before (Operating points at slow_cold).
+
+With the first round's clamps, bench clamps found no operating point on the extracted core at tt
+and slow_cold. With the second round it found every one, at every corner, on both netlists, so
+there was nothing to mend.
+
+Extracted core against the schematic, first round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The draw for the first round of the clamps, kept for reference.
 
 ``signoff sim signoff/laota.toml clamps startup enableoff cm stb --corner tt,slow_cold,fast_hot
 --samples 0 -j 2``, once with ``--schematic`` (folder build/runs/sch) and once on the extracted
@@ -1395,9 +1595,21 @@ vhi) changes nothing. Attempts on the layout, each run by the startup deck (hand
      - 14.9 / 14.0
      - -0.280 / +0.376
    * - each clamp's devices grouped (lower: pg column, Mlp and the sk well above the nMOS mirror;
-       upper: pair and output mirror between Muq and the pb column), vdd33 rail (as committed)
+       upper: pair and output mirror between Muq and the pb column), vdd33 rail
      - 12.7 / 10.7
      - -0.278 / +0.373
+   * - second round of the clamps, each gain node's devices over and under each other, the
+       clamps' pMOS on c1's top
+     - 7.91 / 6.30
+     - -0.285 / +0.405
+   * - second round, the clamps' pMOS on their last c1 track (as committed)
+     - 6.96 / 5.34
+     - -0.283 / +0.404
+
+The last two rows come from bench startup itself (``signoff sim signoff/laota.toml startup
+--corner slow_cold,fast_hot --samples 0``, extracted, within the runs build/runs/ext1 and
+build/runs/ext2 of Extracted core against the schematic), where the second round's schematic
+gives -0.277 and +0.399 V.
 
 The rest of p2l is mostly the two long lines that collect the drains of units spread over the
 column on pg (22.7 um tall) and the cascode column (14 um), which the interleaving needs. Even
@@ -1470,16 +1682,31 @@ Isolated rail vias
    The stacked vias that join the clamps' vdd33 taps to their rail had 0.09 um^2 of Metal2
    (M2.d, 0.144 um^2). Each has a larger pad.
 
+A previous GDS taken for a new one
+   In the redraw for the second round, the resistor chains' loop variable last also named the
+   array's last column, so the turn between rows took a net name as a coordinate and the script
+   stopped. Magic still exited with 0, and make passed the previous run's GDS to the mark fix-up,
+   which DRC and LVS then judged. The column is now lastcol, and make removes the old GDS before
+   Magic runs.
+
+vdd33 and vhi risers 0.02 um apart
+   The vdd33 riser stands on Rut's first terminal, which the new array put at x = 4.98 um, beside
+   the vhi riser at 5.0 um. The script's own check stopped on the pair, and vhi now rises at
+   6.0 um.
+
 Open
 ~~~~
 
-- The clamps' gain nodes carry 10.7 and 12.7 fF of wiring, which slows both clamps on the
-  extracted core (see above). The remedy is in the clamps' schematic.
-- The lt well's junction (about 24 fF) is not in the extracted core, because lt is inside
+- The clamps' gain nodes carry 5.34 fF (n2u) and 6.96 fF (p2l) of wiring, which still delays
+  both clamps by 16 to 31 ns on the extracted core. About a fifth of each is coupling to its own
+  input (uw, ld) in c1 and in the threshold mirror. A single column for each pair, with the two
+  units of the gain node's side in the middle, would shorten the gain node by about a track's
+  length, at the price of a gate line between the units. A gain node that does not rest at a
+  rail would make the clamps insensitive to its wiring, which is a change of the schematic.
+- The ut well's junction (about 27 fF) is not in the extracted core, because ut is inside
   laota_ea. A port for it, or the junction in the cell, would need a change of the cell's pins.
-- Bench clamps finds no operating point on the extracted core at tt and slow_cold.
-- The array sets the width of the cell, and the right 20 um of both bands are empty, as is most
-  of the nMOS band below the hanging columns.
+  Removing ut's and lt's wiring (9 and 4 fF) moves the wake-up times by 1 to 4 ns.
+- The array sets the cell's height, and the nMOS band is mostly empty below the hanging columns.
 
 Extracted core in the loop
 --------------------------
@@ -2855,9 +3082,9 @@ Open points of the clamps
   point from power-down (see Operating points at slow_cold).
 - Row clamp_current misses at slow_cold and fast_hot, where the well sits on a clamp at two of
   the three points, until the common-mode shifter lands.
-- The drawn laota_ea lacks the second round: twelve devices are gone, and the pairs, the diodes,
-  the tails and the five resistors have new sizes. laota_core_wells keeps its estimates until it
-  is redrawn.
+- The drawn laota_ea now holds the second round (see Drawn error amplifier). laota_core_wells
+  keeps its sizes, because the ea_out wells did not change. The clamps wake 16 to 31 ns later on
+  the extracted core than on the schematic, from the wiring of n2u and p2l.
 
 Earlier open points of the first round, for reference:
 
@@ -2891,8 +3118,9 @@ Open
 - The start-up overshoot is held down at its source (see Start-up of the well loop): on the
   schematic the start-up and falling-enable peaks at fast_hot are + 0.391 V, 2 mV past the
   settled well, and + 0.404 V at worst over 30 samples, which leaves room to move the upper
-  clamp's knee out. The extracted core has not been rerun, because the drawn laota_ea lacks the
-  new devices. The falling-enable edge still takes the well 9 to 13 mV past its span at tt and
+  clamp's knee out. With the second round of the clamps drawn, the start-up and falling-enable
+  peaks at fast_hot are + 0.404 V on the extracted core and + 0.399 V on the schematic (see
+  Drawn error amplifier). The falling-enable edge still takes the well 9 to 13 mV past its span at tt and
   slow_cold, before the ties conduct. Earlier, over 30 mismatch samples (``signoff sim
   signoff/laota.toml stb startup --corner slow_cold,fast_hot --samples 30``, extracted core),
   stb gave margins of at least 79.7 (signal), 79.7 (output common mode) and 82.4 degrees (well),
@@ -2908,4 +3136,5 @@ Open
   mirror with a diode reference did not hold every figure (see Lower clamp on a threshold
   mirror). The diode reference with the present follower is the next candidate.
 - The stretch noise row is out of reach (see Input noise attempt).
-- The error amplifier's cell leaves the right-hand part of its device bands empty.
+- The error amplifier's nMOS band is mostly empty below its hanging columns, and its resistor
+  array sets the cell's height.

@@ -63,26 +63,26 @@ LAOTA has no clocked or synthesised logic (enable and level shifting are transis
 
 ## Drawn core
 
-The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units, each clamp's pair as a common centroid of units and its five reference resistors as one interleaved array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run, in the same CI run, gave SIGNOFF PASS.
+The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units, each clamp's pair as a common centroid of units and its five reference resistors as one interleaved array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run, on the error amplifier as redrawn for the second round of the clamps, gave SIGNOFF PASS with the figures below.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| well loop phase margin, core alone (deg), limit at least 45 | 79.0 | 106.6 | 91.2 |
-| worst forward bias, pair source above well (V) | 0.154 at 0.53 VDD | 0.298 at 0.53 VDD | -0.277 at 0.53 VDD |
-| worst reverse bias, well above pair source (V) | 0.198 at 0.47 VDD | -0.220 at 0.47 VDD | 0.412 at 0.47 VDD |
+| well loop phase margin, core alone (deg), limit at least 45 | 79.7 | 80.1 | 80.7 |
+| worst forward bias, pair source above well (V) | 0.168 at 0.53 VDD | 0.254 at 0.53 VDD | -0.285 at 0.53 VDD |
+| worst reverse bias, well above pair source (V) | 0.198 at 0.47 VDD | -0.230 at 0.47 VDD | 0.398 at 0.47 VDD |
 
-The bias figures are the largest source-to-well and well-to-source voltages over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source node, from the extracted core. A negative figure means that the junction never reaches that direction at that corner: at slow_cold the sources stay at least 0.220 V above the well, and at fast_hot at least 0.277 V below it.
+The bias figures are the largest source-to-well and well-to-source voltages over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source node, from the extracted core. A negative figure means that the junction never reaches that direction at that corner: at slow_cold the sources stay at least 0.230 V above the well, and at fast_hot at least 0.285 V below it.
 
 | cell | size (um) | DRC | LVS | wiring (fF) |
 |---|---|---|---|---|
 | laota_pair | 64.0 x 18.3 | no violation | 5 devices, 12 ports | 160 |
-| laota_ea | 156.0 x 90.5 | no violation | 55 devices, 9 ports | 826 |
+| laota_ea | 132.0 x 111.4 | no violation | 43 devices, 9 ports | 926 |
 
 ![laota_pair](doc/laota_pair.png)
 
 ![laota_ea](doc/laota_ea.png)
 
-`make layout-rules` measures LU.b and the wide-line spacing on the drawn GDS with the project's own KLayout script: the largest distance from N+ to a substrate tie is 14.10 um (rule 20 um, laota_ea), and the smallest space beside a wide line is 0.45 um on Metal1 (rule 0.22 um).
+`make layout-rules` measures LU.b and the wide-line spacing on the drawn GDS with the project's own KLayout script: the largest distance from N+ to a substrate tie is 13.19 um (rule 20 um, laota_ea), and the smallest space beside a wide line is 0.45 um on Metal1 (rule 0.22 um).
 
 ## Use
 
