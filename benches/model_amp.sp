@@ -46,8 +46,9 @@ xbias2 vdd vss vdd33 en2 iref2 bn2 en2_i enb2 en2_33 vsw2 laota_bias
 Ven2 en2 0 {vdd}
 Vpair2 vsw2 vsp2 0
 xpair2 vdd vsp2 enb2 gate2_p gate2_n gate2_p gate2_n d2a d2b rd2 well2 vss laota_pair
-xea2 vdd vss vdd33 rd2 bn2 en2_33 ea2 ea2 ea2 laota_ea
-Rea2 ea2 vdd 1G
+* The error amplifier's output and clamps sit on the driven well, as in the assembly; left
+* loose they close a loop of their own that no operating point solves.
+xea2 vdd vss vdd33 rd2 bn2 en2_33 well2 well2 well2 laota_ea
 xload2 vss d2a d2b laota_load
 Vwell well2 vdd 0
 
