@@ -346,9 +346,13 @@ C {lab_pin.sym} 580 400 0 0 {name=l387 lab=en_i}
 C {lab_pin.sym} 620 430 0 1 {name=l388 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l389 lab=vss}
 T {SWITCH TURN-ON SLOPE} 800 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Mel l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Limits the pull on enb to about 0.4 uA, so the pair sources rise over about 70 ns. Switched on within a nanosecond, the pair's channels coupled the well up by 0.06 to 0.12 V faster than any tie can hold it.} 840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Mel l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {One bias unit on bn, about 0.5 uA, limits the pull on enb, so the pair sources rise over a few hundred nanoseconds. Switched on within a nanosecond, the pair's channels coupled the well up by 0.06 to 0.12 V faster than any tie can hold it. A 0.15/60 um device with its gate on vdd did the same, but its channel charge lifted enb 0.9 V above VDD at each enable.} 840 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 370 0 1 {name=lt1 lab=enb}
-C {lab_pin.sym} 780 400 0 0 {name=lt2 lab=vdd}
+C {lab_pin.sym} 780 400 0 0 {name=lt2 lab=bn}
 C {lab_pin.sym} 820 430 0 1 {name=lt3 lab=enm}
 C {lab_pin.sym} 820 400 0 1 {name=lt4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=Cenb model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {107 fF on the switch gates, which float for a moment at each enable while Mep lets go and bn rises. Without it, the charge that Mep's long channel returns lifts enb about 0.7 V above VDD at fast_hot; with it, about 0.16 V.} 1140 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 370 0 0 {name=le1 lab=enb}
+C {lab_pin.sym} 1100 430 0 0 {name=le2 lab=vss}
