@@ -1909,6 +1909,17 @@ moves gbw_mhz at tt from 1.86 to 0.479 and the transistors' bandwidth to 98.0 kH
 follows (98.1 kHz, 0.17% off) and ``make model-test`` fails with ``FAIL bandwidth 98.1393 kHz,
 limit at least 200 kHz``.
 
+With the second round of the clamps, bench model lost every operating point at tt (CI, ``make
+model-test``: "Transient op failed, timestep too small" in model_amp's start-up transient, after
+gmin and source stepping had failed at every analysis before it). The cause was the input stage on
+a driven well: its error amplifier's output and both clamp pins sat on a node of their own, held
+only by 1 GOhm to vdd. The gate-sensed clamps sense that node and drive it, so the loose output
+closed a loop of its own with the error amplifier's full gain, which Newton's method did not
+solve. That error amplifier now sits on the driven well, as in the assembly, and the clamps' and
+the error amplifier's currents flow into Vwell, which the fit does not read. Every analysis of
+model_amp then converges without stepping, and ``signoff sim signoff/laota.toml model --corner tt
+--samples 0`` gives model_bandwidth 0.15% at tt (model against extracted core).
+
 The model's THD comes only from its soft output limit, whose knee is far softer than the output
 stage's. At 0.8 Vpp it gives -71.4 dBc at tt where the transistors give -84.6 dBc (see Model
 records), so the model's THD is a pessimistic bound, not a figure of the circuit. Outside the
@@ -2185,9 +2196,13 @@ peak at fast_hot rose to +0.513 V with a hold of about 8 us. Attempt 3 is the de
 Hazards of the change
 ~~~~~~~~~~~~~~~~~~~~~
 
-- The hold is timed against the lower clamp's gate. It lets go 4.3 to 6.4 us after the ramp,
-  and vgn is settled about 3 us after it. A change of Mlf, Mlo or Mcl, or of the lower clamp as
-  a whole, must rerun bench fastramp at slow_cold.
+- The hold was timed against the first lower clamp's gate vgn, which settled about 3 us after
+  the ramp while the hold let go 4.3 to 6.4 us after it. The gate-sensed clamps that replaced
+  that clamp (see Gate-sensed well clamps) have no such gate; their tails run on bn. Bench
+  fastramp on the extracted core with them and with the enb change (build/runs/enb2, see Start-up
+  of the well loop) gives the lowest well -0.284 V at slow_cold and settling in 9.87 us at
+  fast_hot, both inside their rows. A change of the clamps' bias must rerun bench fastramp at
+  slow_cold.
 - ngspice's fallback transient operating point runs 10 us with the sources stepped at 0 s. The
   tie now lets go near 7.4 us of it at fast_hot, about 2 us before its end. The stb and cm runs
   of ``signoff run`` above gave every figure.
@@ -2336,6 +2351,11 @@ the lowest point. At fast_hot the lower clamp also sinks about 1.2 nA at every p
 is the clamps' form, a follower and a diode-referenced level that conduct well before the
 window's edges (Design review, M1 and M2). The fix is the gate-sensed clamps of the plan's well
 mid-ranging, and the row stays pending until they land.
+
+The gate-sensed clamps have since landed (see Gate-sensed well clamps). Inside the band they draw
+at most 0.07 nA, and cm.clamp_na is 0.0005 nA at tt, but at slow_cold and fast_hot the well still
+sits on a clamp at two of the three points, because the pair needs its well beyond the knees
+there, so row clamp_current stays pending until the common-mode shifter lands.
 
 No device read by name
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -2620,13 +2640,22 @@ Hazards of the change
   0.9 V at fast_hot, so fast_hot settles last. Mrl's current (0.13 to 0.16 uA) and Cr set the
   ramp, and settling after enable must stay under about 6 us at every corner, because the
   common-mode shifter adds 1 to 4 us.
-- enb now rises to about 2.2 V, 1 V above vdd, for a few nanoseconds at each enable (1.5 V
-  before), because Mep's channel charge dumps into enb while only Mel pulls it down.
+- enb rose to about 2.2 V, 0.94 V above vdd, for a few nanoseconds at each enable at fast_hot
+  (1.5 V before the change), because Mep's channel charge and Mel's own, with its gate on vdd,
+  dumped into enb while only Mel pulled it down. Mel is now one bias unit (0.3/8 um) with its gate
+  on bn, and Cenb (cap_cmim, 8 by 8 um, 107 fF) holds enb while Mep lets go: enb peaks near
+  1.42 V (+0.16 V) at fast_hot. With the extracted core at tt, slow_cold and fast_hot (``signoff
+  sim signoff/laota.toml startup enableoff fastramp vddramp sequencing powerdown irefabsent opstart
+  --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/runs/enb2``) every row of those
+  benches holds: start-up peak +0.404 V at fast_hot and low -0.284 V at slow_cold, settling at
+  most 3.47 us, fastramp settling 9.87 us at fast_hot. Bench vddramp's well peak is 0.094 V at tt
+  and 0.223 V at slow_cold, the same as before the change (build/runs/vr_main, schematic).
 - If vdd33 collapses while enabled, tie_ramp can only fall to about 0.5 V, through Mrs's drain
   junction into the dead rail, and the narrowed Mtie is the main tie then. No bench covers that
   sequence; bench sequencing starts with vdd33 at 0 V, where tie_ramp starts at 0 V.
-- Mts's n-well on ea_out is not drawn yet. laota_core_wells carries an estimate (xts, 5.8 by
-  3.3 um) until laota_ea is redrawn with the new devices.
+- Mts is drawn in the error amplifier's ea_out well with Mblk and Mtie (see Drawn error
+  amplifier), so the estimate of a well of its own (5.8 by 3.3 um) went; laota_core_wells carries
+  the shared well's junction (xea, 8.4 by 10.65 um), which the extraction leaves out.
 
 Gate-sensed well clamps
 -----------------------
@@ -2833,6 +2862,39 @@ and the highest +0.401 V (vddramp, fast_hot). Bench stb keeps a well-loop crossi
 and 0.4625 VDD, with 58.6 dB of loop gain and 83.2 degrees, and the worst well-loop margin is 80.7
 degrees (80.3 degrees before). The start-up peak at fast_hot is +0.399 V and the start-up low at
 slow_cold -0.276 V.
+
+Crossings and mismatch samples with the drawn second round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (extracted core with the drawn second round, before the enb change of Start-up
+of the well loop, build/crossings) holds the function, THD, every margin, settling, idd, idd33,
+the output common mode and every well extreme at the four crossings. The well-loop margin is
+80.7 degrees at worst (fast_hot_low), and slow_cold_bcs now has a well-loop crossing at 0.4625 VDD
+with 81.9 degrees, where the referenced clamps left none: the lower clamp's level no longer
+follows the resistor corner, and the well at 0.5375 VDD sits at -0.257 V at both slow_cold and
+slow_cold_bcs. The start-up peak is +0.404 V (fast_hot_wcs) and the low -0.286 V (slow_cold_bcs).
+The pair-current row misses at slow_cold_bcs (44.5%) and fast_hot_wcs (44.3%), as at slow_cold
+and fast_hot, and row clamp_current misses at all four: 215.5 and 212.8 nA there, 19.7 nA at
+slow_cold_high (the lower clamp at 0.5375 VDD) and 7.3 nA at fast_hot_low (the upper clamp at
+0.4625 VDD). The pair current at slow_cold_high is 3.83% from nominal.
+
+Bench stb over 30 mismatch samples at slow_cold (``signoff sim signoff/laota.toml stb --corner
+slow_cold --schematic --samples 30 -j 2 --out build/runs/stb30_s``) fails. In samples 15, 23 and
+25 the pair needs its well below the lower clamp's knee at every point, so the well sits on the
+clamp at -0.245 V with a well-loop gain of -25 to -28 dB at 0.4625 VDD, and no point has a
+crossing. Samples 9 and 24 find no operating point (see Operating points at slow_cold). The other
+25 samples cross at 0.4625 VDD with at least 66.4 degrees. The lower knee, -0.244 V with 2.3 mV
+sigma, lies only 6 mV below the -0.238 V that the nominal well loop needs there, so the row
+stb_sample_slow_cold stays pending until the common-mode shifter moves the needed well inside the
+band.
+
+Bench cm over 30 mismatch samples at fast_hot (``signoff sim signoff/laota.toml cm --corner
+fast_hot --samples 30 -j 4 --out build/runs/cm30_fh``, extracted core) gives every figure. At
+0.5375 VDD, the one point where the well settles inside the band (+0.225 to +0.317 V), the upper
+clamp sinks 0.007 to 0.016 nA and the lower clamp 0.026 to 0.035 nA; the follower of the
+referenced clamps drew 21 to 28 nA there (Design review, M2). At the other two points the well
+sits on the upper clamp (+0.376 to +0.401 V), which then sinks 41 to 243 nA, and the pair current
+is 43.3 to 46.2% from nominal.
 
 Operating points at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3112,29 +3174,27 @@ Earlier open points of the first round, for reference:
 Open
 ----
 
-- The pair-current row misses at slow_cold (36.5%) and fast_hot (39.6%) with the extracted core,
-  after three attempts (best 38.4% at fast_hot on the schematic). A width trim of the pair at
-  enable, or a second actuator on the pair's gate common mode, is the path beyond the window.
-- The start-up overshoot is held down at its source (see Start-up of the well loop): on the
-  schematic the start-up and falling-enable peaks at fast_hot are + 0.391 V, 2 mV past the
-  settled well, and + 0.404 V at worst over 30 samples, which leaves room to move the upper
-  clamp's knee out. With the second round of the clamps drawn, the start-up and falling-enable
-  peaks at fast_hot are + 0.404 V on the extracted core and + 0.399 V on the schematic (see
-  Drawn error amplifier). The falling-enable edge still takes the well 9 to 13 mV past its span at tt and
-  slow_cold, before the ties conduct. Earlier, over 30 mismatch samples (``signoff sim
-  signoff/laota.toml stb startup --corner slow_cold,fast_hot --samples 30``, extracted core),
-  stb gave margins of at least 79.7 (signal), 79.7 (output common mode) and 82.4 degrees (well),
-  and sample 15 at slow_cold had no well-loop crossing (see the lower clamp's item below).
-- With every supply ramping in 1 us, the lowest well is -0.284 V at slow_cold (bench fastramp,
-  extracted core, own row well_fast_power_on_low), after the low-voltage tie and the power-on hold
-  (see Well on a fast power-on). The hold is timed against the lower clamp's gate and must be
-  checked again when that clamp changes.
-- The lower clamp's level follows the resistor corner (see Crossings), and its soft knee leaves
-  mismatch samples 15 and 29 of 30 at slow_cold without a well-loop crossing (``signoff sim
-  signoff/laota.toml stb --corner slow_cold --samples 30``, extracted core, after the low-voltage
-  tie, whose devices changed the draws). Three attempts at a threshold
-  mirror with a diode reference did not hold every figure (see Lower clamp on a threshold
-  mirror). The diode reference with the present follower is the next candidate.
+- The pair-current row misses at slow_cold (44.5%) and fast_hot (44.4%) with the extracted core
+  and the input range at the pins (``make datasheet``, build/datasheet), after three recorded
+  attempts with the five blocks (best 38.4% at fast_hot and 36.3% at slow_cold, schematic, with
+  the gates from 0.47 to 0.53 VDD). The pair needs its well from -0.54 to +0.78 V there and the
+  clamps hold it from -0.257 to +0.395 V. The common-mode shifter of the plan's well mid-ranging
+  is the next block; row clamp_current (215.4 and 213.4 nA at slow_cold and fast_hot) and the
+  slow_cold stb samples (see Crossings and mismatch samples with the drawn second round) wait on
+  it too.
+- Start-up. The start-up and falling-enable peaks at fast_hot are +0.404 V on the extracted core
+  (build/datasheet and build/runs/enb2) and +0.408 V at worst over 30 samples on the schematic,
+  46 and 42 mV inside the +0.45 V row. The falling-enable edge still takes the well about 17 mV
+  below its settled level at tt before the ties conduct.
+- With every supply ramping in 1 us the lowest well is -0.284 V at slow_cold and the pair current
+  settles in 9.87 us at fast_hot (bench fastramp, extracted core, build/runs/enb2).
+- Operating points. Samples 9 and 24 of bench stb and sample 5 of bench startup at slow_cold find
+  no operating point (schematic, 30 samples each); every nominal corner and crossing converges.
+- The clamps' open points (level spread at 1.5 uA, the lower full level at slow_cold_high,
+  wake-up on the extracted core) are listed in Open points of the clamps.
+- The upper clamp's pair stands in an n-well on its tail node ut, whose junction (about 27 fF at
+  0 V) the extraction leaves out and laota_core_wells does not carry, because ut is inside
+  laota_ea; its effect on the clamp's wake-up has not been run.
 - The stretch noise row is out of reach (see Input noise attempt).
 - The error amplifier's nMOS band is mostly empty below its hanging columns, and its resistor
   array sets the cell's height.
