@@ -99,14 +99,16 @@ Operating conditions
      -
      - 5
      -
-   * - pair gate common mode (VDD)
+   * - input common mode at in_p and in_n (VDD)
      - 0.47
      - 0.50
      - 0.53
 
 The gain is rf/(ri + rs) = 160k/(30k + 10k) = 4 with the 10 kOhm source. The pair's gates sit
-at 0.8 of the input common mode plus 0.2 of the output common mode, so the gate window of 0.47 to
-0.53 VDD is an input common mode of about 0.46 to 0.54 VDD.
+at 0.8 of the input common mode plus 0.2 of the output common mode. The benches set their points
+at in_p and in_n from 0.4625 to 0.5375 VDD, which is wider than the specification's 0.47 to 0.53
+VDD: it is the earlier gate window of 0.47 to 0.53 VDD mapped back through 0.8. The gates then
+sit from 0.467 to 0.534 VDD.
 
 The corners are tt (typical process, 1.2 V, 27 C, vdd33 3.3 V), slow_cold (ss, 1.14 V, 0 C,
 vdd33 3.135 V, worst-case passives) and fast_hot (ff, 1.26 V, 70 C, vdd33 3.465 V, best-case
@@ -120,14 +122,16 @@ simulated from their extracted layouts (Magic, capacitance only, with the n-well
 the extraction leaves out added as the kit's diode) and every other cell from its xschem
 schematic with estimated wire loads. The runs are:
 
-- S: ``signoff run signoff/laota.toml``, as CI runs it on the commit that carries this text
-  (build/signoff/laota/spec/values.csv). Mismatch rows use 30 fixed-seed samples at tt.
+- S: ``signoff run signoff/laota.toml``, as ``bash .ci/run`` ran it in a fresh clone of commit
+  a80d79e on 2026-12-25 (build/signoff/laota/spec/values.csv). Mismatch rows use 30 fixed-seed
+  samples at tt.
 - D: ``make datasheet``, which runs ``signoff sim signoff/laota.toml ac cm startup sine model
-  --corner tt,slow_cold,fast_hot --samples 0`` into build/datasheet and draws the curves below.
+  --corner tt,slow_cold,fast_hot --samples 0`` into build/datasheet and draws the curves below,
+  on the same netlists as S; its figures agree with S.
 - C: ``signoff run signoff/laota_core.toml``, the drawn core alone.
 
-Min and max are taken over the three corners, and typ is tt. Loop margins are the worst over pair
-gate common modes of 0.47, 0.50 and 0.53 VDD.
+Min and max are taken over the three corners, and typ is tt. Loop margins are the worst over the
+input common-mode points 0.4625, 0.50 and 0.5375 VDD at in_p and in_n.
 
 .. list-table::
    :header-rows: 1
@@ -145,47 +149,47 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
    * - closed-loop gain (V/V)
      - -4.3 to -3.7
      - -3.891
-     - -3.990
+     - -3.987
      - -3.764
-     - -3.990
+     - -3.987
      - -3.891
      - -3.764
      - extracted core, S
-   * - pair CM current from 4 uA, 0.47 to 0.53 VDD (%)
+   * - pair CM current from 4 uA, input 0.4625 to 0.5375 VDD (%)
      - at most 10
-     - 1.8
-     - 36.5
-     - 39.6
-     - 1.8
-     - 1.8
-     - 39.6
+     - 0.53
+     - 44.5
+     - 44.4
+     - 0.53
+     - 0.53
+     - 44.5
      - extracted core, S; missed, see below
    * - the same, 30 mismatch samples at tt (%)
      - at most 10
-     - 8.7 worst
+     - 7.50 worst
      -
      -
      -
-     - 8.7
+     - 7.50
      -
      - extracted core, S
    * - well minus VDD over the CM sweep (V)
      - -0.35 to +0.5
-     - -0.157 to +0.194
-     - -0.301 to -0.224
-     - +0.273 to +0.407
-     - -0.301
+     - -0.184 to +0.203
+     - -0.257 to -0.229
+     - +0.267 to +0.395
+     - -0.257
      -
-     - +0.407
+     - +0.395
      - extracted core, S
    * - closed-loop -3 dB bandwidth (kHz)
      - at least 200
      - 456.0
-     - 380.7
-     - 513.7
-     - 380.7
+     - 367.5
+     - 514.9
+     - 367.5
      - 456.0
-     - 513.7
+     - 514.9
      - extracted core, S and D
    * - signal loop phase margin (deg)
      - at least 55
@@ -198,83 +202,83 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
      - extracted core, S
    * - well loop phase margin (deg)
      - at least 45
-     - 81.3
-     - 110.7
-     - 90.9
-     - 81.3
-     - 81.3
-     - 110.7
+     - 81.9
+     - 83.5
+     - 81.6
+     - 81.6
+     - 81.9
+     - 83.5
      - extracted core, S
    * - output CM loop phase margin (deg)
      - at least 45
-     - 90.9
-     - 82.0
-     - 90.4
-     - 82.0
-     - 90.9
-     - 90.9
+     - 91.5
+     - 80.0
+     - 90.1
+     - 80.0
+     - 91.5
+     - 91.5
      - extracted core, S
    * - pair current within 10% after en rises (us)
      - at most 20
-     - 1.69
-     - 1.50
-     - 0.74
-     - 0.74
-     - 1.69
-     - 1.69
+     - 1.29
+     - 2.79
+     - 3.47
+     - 1.29
+     - 1.29
+     - 3.47
      - extracted core, S and D
    * - THD at 0.8 Vpp differential, 1 kHz (dBc)
      - at most -60
      - -84.6
      - -84.7
-     - -83.3
+     - -83.4
      - -84.7
      - -84.6
-     - -83.3
+     - -83.4
      - extracted core, S and D
    * - input offset sigma, 30 samples at tt (mV)
      - at most 3
-     - 2.14
+     - 2.68
      -
      -
      -
-     - 2.14
+     - 2.68
      -
      - extracted core, S
    * - current from vdd (uA)
      - at most 36 at tt
-     - 31.7
-     - 26.4
+     - 31.4
+     - 24.7
      - 35.7
-     - 26.4
-     - 31.7
+     - 24.7
+     - 31.4
      - 35.7
      - extracted core, S (tt) and D
    * - current from vdd33 (uA)
      - at most 4 at tt
-     - 2.01
-     - 1.56
-     - 2.52
-     - 1.56
-     - 2.01
-     - 2.52
+     - 2.60
+     - 2.14
+     - 3.17
+     - 2.14
+     - 2.60
+     - 3.17
      - extracted core, S (tt) and D
    * - model bandwidth against transistors (%)
      - at most 10
      - 0.15
-     - 0.003
-     - 0.51
-     - 0.003
+     - 0.03
+     - 0.52
+     - 0.03
      - 0.15
-     - 0.51
+     - 0.52
      - model against extracted core, S and D
    * - differential PSRR from vdd at 1 kHz, 30 samples at tt (dB), stretch
      - at least 50
-     - 54.5 worst
+     - 53.8 worst
      -
      -
      -
-     - 54.5
+     - 53.8
      -
      - extracted core, S
    * - input noise at 10 kHz (nV/rtHz), stretch
@@ -290,23 +294,70 @@ gate common modes of 0.47, 0.50 and 0.53 VDD.
 The supply currents are specified at tt alone; the other corners are given for reference. Every
 row is met except the pair-current row at slow_cold and fast_hot and the stretch noise row.
 
-The project's own rows hold the well inside its window in every state at all three corners: en
-low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd,
-vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD,
-where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot
-(VDD + 0.486 V and + 0.484 V) and the lower clamp at slow_cold (VDD - 0.331 V). The output common
-mode stays within 15.5 mV of VDD/2 over the common-mode range (limit 80 mV).
+The project's own rows (run S) hold the well inside its window in every state at all three
+corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref
+absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40
+to 0.60 VDD, where only the clamps hold it. The start-up and falling-enable extremes stay 50 mV
+inside the window: + 0.404 V at fast_hot and - 0.284 V at slow_cold against VDD - 0.30 V to VDD
++ 0.45 V. The output common mode stays within 18.0 mV of VDD/2 over the common-mode range (limit
+80 mV). An operating point from zero with en high comes up enabled at every corner and in 30 of
+30 samples.
+
+.. list-table:: Well clamps (run S)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - upper clamp at 1 nA, well forced (V from VDD)
+     - at least +0.30
+     - +0.367
+     - +0.354
+     - +0.378
+   * - upper clamp at 0.5 uA (V from VDD)
+     - at most +0.45
+     - +0.399
+     - +0.387
+     - +0.412
+   * - lower clamp at 1 nA, well forced (V from VDD)
+     - at most -0.20
+     - -0.256
+     - -0.244
+     - -0.260
+   * - lower clamp at 0.5 uA (V from VDD)
+     - at least -0.30
+     - -0.284
+     - -0.274
+     - -0.294
+   * - largest clamp current from 50 mV inside the knee, upper / lower (nA)
+     - at most 0.1
+     - 0.0001 / 0.0007
+     - 0.00001 / 0.00002
+     - 0.017 / 0.069
+   * - clamp current at the settled well over the input range (nA)
+     - at most 5
+     - 0.0005
+     - 215.4
+     - 213.4
+
+The clamps sense the well at a MOS gate and act on it only through their outputs, so below their
+knees they leave the pair current alone. At slow_cold and fast_hot the well sits on a clamp at
+two of the three common-mode points, and the clamp current row misses with the pair-current row.
 
 Pair current and the well window
 --------------------------------
 
-At tt the pair current stays within 1.8% of 4 uA over the gate common-mode window. At slow_cold
-and fast_hot it misses by 36.5% and 39.6% (extracted core, run S). The best figure over three
-recorded attempts was 38.4% at fast_hot and 36.3% at slow_cold, on the schematic (Pair-current
-row, attempt 3: pair resized to balance the extremes). The row is out of reach with this pair in this window: to hold
-4 uA the pair needs its well from VDD - 0.52 V (slow_cold, 0.53 VDD) to VDD + 0.75 V (fast_hot,
-0.47 VDD), and the window is VDD - 0.35 V to VDD + 0.5 V. The well is held on its clamps at those
-corners, so the current follows the gate common mode. ``make well-span`` sweeps the pair device
+At tt the pair current stays within 0.53% of 4 uA over the input common-mode range. At slow_cold
+and fast_hot it misses by 44.5% and 44.4% (extracted core, run S). The best figure over three
+recorded attempts with the five blocks was 38.4% at fast_hot and 36.3% at slow_cold, on the
+schematic with the gates from 0.47 to 0.53 VDD (Pair-current row, attempt 3: pair resized to
+balance the extremes). The row is out of reach with this pair in this window: to hold 4 uA the
+pair needs its well from VDD - 0.54 V (slow_cold, 0.5375 VDD) to VDD + 0.78 V (fast_hot, 0.4625
+VDD), and the window is VDD - 0.35 V to VDD + 0.5 V. The well is held on its clamps at those
+corners (VDD - 0.257 V and VDD + 0.395 V), so the current follows the common mode. The plan's
+common-mode shifter, not built yet, is to keep the well inside its band there. ``make well-span`` sweeps the pair device
 alone over process, supply, temperature and common mode and finds no size whose span fits the
 window (smallest span 0.93 V against 0.85 V).
 
@@ -320,15 +371,15 @@ extracted core (bench core, run C):
      - worst
      - where
    * - forward, pair source above well (V)
-     - 0.298
+     - 0.254
      - slow_cold, 0.53 VDD
    * - reverse, well above pair source (V)
-     - 0.412
+     - 0.398
      - fast_hot, 0.47 VDD
 
-At slow_cold the source junctions are forward biased by 0.22 to 0.30 V over the whole window, and
-at fast_hot reverse biased by 0.28 to 0.41 V. At tt the figures are 0.154 V forward and 0.198 V
-reverse.
+At slow_cold the source junctions stay forward biased over the whole window (at least 0.230 V),
+and at fast_hot reverse biased (at least 0.285 V). At tt the figures are 0.168 V forward and
+0.199 V reverse. Bench core sets the gates directly, from 0.47 to 0.53 VDD.
 
 Curves
 ------
@@ -342,13 +393,14 @@ The closed-loop response, differential out over differential source, at the thre
 .. image:: datasheet_cm.png
 
 Pair current per main device and the well against the pair's gate common mode. At tt the well
-moves from +0.19 to -0.16 V and holds the current. At slow_cold the well rests near the lower
+moves from +0.20 to -0.18 V and holds the current. At slow_cold the well rests near the lower
 clamp and at fast_hot near the upper clamp, so the current follows the common mode there.
 
 .. image:: datasheet_startup.png
 
 Start-up of the pair current and the well after en rises. The current settles within 10% in
-0.74 to 1.69 us. The well peaks at VDD + 0.486 V at fast_hot, held by the upper clamp.
+1.29 to 3.47 us. The well rises to VDD + 0.404 V at fast_hot, 18 mV past its settled level: the
+soft tie release lets the well walk to its level instead of slewing past it.
 
 .. image:: datasheet_spectrum.png
 
@@ -365,7 +417,7 @@ The real-number model against the transistors (see Model).
 
 The drawn core. The main pair and its replica are one common-centroid array of fourteen
 1.96/5.6 um units in one n-well (64.0 x 18.3 um), and the error amplifier with its clamps is
-87.5 x 70.0 um. Both pass the kit's DRC deck and LVS (run C).
+132.0 x 111.4 um. Both pass the kit's DRC deck and LVS (run C).
 
 Model
 -----
@@ -387,8 +439,8 @@ crossover and phase margin, not copied from the closed-loop run.
      - fast_hot
    * - a0, gbw_mhz, p2_mhz
      - 235, 1.86, 2.12
-     - 285, 1.73, 2.13
-     - 170, 1.89, 1.89
+     - 294, 1.77, 2.02
+     - 172, 1.92, 1.90
    * - rin_kohm, rf_kohm
      - 29.6, 158.1
      - 32.5, 173.2
@@ -402,17 +454,17 @@ crossover and phase margin, not copied from the closed-loop run.
      - -0.386, -4.17
      - +0.512, -6.08
    * - well_min_v, well_max_v
-     - -0.266, +0.400
-     - -0.331, +0.368
-     - -0.207, +0.442
+     - -0.284, +0.450
+     - -0.274, +0.436
+     - -0.295, +0.467
    * - t_on_us
-     - 1.69
-     - 1.51
-     - 0.75
+     - 1.29
+     - 2.79
+     - 3.47
    * - model bandwidth (kHz), transistors (kHz)
      - 455.3, 456.0
-     - 380.7, 380.7
-     - 511.1, 513.7
+     - 367.6, 367.5
+     - 512.2, 514.9
 
 ``make model-test`` runs the model's self-checking testbench on the tt parameters in CI. The
 records that are too long for CI (THD against amplitude up to the swing, ``make model-thd``, and
@@ -440,5 +492,6 @@ Open items
 ----------
 
 signoff/pending lists what is not met. The pair-current row at slow_cold and fast_hot is out of
-reach (above). The stretch noise row misses at every corner (138 nV/rtHz at tt), because the
+reach for the five blocks (above), and the clamp-current row misses with it. The common-mode
+shifter and the drawing of the five cells beside the core are not built yet. The stretch noise row misses at every corner (138 nV/rtHz at tt), because the
 resistors and the thermal noise of the pair and load at 4 uA already reach about 71 nV/rtHz.

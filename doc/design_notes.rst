@@ -866,7 +866,7 @@ where the specification does not hold it (its row is at tt).
 Kit rule margins
 ----------------
 
-``make layout-rules`` measures two kit rules on the drawn core with our own KLayout script
+``make layout-rules`` measures two kit rules on the drawn core with the project's own KLayout script
 (layout/rule_margins.py), beside the kit's DRC. It prints each figure as ``cell.name = value``,
 then PASS or FAIL per cell and for the run, and exits non-zero on a failure or on a file that is
 missing or cannot be read. The layers are those of the SG13G2 KLayout layer table, and the
@@ -965,7 +965,7 @@ the left and its source at the right. The layout is built by ``make build/layout
 
 A (M1a) and B (M1b) share their centroid with the replica at the array's centre. Each has two
 units beside a dummy and two inside, one pair of each in each row, so the row edges load A and B
-alike and we added no dummy rows. The dummies have gate, source and drain tied to the well by a
+alike, and no dummy rows were added. The dummies have gate, source and drain tied to the well by a
 Metal1 frame, and LVS drops them.
 
 The upper row takes its gates up and its sources and drains down, the lower row the reverse.
@@ -1933,7 +1933,7 @@ Two points of the lower clamp are open. Its level is one bias unit from iref thr
 does not follow the rhigh corner, so at ss, 0 C and 1.14 V with bcs resistors the clamp sits at
 VDD - 0.222 V (bench clamps, schematic) and holds the well at every common-mode point. And the
 follower Mcl conducts about 0.1 V above its level, which leaves the well loop at slow_cold only
-6.3 dB at 0.47 VDD on the schematic, and none in some mismatch samples. We made three attempts at
+6.3 dB at 0.47 VDD on the schematic, and none in some mismatch samples. Three attempts were made at
 a lower clamp that fixes both, each on the schematic only. None of them holds every figure, so
 the cell, its layout and the extracted figures are unchanged.
 
@@ -2379,8 +2379,8 @@ instance name any more.
 The bias start-up
 ~~~~~~~~~~~~~~~~~
 
-The design review found a disabled DC solution with en high and iref present, and we looked for
-it on the present bias cell. We did not find one.
+The design review found a disabled DC solution with en high and iref present. The runs below
+looked for it on the present bias cell and found none.
 
 - The only loop in the bias cell with en high is the level shifter's latch, lsb and en33. With
   Mpa's gate cut from en33 and driven from 0 V to vdd33, en33 stays at vdd33 and lsb below 0.11 V
@@ -2401,7 +2401,8 @@ at slow_cold) had bn at 0 V, which the present cell allows only with en low, sin
 now follows en alone. The cell is therefore unchanged, and it adds no current. The transient
 fallbacks that remained had other causes, each mended in its bench (below). No bench of
 signoff/laota.toml, bench model included, now logs "Transient op" at tt, slow_cold or fast_hot
-(new_all and build/runs/new_model).
+(new_all and build/runs/new_model). Bench model did again once the second round of the clamps
+landed, until its lone error amplifier moved onto the driven well (see Real-number model).
 
 Bench opstart takes an operating point from zero with en high, no .nodeset and no .ic, and
 prints en33, en_i, bn, the reference diode's voltage, the pair current through vsw and vsp, the

@@ -49,7 +49,7 @@ Findings of the review
    * - R4
      - With vdd33 absent an nMOS well tie is off and the well is pulled below its window.
      - reliability hazard
-     - An hv pMOS tie on en33 with its body on the well. We also found that the tie must keep
+     - An hv pMOS tie on en33 with its body on the well. The first cut showed that the tie must keep
        holding while vdd33 ramps (see the design notes), so en33 now waits for a vdd33 headroom
        detector.
      - Bench sequencing (vdd33 driven to 0 V for 20 us, then ramped to its corner value in
@@ -292,3 +292,91 @@ run.
      - Planted fault replica_drain_strap_missing (tests/faults/), a patch of the pair's script.
      - signoff/laota_core.toml's faults check: LVS of laota_pair fails on the patched copy
        (14 nets in the layout, 13 in the schematic) and passes on the clean one.
+
+Review of the built specification and of the shifter plan
+---------------------------------------------------------
+
+The built design was read as netlists and waveforms before the common-mode shifter of the plan's
+well mid-ranging, and each finding below was met on the five blocks. Figures marked CI come from
+``bash .ci/run`` in a fresh clone of commit a80d79e on 2026-12-25 (``signoff run
+signoff/laota.toml``, extracted core, build/signoff/laota/spec/values.csv). The other runs are
+named in each row, and are recorded in the design notes (Gate-sensed well clamps, Start-up of the
+well loop, Benches at the input pins and the bias start-up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 22 41
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - M1
+     - The lower clamp was a follower that conducted well inside the window: at slow_cold it
+       drew 62.5 nA at -0.273 V, doubling every 19 mV, and at ss, 0 C, 1.14 V with bcs passives
+       its level, a bias current through rhigh, rose to about VDD - 0.15 V. With 1% of pair
+       current per 5 nA, the pair would miss by 14% there whatever a shifter did.
+     - misses a row
+     - The lower clamp senses the well at the gate of an hv nMOS pair against vlc, a rhigh ratio
+       at 0.747 VDD, and sources into the well only through its output clamp_lo, beyond a
+       threshold mirror of 3:1. Its level no longer follows the resistor corner.
+     - CI: row clamp_lower_knee -0.244 V at slow_cold (limit at most -0.20 V), clamp_lower_full
+       -0.294 V at fast_hot (at least -0.30 V), clamp_lower_leak 0.069 nA (at most 0.1 nA).
+       Own row clamp_current: 0.0005 nA at tt, 215.4 nA at slow_cold, where the pair needs its
+       well below the knee at two of three points (pending until the shifter). ``make
+       crossings`` (extracted core): the well at 0.5375 VDD sits at -0.257 V at both slow_cold
+       and slow_cold_bcs, and slow_cold_bcs has a well-loop crossing with 81.9 degrees, which
+       the follower left without one.
+   * - M2
+     - The upper clamp's follower drew 21 to 28 nA from the well where it settles at fast_hot
+       (+0.32 to +0.34 V), so the pair read 4 to 6% high.
+     - degrades margin
+     - The upper clamp senses the well at the gate of an hv pMOS pair against vhc, a rhigh tap
+       above vdd, and sinks from the well only through its output clamp_hi, beyond a threshold
+       mirror of 3:1.
+     - Bench cm over 30 samples at fast_hot (build/runs/cm30_fh, extracted core): where the
+       well settles inside the band (+0.225 to +0.317 V at 0.5375 VDD) the upper clamp sinks
+       0.007 to 0.016 nA and the lower 0.026 to 0.035 nA. CI: clamp_upper_leak 0.017 nA,
+       clamp_upper_knee +0.354 V at slow_cold (at least +0.30 V), clamp_upper_full +0.412 V at
+       fast_hot (at most +0.45 V).
+   * - M3
+     - Benches cm and stb set their points on the pair's gates, which stop being a function of
+       the input once a shifter drives the summing nodes.
+     - misses a row
+     - Both benches set their points at in_p and in_n over 0.4625 to 0.5375 VDD, the gate
+       window mapped back through 0.8, and print the gate common mode beside each point. Bench
+       stb sets each source twice, so the pins land on the point.
+     - CI: stb's pins land within 0.13 mV of each point (in_in0463 0.46257 to 0.46260 VDD); the
+       gates sit at 0.4669 to 0.4690 VDD and 0.5320 to 0.5340 VDD at the range's ends. Worst
+       margins: signal 79.8 degrees (fast_hot), well 81.6 (fast_hot), output common mode 80.0
+       (slow_cold). Cm's pair-current row at tt: 0.53%.
+   * - G1
+     - The well's start-up peak at fast_hot was VDD + 0.486 V (+ 0.498 V over 30 samples)
+       against + 0.5 V, and the upper clamp had been lowered to absorb it.
+     - reliability hazard
+     - The overshoot is held at its source: Mts, an hv pMOS with its body on the well, holds the
+       well to vdd while the error amplifier comes up and lets go as tie_ramp rises over about
+       a microsecond, and the pair switches turn on through one bias unit (Mel on bn) with Cenb
+       holding their gates. The knees then moved out to +0.354 V and -0.244 V at worst.
+     - CI: rows well_startup_peak +0.404 V (fast_hot) and well_startup_low -0.284 V (slow_cold),
+       well_enable_off_peak +0.404 V and well_enable_off_low -0.284 V, against -0.30 to
+       +0.45 V: 96 and 66 mV inside the window of -0.35 to +0.5 V. Bench startup over
+       30 samples (schematic): +0.408 V at fast_hot and -0.282 V at slow_cold at worst.
+   * - G2
+     - The bias cell was thought to have a disabled DC state with en high, and bench vddramp's
+       operating point converged only through ngspice's transient fallback.
+     - reliability hazard
+     - No disabled state was found: the level shifter's latch has one fixed point with en high,
+       and operating points with nodesets on the disabled side came up enabled. The fallbacks
+       had bench causes, each mended in its bench (vddramp, model).
+     - CI: bench opstart (an operating point from zero with en high, no nodeset) comes up
+       enabled at tt, slow_cold and fast_hot (row op_start_enabled) and in 30 of 30 samples
+       (op_start_enabled_mismatch). No bench of the CI run logs "Transient op".
+   * - G3
+     - Bench stb read stage 2's devices by instance name, which an extracted netlist renames.
+     - misses a row
+     - Bench stb reads stage 2's gate-source and drain-source voltages from the assembly's nets;
+       startup and noise read no device by name either.
+     - CI: stb prints m5_vgs and m5_vds at each point, for example 0.430 and 0.618 V at fast_hot
+       and 0.4625 VDD.

@@ -2,7 +2,7 @@
 
 LAOTA is a fully differential inverting gain stage of -4 for 1.2 V chips on IHP SG13G2. Its sg13_lv pMOS input pair has no tail device, so a mid-supply input keeps the pair in saturation down to 1.14 V. A scaled replica of the pair and an sg13_hv error amplifier on the 3.3 V rail hold the pair's common-mode current by driving the shared n-well of the pair. A Miller-compensated common-source stage drives 5 pF per side, and a resistive-sensing loop holds the output common mode at VDD/2.
 
-Every block is on transistors, and the corners, the specification's crossings and the mismatch runs are closed. The input core (the main pair with its replica, and the error amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The pair-current row misses at slow_cold and fast_hot, where the well the pair needs lies outside its window for any size of the pair (three recorded attempts, see doc/design_notes.rst). A real-number SystemVerilog model (model/laota.sv) takes its parameters from block runs at each corner and predicts the closed-loop bandwidth within 0.6% of the transistors. The datasheet is doc/datasheet.rst.
+Every block is on transistors, and the corners, the specification's crossings and the mismatch runs are run, and what they leave open is listed in signoff/pending. The input core (the main pair with its replica, and the error amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The pair-current row misses at slow_cold and fast_hot, where the well the pair needs lies outside its window for any size of the pair (three recorded attempts, doc/attempts/); the plan's sixth block, a common-mode shifter that mid-ranges the well, is not built yet. A real-number SystemVerilog model (model/laota.sv) takes its parameters from block runs at each corner and predicts the closed-loop bandwidth within 0.6% of the transistors. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -34,30 +34,30 @@ The gain is rf/(ri + rs) = 160k/(30k + 10k) = 4 with the 10 kOhm source, and the
 
 ## Results
 
-Figures from `signoff run signoff/laota.toml` as `bash .ci/run` ran it in a fresh clone on 2026-12-25, on the cells with the low-voltage well tie (build/signoff/laota/spec/table.md). The model row compares the model with the same extracted core. laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode). Every other cell is simulated from its xschem schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. Loop margins are the worst over pair gate common modes of 0.47, 0.50 and 0.53 VDD.
+Figures from `signoff run signoff/laota.toml` as `bash .ci/run` ran it in a fresh clone of commit a80d79e on 2026-12-25 (build/signoff/laota/spec/table.md and values.csv). laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode), and every other cell from its xschem schematic with estimated wire loads; signoff prints such a run as "on the schematic", because five cells are not drawn. The model row compares the model with the same extracted core. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. The common-mode range is set at in_p and in_n, from 0.4625 to 0.5375 VDD, and loop margins are the worst over the points 0.4625, 0.50 and 0.5375 VDD there.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.990 | -3.764 | met, extracted core |
-| pair CM current from nominal, 0.47 to 0.53 VDD (%) | at most 10 | 1.8 | 36.5 | 39.6 | missed at slow_cold and fast_hot after three attempts, extracted core |
-| the same over 30 mismatch samples (%) | at most 10 | 8.7 worst | | | met, extracted core |
-| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.157 to 0.194 | -0.301 to -0.224 | 0.273 to 0.407 | met, extracted core |
-| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 381 | 514 | met, extracted core |
-| signal loop phase margin (deg) | at least 55 | 81.3 | 82.3 | 79.8 | met, extracted core |
-| well loop phase margin (deg) | at least 45 | 81.3 | 110.7 | 90.9 | met, extracted core |
-| output CM loop phase margin (deg) | at least 45 | 90.9 | 82.0 | 90.4 | met, extracted core |
-| pair current settling after enable (us) | at most 20 | 1.69 | 1.50 | 0.74 | met, extracted core |
-| THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.3 | met, extracted core |
-| input offset sigma, 30 samples (mV) | at most 3 | 2.14 | | | met, extracted core |
-| current from vdd (uA) | at most 36 | 31.7 | | | met, extracted core |
-| current from vdd33 (uA) | at most 4 | 2.01 | | | met, extracted core |
-| model bandwidth against transistors (%) | at most 10 | 0.15 | 0.003 | 0.51 | met, model against extracted core |
-| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 54.5 worst | | | met, extracted core |
-| input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed, extracted core |
+| closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.987 | -3.764 | met |
+| pair CM current from nominal over the input range (%) | at most 10 | 0.53 | 44.5 | 44.4 | missed at slow_cold and fast_hot, out of reach for the five blocks (three recorded attempts) |
+| the same over 30 mismatch samples (%) | at most 10 | 7.50 worst | | | met |
+| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.184 to 0.203 | -0.257 to -0.229 | 0.267 to 0.395 | met |
+| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 368 | 515 | met |
+| signal loop phase margin (deg) | at least 55 | 81.3 | 82.3 | 79.8 | met |
+| well loop phase margin (deg) | at least 45 | 81.9 | 83.5 | 81.6 | met |
+| output CM loop phase margin (deg) | at least 45 | 91.5 | 80.0 | 90.1 | met |
+| pair current settling after enable (us) | at most 20 | 1.29 | 2.79 | 3.47 | met |
+| THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.4 | met |
+| input offset sigma, 30 samples (mV) | at most 3 | 2.68 | | | met |
+| current from vdd (uA) | at most 36 | 31.4 | | | met |
+| current from vdd33 (uA) | at most 4 | 2.60 | | | met |
+| model bandwidth against transistors (%) | at most 10 | 0.15 | 0.03 | 0.52 | met, model against extracted core |
+| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 53.8 worst | | | met |
+| input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed |
 
-At slow_cold and fast_hot two of the three common-mode points hold the well on a clamp, where the well loop's gain stays below 1. The well margin there is the worst of the points where the loop crosses unity.
+At slow_cold and fast_hot the pair needs its well from VDD - 0.54 V to VDD + 0.78 V over the input range, beyond the clamps, so the well sits on a clamp at two of the three points and the well loop's gain stays below 1 there. The well margin is the worst of the points where the loop crosses unity. The common-mode shifter of the plan's well mid-ranging, the next block, keeps the well inside its band at every corner.
 
-The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The closest are the start-up and falling-enable peaks at fast_hot (VDD + 0.486 V and + 0.484 V) and the lower clamp at slow_cold (VDD - 0.331 V). Further own rows hold the output common mode within 80 mV of VDD/2 over the common-mode range (15.5 mV at worst), each clamp's level, and the pair current's settling after a 1 us power-on of every supply.
+The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The start-up and falling-enable peaks stay within VDD - 0.30 V to VDD + 0.45 V, 50 mV inside the window: at worst + 0.404 V at fast_hot and - 0.284 V at slow_cold. The clamps sense the well at a MOS gate: the upper one conducts 1 nA at + 0.354 to + 0.378 V and the lower one at - 0.244 to - 0.260 V, and from 50 mV inside their knees they draw at most 0.07 nA. Where the well sits on a clamp at slow_cold and fast_hot, the clamp carries up to 215 nA (own row clamp_current, at most 5 nA, listed open with the pair-current row). An operating point from zero with en high comes up enabled at every corner and in 30 of 30 samples. The output common mode stays within 18.0 mV of VDD/2 over the common-mode range (limit 80 mV).
 
 LAOTA has no clocked or synthesised logic (enable and level shifting are transistors in laota_bias), so the logic checks and the OpenROAD flow do not apply.
 
@@ -69,7 +69,7 @@ The main pair and its replica are one common-centroid array of fourteen 1.96/5.6
 |---|---|---|---|
 | well loop phase margin, core alone (deg), limit at least 45 | 79.7 | 80.1 | 80.7 |
 | worst forward bias, pair source above well (V) | 0.168 at 0.53 VDD | 0.254 at 0.53 VDD | -0.285 at 0.53 VDD |
-| worst reverse bias, well above pair source (V) | 0.198 at 0.47 VDD | -0.230 at 0.47 VDD | 0.398 at 0.47 VDD |
+| worst reverse bias, well above pair source (V) | 0.199 at 0.47 VDD | -0.230 at 0.47 VDD | 0.398 at 0.47 VDD |
 
 The bias figures are the largest source-to-well and well-to-source voltages over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source node, from the extracted core. A negative figure means that the junction never reaches that direction at that corner: at slow_cold the sources stay at least 0.230 V above the well, and at fast_hot at least 0.285 V below it.
 
