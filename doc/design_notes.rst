@@ -2770,6 +2770,14 @@ vlc is a ratio of VDD (see Open points of the clamps). The clamps now wake 33 to
 ramp passes the full level, against 2.4 to 34 ns in the first round, because n2u and p2l rest at a
 rail and are charged by the excess alone.
 
+The full-level rows clamp_upper_full and clamp_lower_full first stood at +0.43 V and -0.285 V,
+while the start-up overshoot still ended on a clamp and the full level had to leave room for it.
+With the overshoot held at its source (see Start-up of the well loop) the rows well_startup_peak,
+well_startup_low, well_enable_off_peak and well_enable_off_low hold the transients 50 mV inside
+the window directly, and the full-level rows now stand at the same 50 mV inside it, +0.45 V and
+-0.30 V, the levels that the knees were to move out towards. Against the first limit the lower
+full level at fast_hot (-0.294 V in the CI run of Design review, M1) would miss by 9 mV.
+
 With the well forced in the band (VDD - 0.15 to + 0.25 V) the two clamps draw at most 0.07 nA, the
 lower clamp's off current at fast_hot. Bench cm prints 0.0005 nA at tt (cm.clamp_na). At slow_cold
 and fast_hot the well still sits on a clamp at two of the three points, as before, so row
