@@ -69,7 +69,7 @@ well-span:
 	python3 benches/wellspan_report.py build/wellspan | tee build/wellspan.txt
 
 # The shortest benches at the specification's crossings; outside CI.
-CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSINGS := slow_cold_high,fast_hot_low,tt_low_cold,slow_cold_bcs,fast_hot_wcs
 
 # signoff sim exits 1 when a row misses, so only a worse exit stops here.
 crossings: netlist layout

@@ -5,12 +5,16 @@ import numpy as np
 
 import loop_measure as lm
 
-POINTS = {"in0463": 0.4625, "in0500": 0.5, "in0538": 0.5375}  # input common mode at in_p and in_n, over vdd
+POINTS = {"in0463": 0.4625, "in0475": 0.475, "in0488": 0.4875, "in0500": 0.5, "in0513": 0.5125, "in0525": 0.525,
+          "in0538": 0.5375}  # input common mode at in_p and in_n, over vdd
 POINT_TOLERANCE = 1e-3  # of vdd
 STAGE2 = ("m5_vgs", "m5_vds", "m6_vsg", "m6_vsd")
 SIGNAL_BREAK = (["v(fb_p)", "v(fb_n)"], ["v(sum_p)", "v(sum_n)"], ["i(vretp)", "i(vretn)"], ["i(vinjp)", "i(vinjn)"])
 OUTPUT_BREAK = (["v(drv_p)", "v(drv_n)"], ["v(out_p)", "v(out_n)"], ["i(vretcp)", "i(vretcn)"], ["i(vinjcp)", "i(vinjcn)"])
 WELL_BREAK = (["v(ea_out)"], ["v(well)"], ["i(vretw)"], ["i(vinjw)"])
+UPPER_CLAMP_BREAK = (["v(clamp_hi)"], ["v(ea_out)"], ["i(vreth)"], ["i(vinjh)"])
+LOWER_CLAMP_BREAK = (["v(clamp_lo)"], ["v(ea_out)"], ["i(vretl)"], ["i(vinjl)"])
+WELL_LOOPS = {"well": "ea", "clamp_hi": "clamp_hi", "clamp_lo": "clamp_lo"}  # the error amplifier's and each clamp's
 
 
 def loop_gain(folder, name, returned, driven, return_meters, inject_meters, common=False, prefix="stb"):
@@ -75,19 +79,27 @@ def judged(frequency, gain, name, margins, may_stay_below_one=False):
 
 
 def measure(folder):
-    margins = {"sig": [], "cm": [], "well": []}
-    loops = (("sig", SIGNAL_BREAK, False), ("cm", OUTPUT_BREAK, True), ("well", WELL_BREAK, False))
+    margins = {"sig": [], "cm": [], "well": [], "clamp_hi": [], "clamp_lo": []}
+    loops = (("sig", SIGNAL_BREAK, False), ("cm", OUTPUT_BREAK, True), ("well", WELL_BREAK, False),
+             ("clamp_hi", UPPER_CLAMP_BREAK, False), ("clamp_lo", LOWER_CLAMP_BREAK, False))
     for point in POINTS:
         yield from operating_point(folder, point)
         for loop, probes, common in loops:
             frequency, gain = loop_gain(folder, f"{loop}_{point}", *probes, common=common)
-            yield from judged(frequency, gain, f"{loop}_{point}", margins[loop], may_stay_below_one=loop == "well")
+            yield from judged(frequency, gain, f"{loop}_{point}", margins[loop], may_stay_below_one=loop in WELL_LOOPS)
     yield "pm_sig_deg", min(margins["sig"])
     yield "pm_cm_deg", min(margins["cm"])
 
-    # A well held on a clamp can leave its loop without gain, and such a point has no margin.
-    crossing = [margin for margin in margins["well"] if margin is not None]
-    yield "well_no_crossing_points", len(margins["well"]) - len(crossing)
+    # A loop without gain at a point has no margin there: the error amplifier's where a clamp holds
+    # the well, a clamp's wherever the well is inside its knee. The well's margin is the worst of
+    # the three loops over the points where each crosses unity.
+    crossing = []
+    for loop, name in WELL_LOOPS.items():
+        found = [margin for margin in margins[loop] if margin is not None]
+        yield f"{name}_crossing_points", len(found)
+        if found:
+            yield f"pm_{name}_deg", min(found)
+        crossing += found
     if not crossing:
         raise lm.MeasureError("the well loop has no unity-gain crossing at any point")
     yield "pm_well_deg", min(crossing)

@@ -29,7 +29,7 @@ Cln out_n vss 5p
 * AMPLIFIER
 * The network's summing nodes are fb_p and fb_n, the amplifier's input pins sum_p and sum_n.
 xrnet vss in_p in_n fb_p fb_n out_p out_n laota_rnet
-xota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsw ea_out well ea_out ea_out laota_ota
+xota vdd vss vdd33 en iref sum_p sum_n out_p out_n drv_p drv_n vsw vsw ea_out well clamp_hi clamp_lo laota_ota
 
 * PROBES
 * Each break has a return side (x) and a driven side (y). Vret* reads the current leaving x,
@@ -42,9 +42,19 @@ Vretn fb_n brk_n 0
 Vinjn sum_n brk_n dc 0 ac 0
 Iinjn 0 brk_n dc 0 ac 0
 
+* The well node has three loops in parallel: the error amplifier's and each clamp's. Each has a
+* break of its own, and the clamps sense ea_out. At the error amplifier's break the clamps' outputs
+* join ea_out, so that their own loops load its return side. At a clamp's break ea_out is joined to
+* the well, and the clamp's output is the return side.
 Vretw ea_out brk_w 0
 Vinjw well brk_w dc 0 ac 0
 Iinjw 0 brk_w dc 0 ac 0
+Vreth clamp_hi brk_h 0
+Vinjh ea_out brk_h dc 0 ac 0
+Iinjh 0 brk_h dc 0 ac 0
+Vretl clamp_lo brk_l 0
+Vinjl ea_out brk_l dc 0 ac 0
+Iinjl 0 brk_l dc 0 ac 0
 
 * The output common-mode loop is broken at both outputs and driven in phase, so that its return
 * ratio holds the path through the sense resistors and the path through rf and the pair.
@@ -61,17 +71,24 @@ set wr_singlescale
 set wr_vecnames
 save v(in_p) v(in_n) v(fb_p) v(fb_n) v(sum_p) v(sum_n) i(vretp) i(vretn) i(vinjp) i(vinjn)
 save v(ea_out) v(well) i(vretw) i(vinjw) v(vdd)
+save v(clamp_hi) v(clamp_lo) i(vreth) i(vinjh) i(vretl) i(vinjl)
 save v(xota.d1a) v(xota.cmfb) v(drv_p) v(drv_n) v(out_p) v(out_n) i(vretcp) i(vretcn) i(vinjcp) i(vinjcn)
 
 * Points at the input pins, over vdd
 let in0463 = 0.4625
+let in0475 = 0.475
+let in0488 = 0.4875
 let in0500 = 0.5
+let in0513 = 0.5125
+let in0525 = 0.525
 let in0538 = 0.5375
 
 * OPERATING POINTS
-* in_p and in_n sit at 0.4625, 0.50 and 0.5375 VDD. The input current through the 10 kOhm sources
-* moves the pins by a few millivolts, so each source is set again after a first operating point.
-foreach point in0463 in0500 in0538
+* in_p and in_n sit at seven points from 0.4625 to 0.5375 VDD, close enough that a clamp taking
+* over the well between two of them is still seen near its onset. The input current through the
+* 10 kOhm sources moves the pins by a few millivolts, so each source is set again after a first
+* operating point.
+foreach point in0463 in0475 in0488 in0500 in0513 in0525 in0538
   alter @vinp[dc] = $point * supply
   alter @vinn[dc] = $point * supply
   op
@@ -132,6 +149,26 @@ foreach point in0463 in0500 in0538
   ac dec 40 0.1 1g
   wrdata stb_well_{$point}_i.dat i(vretw) i(vinjw)
   alter @iinjw[acmag] = 0
+
+  * UPPER CLAMP LOOP
+  alter @vinjh[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_clamp_hi_{$point}_v.dat v(clamp_hi) v(ea_out)
+  alter @vinjh[acmag] = 0
+  alter @iinjh[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_clamp_hi_{$point}_i.dat i(vreth) i(vinjh)
+  alter @iinjh[acmag] = 0
+
+  * LOWER CLAMP LOOP
+  alter @vinjl[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_clamp_lo_{$point}_v.dat v(clamp_lo) v(ea_out)
+  alter @vinjl[acmag] = 0
+  alter @iinjl[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata stb_clamp_lo_{$point}_i.dat i(vretl) i(vinjl)
+  alter @iinjl[acmag] = 0
 end
 .endc
 

@@ -399,19 +399,22 @@ class Transients(unittest.TestCase):
 
 # POST SCRIPTS
 
-POINTS = ("in0463", "in0500", "in0538")
-INPUTS = (0.4625, 0.5, 0.5375)
+POINTS = ("in0463", "in0475", "in0488", "in0500", "in0513", "in0525", "in0538")
+INPUTS = (0.4625, 0.475, 0.4875, 0.5, 0.5125, 0.525, 0.5375)
 SIGNAL = (50, 1e4, 2e6)
 COMMON = (30, 3e4, 5e6)
 WELL = (300, 1e3, 3e6)
+CLAMP_OFF = (1e-3, 1e3, 3e6)  # a clamp inside its knee
 
 
 def stb_loop_files(name, loop):
     """Injection files of one loop, a unilateral loop behind 10 kOhm into 1 MOhm."""
     v_x, v_y, i_x, i_y = injections(loop, 1e4, 1e6)
-    kind = name.split("_")[0]
+    kind = name.rsplit("_", 1)[0] if name.startswith("clamp") else name.split("_")[0]
     nodes, meters, pair = {"sig": (("fb", "sum"), ("vret", "vinj"), -1), "cm": (("drv", "out"), ("vretc", "vinjc"), 1),
-                           "well": (("ea_out", "well"), ("vretw", "vinjw"), 0)}[kind]
+                           "well": (("ea_out", "well"), ("vretw", "vinjw"), 0),
+                           "clamp_hi": (("clamp_hi", "ea_out"), ("vreth", "vinjh"), 0),
+                           "clamp_lo": (("clamp_lo", "ea_out"), ("vretl", "vinjl"), 0)}[kind]
     # Antiphase probes see half the differential quantity on each side, in-phase probes half
     # the common-mode sum.
     if pair:
@@ -428,15 +431,18 @@ def stb_loop_files(name, loop):
 
 def stb_files(loops=None, shift=0.0):
     """Files of bench stb. loops maps a loop and point (say "cm_in0500") to its return ratio; the
-    rest are two-pole loops of SIGNAL, COMMON and WELL. shift moves every input off its point (V)."""
+    rest are two-pole loops of SIGNAL, COMMON and WELL, and clamps inside their knees. shift moves
+    every input off its point (V)."""
     loops = loops or {}
     files = {}
-    for index, point in enumerate(POINTS):
-        files[f"stb_op_{point}.dat"] = {"yes": [1.0], "in_cm": [INPUTS[index] * 1.2 + shift],
-                                        "gate_cm": [0.564 + 0.036 * index], "out_cm": [0.61 - 0.01 * index],
-                                        "well_rel": [0.3 - 0.2 * index], "rail": [1.2], "m5_vgs": [0.42 + 0.01 * index],
-                                        "m5_vds": [0.6], "m6_vsg": [0.5 - 0.02 * index], "m6_vsd": [0.59]}
-        for kind, args in (("sig", SIGNAL), ("cm", COMMON), ("well", WELL)):
+    for point, at in zip(POINTS, INPUTS):
+        # One step is the input moving by 0.0375 VDD, half the range.
+        step = (at - 0.5) / 0.0375
+        files[f"stb_op_{point}.dat"] = {"yes": [1.0], "in_cm": [at * 1.2 + shift],
+                                        "gate_cm": [(0.8 * at + 0.1) * 1.2], "out_cm": [0.6 - 0.01 * step],
+                                        "well_rel": [0.1 - 0.2 * step], "rail": [1.2], "m5_vgs": [0.43 + 0.01 * step],
+                                        "m5_vds": [0.6], "m6_vsg": [0.48 - 0.02 * step], "m6_vsd": [0.59]}
+        for kind, args in (("sig", SIGNAL), ("cm", COMMON), ("well", WELL), ("clamp_hi", CLAMP_OFF), ("clamp_lo", CLAMP_OFF)):
             name = f"{kind}_{point}"
             files.update(stb_loop_files(name, loops.get(name, two_pole(FREQUENCY, *args))))
     return files
@@ -454,7 +460,7 @@ def crossing_of(loop, low, high):
 
 
 class PostStb(unittest.TestCase):
-    def test_three_loops_at_three_points(self):
+    def test_every_loop_at_every_point(self):
         # Behind 10 kOhm into 1 MOhm, each loop reads 1/1.01 of the two-pole gain.
         code, figures = run_post("post_stb.py", stb_files())
         self.assertEqual(code, 0)
@@ -475,12 +481,17 @@ class PostStb(unittest.TestCase):
         self.assertAlmostEqual(figures["m5_vds_in0463_v"], 0.6, places=9)
         self.assertAlmostEqual(figures["m6_vsg_in0538_v"], 0.46, places=9)
         self.assertAlmostEqual(figures["m6_vsd_in0500_v"], 0.59, places=9)
-        self.assertEqual(figures["well_no_crossing_points"], 0)
+        self.assertEqual(figures["ea_crossing_points"], len(POINTS))
+        self.assertEqual(figures["clamp_hi_crossing_points"], 0)
+        self.assertEqual(figures["clamp_lo_crossing_points"], 0)
+        self.assertEqual(figures["clamp_lo_in0500_crossings"], 0)
+        self.assertNotIn("pm_clamp_hi_deg", figures)
+        self.assertAlmostEqual(figures["pm_ea_deg"], figures["pm_well_deg"], places=9)
 
     def test_worst_point_in_both_orders(self):
         # Margins fall from 0.47 to 0.53 VDD for the signal loop and rise for the others, then
         # the other way round.
-        gains = (20, 60, 180)
+        gains = (20, 30, 45, 60, 90, 130, 180)
         for order in (1, -1):
             loops = {}
             for index, point in enumerate(POINTS):
@@ -506,7 +517,7 @@ class PostStb(unittest.TestCase):
         self.assertEqual(figures["well_in0463_crossings"], 0)
         self.assertEqual(figures["well_in0538_crossings"], 0)
         self.assertNotIn("pm_well_in0463_deg", figures)
-        self.assertEqual(figures["well_no_crossing_points"], 2)
+        self.assertEqual(figures["ea_crossing_points"], len(POINTS) - 2)
         self.assertAlmostEqual(figures["pm_well_deg"], two_pole_margin(300 / 1.01, 1e3, 3e6)[1], delta=0.3)
 
     def test_well_with_a_band_above_one_is_judged(self):
@@ -519,7 +530,7 @@ class PostStb(unittest.TestCase):
         unity, phase = crossing_of(lambda f: loop(f) / 1.01, 3e5, 1e8)
         self.assertAlmostEqual(figures["well_in0500_unity_khz"] / (unity / 1e3), 1, delta=0.01)
         self.assertAlmostEqual(figures["pm_well_in0500_deg"], 180 + phase, delta=0.3)
-        self.assertEqual(figures["well_no_crossing_points"], 0)
+        self.assertEqual(figures["ea_crossing_points"], len(POINTS))
 
     def test_positive_well_with_a_band_above_one_fails(self):
         s = 2j * math.pi * FREQUENCY
@@ -533,8 +544,60 @@ class PostStb(unittest.TestCase):
         loops = {f"well_{point}": two_pole(FREQUENCY, 0.5, 1e3, 3e6) for point in POINTS}
         code, figures = run_post("post_stb.py", stb_files(loops))
         self.assertNotEqual(code, 0)
-        self.assertEqual(figures["well_no_crossing_points"], 3)
+        self.assertEqual(figures["ea_crossing_points"], 0)
+        self.assertEqual(figures["clamp_lo_crossing_points"], 0)
         self.assertNotIn("pm_well_deg", figures)
+
+    def test_clamp_loop_where_it_holds_the_well(self):
+        # The lower clamp holds the well at 0.5375 VDD, where the error amplifier's loop has no
+        # gain, and the upper clamp at 0.4625 VDD beside a crossing of the error amplifier's.
+        lower, upper = (20, 3e5, 1e6), (8, 2e5, 4e5)
+        loops = {"well_in0538": two_pole(FREQUENCY, 0.05, 1e3, 3e6), "clamp_lo_in0538": two_pole(FREQUENCY, *lower),
+                 "clamp_hi_in0463": two_pole(FREQUENCY, *upper)}
+        code, figures = run_post("post_stb.py", stb_files(loops))
+        self.assertEqual(code, 0)
+        unity, lower_margin = two_pole_margin(lower[0] / 1.01, *lower[1:])
+        self.assertAlmostEqual(figures["pm_clamp_lo_in0538_deg"], lower_margin, delta=0.3)
+        self.assertAlmostEqual(figures["clamp_lo_in0538_unity_khz"] / (unity / 1e3), 1, delta=0.01)
+        self.assertAlmostEqual(figures["clamp_lo_in0538_gain_db"], 20 * math.log10(lower[0] / 1.01), delta=0.01)
+        upper_margin = two_pole_margin(upper[0] / 1.01, *upper[1:])[1]
+        self.assertAlmostEqual(figures["pm_clamp_hi_deg"], upper_margin, delta=0.3)
+        self.assertEqual(figures["clamp_lo_crossing_points"], 1)
+        self.assertEqual(figures["clamp_hi_crossing_points"], 1)
+        self.assertEqual(figures["ea_crossing_points"], len(POINTS) - 1)
+        self.assertLess(lower_margin, upper_margin - 5)
+        self.assertAlmostEqual(figures["pm_well_deg"], lower_margin, delta=0.3)
+
+    def test_worst_of_the_three_well_loops_in_both_orders(self):
+        # A clamp's loop below the error amplifier's margin, then above it, on either clamp.
+        ea_margin = two_pole_margin(WELL[0] / 1.01, *WELL[1:])[1]
+        for clamp in ("clamp_hi", "clamp_lo"):
+            for gain, worse in ((30, True), (2, False)):
+                loop = two_pole(FREQUENCY, gain, 1e5, 1e6)
+                code, figures = run_post("post_stb.py", stb_files({f"{clamp}_in0500": loop}))
+                self.assertEqual(code, 0)
+                clamp_margin = two_pole_margin(gain / 1.01, 1e5, 1e6)[1]
+                self.assertNotAlmostEqual(clamp_margin, ea_margin, delta=5)
+                self.assertEqual(clamp_margin < ea_margin, worse)
+                self.assertAlmostEqual(figures[f"pm_{clamp}_deg"], clamp_margin, delta=0.3)
+                self.assertAlmostEqual(figures["pm_ea_deg"], ea_margin, delta=0.3)
+                self.assertAlmostEqual(figures["pm_well_deg"], min(clamp_margin, ea_margin), delta=0.3)
+
+    def test_clamp_alone_crossing_is_enough(self):
+        loops = {f"well_{point}": two_pole(FREQUENCY, 0.05, 1e3, 3e6) for point in POINTS}
+        loops["clamp_hi_in0500"] = two_pole(FREQUENCY, 20, 3e5, 1e6)
+        code, figures = run_post("post_stb.py", stb_files(loops))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["ea_crossing_points"], 0)
+        self.assertNotIn("pm_ea_deg", figures)
+        self.assertAlmostEqual(figures["pm_well_deg"], two_pole_margin(20 / 1.01, 3e5, 1e6)[1], delta=0.3)
+
+    def test_positive_clamp_loop_fails(self):
+        for name in ("clamp_hi_in0463", "clamp_lo_in0538"):
+            code, figures = run_post("post_stb.py", stb_files({name: -two_pole(FREQUENCY, 3, 1e4, 3e6)}))
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures[f"{name}_sign"], -1)
+            self.assertNotIn("pm_well_deg", figures)
 
     def test_positive_feedback_above_one_fails(self):
         for name in ("cm_in0500", "well_in0538", "sig_in0463"):
@@ -551,7 +614,8 @@ class PostStb(unittest.TestCase):
             self.assertNotIn(f"pm_{name.split('_')[0]}_deg", figures)
 
     def test_missing_file_fails(self):
-        for name in ("stb_cm_in0500_i.dat", "stb_op_in0538.dat", "stb_well_in0463_v.dat"):
+        for name in ("stb_cm_in0500_i.dat", "stb_op_in0538.dat", "stb_well_in0463_v.dat", "stb_clamp_hi_in0500_i.dat",
+                     "stb_clamp_lo_in0538_v.dat"):
             files = stb_files()
             del files[name]
             code, figures = run_post("post_stb.py", files)
