@@ -173,18 +173,18 @@ T {0.83 MOhm, 33 segments; vhi near VDD + 0.208 (vdd33 - VDD), 0.53 uA from vdd3
 C {lab_pin.sym} 0 1250 0 0 {name=lc123 lab=vhi}
 C {lab_pin.sym} 0 1310 0 0 {name=lc124 lab=vdd}
 T {LOWER REFERENCE} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=348.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {1.03 MOhm, 41 segments; with Rlb sets vlc at 0.747 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1480 0 0 {name=Rlt w=0.5e-6 l=365.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.08 MOhm, 43 segments; with Rlb sets vlc at 0.735 VDD, a ratio that does not follow the resistor corner} 20 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1450 0 0 {name=lc125 lab=vdd}
 C {lab_pin.sym} 0 1510 0 0 {name=lc126 lab=vlc}
-C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1028.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.04 MOhm, 121 segments, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1620 0 0 {name=Rlb w=0.5e-6 l=1011.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {2.99 MOhm, 119 segments, so the reference takes 0.3 uA from vdd} 20 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1590 0 0 {name=lc127 lab=vlc}
 C {lab_pin.sym} 0 1650 0 0 {name=lc128 lab=vss}
 T {UPPER CLAMP} 900 940 0 0 0.3 0.3 {}
 T {The reference side's current, less a third of the well side's, drives the pull-down. The threshold is a copy of the pair's own current, so tail errors cancel, and the pair runs in weak inversion, so the knee sits about 1.1 n Vt below vhc and moves with little else. n2u is the only node in the loop.} 900 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Mut l=40u w=0.45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail, three 0.15/40 um units, about 0.45 uA at Vsg = vdd33 - VDD; sets only the sharpness, not the knee} 940 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=Mut l=40u w=0.9u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, six 0.15/40 um units, about 0.9 uA at Vsg = vdd33 - VDD; twice the current for a pull-down of three, so n2u runs at twice the current for the same pull} 940 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 970 0 1 {name=lc129 lab=vdd33}
 C {lab_pin.sym} 880 1000 0 0 {name=lc130 lab=vdd}
 C {lab_pin.sym} 920 1030 0 1 {name=lc131 lab=ut}
@@ -219,16 +219,16 @@ C {lab_pin.sym} 1520 1250 0 1 {name=lc149 lab=n2u}
 C {lab_pin.sym} 1480 1280 0 0 {name=lc150 lab=n2u}
 C {lab_pin.sym} 1520 1310 0 1 {name=lc151 lab=vss}
 C {lab_pin.sym} 1520 1280 0 1 {name=lc152 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1280 0 0 {name=Muk l=0.5u w=1.8u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {six times Mum, pulls the well down, up to about 2.7 uA} 1840 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1280 0 0 {name=Muk l=0.5u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {three times Mum, pulls the well down, up to about 2.7 uA; three, not six, keeps the pole at n2u above the loop's crossover} 1840 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1250 0 1 {name=lc153 lab=clamp_hi}
 C {lab_pin.sym} 1780 1280 0 0 {name=lc154 lab=n2u}
 C {lab_pin.sym} 1820 1310 0 1 {name=lc155 lab=vss}
 C {lab_pin.sym} 1820 1280 0 1 {name=lc156 lab=vss}
 T {LOWER CLAMP} 900 1560 0 0 0.3 0.3 {}
-T {The mirror image on an nMOS pair: the reference side's current, less a third of the well side's, drives the pull-up through p2l.} 900 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=Mlt l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, about 0.3 uA from bn, so the clamp is on whenever the reference sink is} 940 1940 0 0 0.2 0.2 {}
+T {The mirror image on an nMOS pair: the reference side's current, less a sixth of the well side's, drives the pull-up through p2l.} 900 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=Mlt l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, about 0.6 uA from bn, so the clamp is on whenever the reference sink is; twice the current for a pull-up of four, as the upper tail} 940 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1870 0 1 {name=lc157 lab=lt}
 C {lab_pin.sym} 880 1900 0 0 {name=lc158 lab=bn}
 C {lab_pin.sym} 920 1930 0 1 {name=lc159 lab=vss}
@@ -245,14 +245,14 @@ C {lab_pin.sym} 1220 1730 0 1 {name=lc165 lab=p2l}
 C {lab_pin.sym} 1180 1760 0 0 {name=lc166 lab=vlc}
 C {lab_pin.sym} 1220 1790 0 1 {name=lc167 lab=lt}
 C {lab_pin.sym} 1220 1760 0 1 {name=lc168 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1620 0 0 {name=Mlm l=8u w=1.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode of the well side's current, three 0.5/8 um units} 940 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1620 0 0 {name=Mlm l=8u w=3u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode of the well side's current, six 0.5/8 um units} 940 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1590 0 1 {name=lc169 lab=vdd33}
 C {lab_pin.sym} 880 1620 0 0 {name=lc170 lab=ld}
 C {lab_pin.sym} 920 1650 0 1 {name=lc171 lab=ld}
 C {lab_pin.sym} 920 1620 0 1 {name=lc172 lab=vdd33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1620 0 0 {name=Mlb l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {threshold, one unit of Mlm; p2l rests at vdd33 above the knee} 1240 1660 0 0 0.2 0.2 {}
+T {threshold, one unit of Mlm: a sixth of the well side's current, which halves the clamp's slope past its knee against a third; p2l rests at vdd33 above the knee} 1240 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1590 0 1 {name=lc173 lab=vdd33}
 C {lab_pin.sym} 1180 1620 0 0 {name=lc174 lab=ld}
 C {lab_pin.sym} 1220 1650 0 1 {name=lc175 lab=p2l}
@@ -269,9 +269,19 @@ C {lab_pin.sym} 1820 1450 0 1 {name=lc181 lab=vdd33}
 C {lab_pin.sym} 1780 1480 0 0 {name=lc182 lab=vdd}
 C {lab_pin.sym} 1820 1510 0 1 {name=lc183 lab=sk}
 C {lab_pin.sym} 1820 1480 0 1 {name=lc184 lab=sk}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1620 0 0 {name=Mlk l=0.5u w=2.1u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {seven times Mlp, pushes up to about 2 uA into the well} 1840 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1620 0 0 {name=Mlk l=0.5u w=1.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four times Mlp, pushes up to about 2 uA into the well} 1840 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1590 0 1 {name=lc185 lab=sk}
 C {lab_pin.sym} 1780 1620 0 0 {name=lc186 lab=p2l}
 C {lab_pin.sym} 1820 1650 0 1 {name=lc187 lab=clamp_lo}
 C {lab_pin.sym} 1820 1620 0 1 {name=lc188 lab=sk}
+T {WELL DAMPING} 2300 940 0 0 0.3 0.3 {}
+T {Each clamp closes a loop on the well whose mirror pole falls with the clamp's current. Below about 150 kHz Cdamp adds to the well, so the error amplifier's loop crosses lower; near the clamps' crossovers Rdamp gives the well a real part, which returns the phase that the mirror poles take.} 2300 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2300 1000 0 0 {name=Rdamp w=0.5e-6 l=85e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {about 250 kOhm, 10 segments of the reference array; larger lets the clamps cross where the mirror poles are} 2320 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 970 0 0 {name=lw1 lab=ea_out}
+C {lab_pin.sym} 2300 1030 0 0 {name=lw2 lab=dmp}
+C {sg13g2_pr/cap_cmim.sym} 2300 1140 0 0 {name=Cdamp model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+T {4.0 pF to vdd, so the well follows vdd; larger slows the pair current's settling after enable} 2320 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 1110 0 0 {name=lw3 lab=dmp}
+C {lab_pin.sym} 2300 1170 0 0 {name=lw4 lab=vdd}
