@@ -235,8 +235,8 @@ set chains {
     rut {42 41 42} vdd33 vhc
     rum {0 1 0}    vhc   vhi
     rub {11 11 11} vhi   vdd
-    rlt {14 13 14} vdd   vlc
-    rlb {40 41 40} vlc   vss
+    rlt {14 15 14} vdd   vlc
+    rlb {40 39 40} vlc   vss
 }
 
 proc hx {i} {expr {4.0 + $i*$::pitch}}
@@ -516,6 +516,47 @@ set y [expr {$cy - 9.3}]
 via 4 $cx $y
 riser vss $cx $y [track c1 vss] {c1}
 
+# WELL DAMPING
+# Rdamp is a short row of the array's segments in an empty part of the nMOS band, linked in
+# Metal1 at alternate ends, so that both of its terminals are at the top. It has no ratio to
+# keep and no dummies.
+set xr 34.0
+set yr 64.0
+set head [expr {$segment/2.0 + 0.24}]
+for {set i 0} {$i < 10} {incr i} {
+    set x [expr {$xr + $i*$pitch}]
+    place rhigh rdamp_$i $x $yr w 0.5 l $segment nx 1 bar 0 guard 0 vias 0
+    if {$i > 0} {
+        set yh [expr {$yr + ($i % 2 ? -$head : $head)}]
+        rect m1 [expr {$x-$pitch}] [expr {$yh-0.145}] $x [expr {$yh+0.145}]
+    }
+}
+set yh [expr {$yr + $head}]
+via 1 $xr $yh
+spine ea_out c1 $xr $yh
+
+# Cdamp sits over the resistor array, clear of the clamps, with its bottom plate on vdd. The
+# plate's left edge is 0.3 um right of the vdd riser, whose via4 lands in the Metal5 margin.
+# The top plate comes down through TopVia1 above the plate, and a Metal4 line rises from there
+# to Rdamp's last segment. The kit's Magic generator limits cap_cmim to 30 um a side, though
+# the deck allows 5625 um^2 (MIM.g), so its limits are raised here.
+set side 51.6
+set half [expr {$side/2.0}]
+set cx [expr {4.3 + $half}]
+set cy [expr {1.5 + $half}]
+place cap_cmim Cdamp $cx $cy w $side l $side wmax 75 lmax 75
+via 4 4.0 [expr {$cy+$half-1.5}]
+set vx [expr {$xr + 9*$pitch}]
+set vy [expr {$cy+$half+2.3}]
+rect m6 [expr {$vx-0.82}] [expr {$cy+$half-0.4}] [expr {$vx+0.82}] [expr {$vy+0.85}]
+rect m5 [expr {$vx-0.31}] [expr {$vy-0.31}] [expr {$vx+0.31}] [expr {$vy+0.31}]
+rect via5 [expr {$vx-0.31}] [expr {$vy-0.31}] [expr {$vx+0.31}] [expr {$vy+0.31}]
+via 4 $vx $vy
+foreach n {1 2 3} {via $n $vx $yh}
+pad m2 $vx $yh
+pad m3 $vx $yh
+riser dmp $vx $vy $yh {}
+
 # CLAMPS
 # The lower clamp fills x 77 to 106 and the upper clamp x 106 to 130. In each, the gain node's
 # devices in one band sit over or under its devices in the other band, so that n2u and p2l each
@@ -559,7 +600,7 @@ tie hvpsd hvpsc [expr {$xb+5.0}] [expr {$yb+0.2}] [expr {$yb+2*$step-0.2}]
 
 # Mlt stands at the bottom of the band, off the pair's gate lines, with bn from c0 below.
 set x 82.5
-set t [stack sg13_lv_nmos 8 $x $yn {{Mlt 0.3 vss lt}} [list vss {77.5 0} lt [list [expr {$xa-2.77}] 1]] bottom]
+set t [stack sg13_lv_nmos 8 $x $yn {{Mlt 0.6 vss lt}} [list vss {77.5 0} lt [list [expr {$xa-2.77}] 1]] bottom]
 spine bn c0 $x $t
 tie psd psc 77.5 [expr {$yn+0.2}] [expr {$yn+1.3}]
 set yj [expr {$yb - 1.3}]
@@ -576,7 +617,7 @@ jumper [expr {$xa-2.77}] [expr {$xb-2.77}] $yj
 set x1 91.3
 set w 0.5
 set l 8
-set seq [interleave {Mlb 1 Mlm 3}]
+set seq [interleave {Mlb 1 Mlm 6}]
 set top [expr {$yq + 0.2 + [llength $seq]*($w+0.96)}]
 rect nwell [expr {$x1-5.67}] [expr {$yq-0.5}] [expr {$x1+4.96}] [expr {$top+0.62}]
 tap hvnsd hvnsc [expr {$x1-5.05}] [expr {$yq+0.37}] [expr {$x1-4.65}] $top
@@ -591,7 +632,7 @@ set x2 [expr {$x1 + 9.5}]
 set w 0.3
 set l 0.5
 set seq {}
-foreach name [interleave {Mlp 1 Mlk 7}] {
+foreach name [interleave {Mlp 1 Mlk 4}] {
     if {$name eq "Mlp"} {lappend seq gap Mlp gap} else {lappend seq Mlk}
 }
 set units {}
@@ -606,9 +647,17 @@ spine p2l c1 $x2 $t
 diode $x2 $at(Mlp_0) $w -1
 spine clamp_lo c1 [expr {$x2-1.27}] [highest Mlk]
 
+# The sk well splits around Mlp's island. With two units above Mlp the upper part is shorter
+# than Mlx, so it grows upwards to the 3.24 um that Mlx's well needs.
 set ym $at(Mlp_0)
-set lower [list [expr {$at(Mlk_0)-0.77}] [expr {$at(Mlk_2)+0.77}]]
-set upper [list [expr {$at(Mlk_3)-0.77}] [expr {$at(Mlk_6)+0.77}]]
+set below {}
+set above {}
+foreach name [array names at Mlk_*] {
+    if {$at($name) < $ym} {lappend below $at($name)} else {lappend above $at($name)}
+}
+set lower [list [expr {[tcl::mathfunc::min {*}$below]-0.77}] [expr {[tcl::mathfunc::max {*}$below]+0.77}]]
+set floor [expr {[tcl::mathfunc::min {*}$above]-0.77}]
+set upper [list $floor [expr {max([tcl::mathfunc::max {*}$above]+0.77, $floor+3.24)}]]
 set xx [expr {$x2 + 3.5}]
 rect nwell [expr {$x2-1.21}] [lindex $lower 0] [expr {$x2+2.17}] [lindex $lower 1]
 rect nwell [expr {$x2-1.21}] [expr {$ym-0.82}] [expr {$x2+2.17}] [expr {$ym+0.82}]
@@ -649,7 +698,7 @@ set xb [expr {$xa + 7.6}]
 set x [expr {$xb + 2.77}]
 set w 0.3
 set l 0.5
-set seq [interleave {Mum 1 Muk 6}]
+set seq [interleave {Mum 1 Muk 3}]
 set yb [hang [lrepeat [llength $seq] $w]]
 tie hvpsd hvpsc [expr {$x-1.1}] [expr {$yb+0.2}] [expr {$yb+0.4+[llength $seq]*($w+0.96)}]
 set t [stack sg13_hv_nmos $l $x $yb [unitlist $seq $w {Muk {vss clamp_hi} Mum {vss n2u}}] \
@@ -660,7 +709,7 @@ spine clamp_hi c1 [expr {$x+1.27}] [lowest Muk]
 
 # UPPER CLAMP, PMOS
 # The pair is two units a side in a common centroid in its own well on ut, all in one
-# orientation, its tail Mut a column of three long units across the top of both clamps.
+# orientation, its tail Mut a column of six long units across the top of both clamps.
 set w 2
 set l 4
 set step [expr {$w + 0.96}]
@@ -694,17 +743,17 @@ set xm 108.73
 set l 40
 set w 0.15
 set yt [expr {$yq + 16.8}]
-set t [stack sg13_hv_pmos $l $xm $yt {{Mut_0 0.15 vdd33 ut} {Mut_1 0.15 vdd33 ut} {Mut_2 0.15 vdd33 ut}} \
+set t [stack sg13_hv_pmos $l $xm $yt [unitlist [lrepeat 6 Mut] $w {Mut {vdd33 ut}}] \
            [list vdd33 [list [expr {$xm-20.8}] 0] ut [list [expr {$xm+20.77}] 1]] bottom 89.0]
 spine vdd c1 89.0 $t
-set ys [expr {$at(Mut_2) + 1.3}]
+set ys [expr {[highest Mut] + 1.3}]
 tap hvnsd hvnsc [expr {$xm-21.2}] [expr {$ys-0.2}] [expr {$xm+20.0}] [expr {$ys+0.2}]
 rect m1 [expr {$xm-20.9}] [expr {$at(Mut_0)-0.08}] [expr {$xm-20.7}] $ys
 rect nwell [expr {$xm-21.85}] [expr {$at(Mut_0)-0.77}] [expr {$xm+21.0}] [expr {$ys+0.82}]
 via 1 [expr {$xm-20.8}] $ys
 strap vdd33 [expr {$xm-20.8}] $rail $ys
 lappend taps33 [list [expr {$xm-20.8}] 0]
-strap ut [expr {$xm+20.77}] $yj $at(Mut_2)
+strap ut [expr {$xm+20.77}] $yj [highest Mut]
 jumper [expr {$xa-2.85}] [expr {$xm+20.77}] $yj
 via 2 [expr {$xb-2.85}] $yj
 
