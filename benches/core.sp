@@ -28,21 +28,29 @@ Rgn cm gate_n 10k
 xbias vdd vss vdd33 en iref bn en_i enb en33 vsw laota_bias
 Vpair vsw vsp 0
 xpair vdd vsp enb gate_p gate_n gate_p gate_n d1a d1b rd well vss laota_pair
-xea vdd vss vdd33 rd bn en33 ea_out ea_out ea_out laota_ea
+xea vdd vss vdd33 rd bn en33 ea_out clamp_hi clamp_lo laota_ea
 xwells well ea_out vss laota_core_wells
 xload vss d1a d1b laota_load
 
-* WELL LOOP BREAK
-* x is the error amplifier's output (return side), y the shared well (driven side).
+* WELL LOOP BREAKS
+* As in bench stb: x is the error amplifier's output, y the shared well, and each clamp has a
+* break of its own between its output (x) and ea_out (y).
 Vretw ea_out brk_w 0
 Vinjw well brk_w dc 0 ac 0
 Iinjw 0 brk_w dc 0 ac 0
+Vreth clamp_hi brk_h 0
+Vinjh ea_out brk_h dc 0 ac 0
+Iinjh 0 brk_h dc 0 ac 0
+Vretl clamp_lo brk_l 0
+Vinjl ea_out brk_l dc 0 ac 0
+Iinjl 0 brk_l dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ea_out) v(well) i(vretw) i(vinjw) v(vdd) v(vsp) v(gate_p) v(gate_n) i(vpair)
+save v(clamp_hi) v(clamp_lo) i(vreth) i(vinjh) i(vretl) i(vinjl)
 
 * OPERATING POINTS AND WELL LOOP
 foreach point 047 050 053
@@ -63,6 +71,22 @@ foreach point 047 050 053
   ac dec 40 0.1 1g
   wrdata core_well_{$point}_i.dat i(vretw) i(vinjw)
   alter @iinjw[acmag] = 0
+  alter @vinjh[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata core_clamp_hi_{$point}_v.dat v(clamp_hi) v(ea_out)
+  alter @vinjh[acmag] = 0
+  alter @iinjh[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata core_clamp_hi_{$point}_i.dat i(vreth) i(vinjh)
+  alter @iinjh[acmag] = 0
+  alter @vinjl[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata core_clamp_lo_{$point}_v.dat v(clamp_lo) v(ea_out)
+  alter @vinjl[acmag] = 0
+  alter @iinjl[acmag] = 1
+  ac dec 40 0.1 1g
+  wrdata core_clamp_lo_{$point}_i.dat i(vretl) i(vinjl)
+  alter @iinjl[acmag] = 0
 end
 
 * WELL-TO-SOURCE BIAS

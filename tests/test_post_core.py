@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from test_loop_measure import FREQUENCY, WELL, run_post, stb_loop_files, two_pole, two_pole_margin
+from test_loop_measure import CLAMP_OFF, FREQUENCY, WELL, run_post, stb_loop_files, two_pole, two_pole_margin
 
 POINTS = ("047", "050", "053")
 
@@ -15,9 +15,13 @@ def core_files(loops=None, forward=(0.10, -0.25), span=(0.47, 0.53), supply=1.2)
     for index, point in enumerate(POINTS):
         files[f"core_op_{point}.dat"] = {"gate_cm": [(0.47 + 0.03 * index) * supply], "well_rel": [0.2 - 0.15 * index],
                                          "pair": [8e-6 + 1e-7 * index], "rail": [supply]}
-        loop = loops.get(point, two_pole(FREQUENCY, *WELL))
-        for name, columns in stb_loop_files(f"well_{point}", loop).items():
-            files[name.replace("stb_", "core_")] = columns
+        # A loop given by point alone is the error amplifier's, and the clamps stay off.
+        default = {"well": loops.get(point, two_pole(FREQUENCY, *WELL)), "clamp_hi": two_pole(FREQUENCY, *CLAMP_OFF),
+                   "clamp_lo": two_pole(FREQUENCY, *CLAMP_OFF)}
+        for kind, loop in default.items():
+            loop = loops.get(f"{kind}_{point}", loop)
+            for name, columns in stb_loop_files(f"{kind}_{point}", loop).items():
+                files[name.replace("stb_", "core_")] = columns
     position = np.linspace(span[0], span[1], 25)
     source = np.full_like(position, supply - 0.004)
     offset = np.interp(position, [span[0], span[1]], forward)
@@ -39,7 +43,8 @@ class PostCore(unittest.TestCase):
         self.assertAlmostEqual(figures["well_forward_at"], 0.47, places=6)
         self.assertAlmostEqual(figures["well_reverse_v"], 0.25, places=6)
         self.assertAlmostEqual(figures["well_reverse_at"], 0.53, places=6)
-        self.assertEqual(figures["well_no_crossing_points"], 0)
+        self.assertEqual(figures["ea_crossing_points"], 3)
+        self.assertEqual(figures["clamp_lo_crossing_points"], 0)
 
     def test_worst_bias_in_both_orders(self):
         code, figures = run_post("post_core.py", core_files(forward=(-0.3, 0.2)))
@@ -66,9 +71,28 @@ class PostCore(unittest.TestCase):
         below = two_pole(FREQUENCY, 0.3, 1e3, 3e6)
         code, figures = run_post("post_core.py", core_files({"047": below, "050": below}))
         self.assertEqual(code, 0)
-        self.assertEqual(figures["well_no_crossing_points"], 2)
+        self.assertEqual(figures["ea_crossing_points"], 1)
         _, margin = two_pole_margin(WELL[0] / 1.01, *WELL[1:])
         self.assertAlmostEqual(figures["pm_well_deg"], margin, delta=0.3)
+
+    def test_clamp_loop_sets_the_margin(self):
+        # The lower clamp holds the well at 0.53 VDD with less margin than the error amplifier has.
+        below = two_pole(FREQUENCY, 0.05, 1e3, 3e6)
+        clamp = two_pole(FREQUENCY, 20, 3e5, 1e6)
+        code, figures = run_post("post_core.py", core_files({"053": below, "clamp_lo_053": clamp}))
+        self.assertEqual(code, 0)
+        _, margin = two_pole_margin(20 / 1.01, 3e5, 1e6)
+        self.assertAlmostEqual(figures["pm_clamp_lo_deg"], margin, delta=0.3)
+        self.assertAlmostEqual(figures["pm_well_deg"], margin, delta=0.3)
+        self.assertEqual(figures["clamp_lo_crossing_points"], 1)
+        self.assertEqual(figures["ea_crossing_points"], 2)
+
+    def test_missing_clamp_file_fails(self):
+        files = core_files()
+        del files["core_clamp_hi_050_v.dat"]
+        code, figures = run_post("post_core.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_well_deg", figures)
 
     def test_no_crossing_anywhere_fails(self):
         below = two_pole(FREQUENCY, 0.3, 1e3, 3e6)
