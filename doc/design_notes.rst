@@ -1073,7 +1073,8 @@ which places the kit's own device and rhigh generators and paints every wire. ``
 build/layout/laota_ea.gds`` runs it and then layout/laota_ea_marks.py, which adds the nSD and
 EXTBlock layers that Magic leaves off rhigh. The cell is 132.0 um by 111.35 um inside its vss
 substrate ring. It was redrawn for the second round of the gate-sensed clamps, with the five
-reference resistors in three rows. The figures of the first draw (87.5 um by 70.0 um, 35
+reference resistors in three rows, and again for the damped clamps (Damped well clamps) in the
+same outline. The figures of the first draw (87.5 um by 70.0 um, 35
 devices) and of the draw for the first round of the clamps (156.0 um by 90.5 um, 55 devices) are
 kept under Figures.
 
@@ -1103,6 +1104,12 @@ segment counts are at the head of the RESISTOR ARRAY part of the script.
   the tie_ramp track, so that tie_ramp stays within 45 um of Mts, Mrs and Mrn.
 - The vdd33 taps of the clamps' pMOS join on a Metal3 rail inside the pMOS band, so that only
   one vdd33 line crosses c1 among the clamps' lines.
+- Rdamp is a row of ten of the array's segments in an empty part of the nMOS band (x 34 to
+  43 um), linked in Metal1 at alternate ends so that both terminals are at its top, 35 um or more
+  from the clamps' lines. Cdamp (51.6 x 51.6 um) sits over the left half of the resistor array
+  and c0, with its bottom plate on the vdd riser, and its top plate comes down through TopVia1
+  to a Metal4 line up to Rdamp. Magic's cap_cmim generator stops at 30 um a side, though the
+  deck allows 5625 um^2 (MIM.g), so the script raises its limits.
 
 Each gain node's devices in one band sit straight over or under its devices in the other band.
 n2u is two straight Metal2 lines from the upper pair's Mur units down through c1, one of them on
@@ -1139,31 +1146,33 @@ schematic already had.
      - two a side in a common centroid of two columns in the ut well, all in one orientation
    * - Mut (hv)
      - 0.15 / 40
-     - three, one above the other across the top of both clamps, with a vdd33 tap along them
+     - six, one above the other across the top of both clamps, with a vdd33 tap along them
    * - Mup, Mub (lv)
      - 0.5 / 8
      - Mup Mup Mub Mup, bottom to top
    * - Mum, Muk (hv)
      - 0.3 / 0.5
-     - Muk Muk Muk Mum Muk Muk Muk, under the pair's second column
+     - Muk Mum Muk Muk, bottom to top, under the pair's second column
    * - Mlw, Mlr (hv nMOS)
      - 4 / 4
      - two a side in a common centroid of two columns, all in one orientation
    * - Mlt (lv)
-     - 0.3 / 8
+     - 0.6 / 8
      - one, at the bottom of the band beside the pair
    * - Mlm, Mlb (hv)
      - 0.5 / 8
-     - Mlm Mlb Mlm Mlm, bottom to top
+     - Mlm Mlm Mlm Mlb Mlm Mlm Mlm, bottom to top
    * - Mlp, Mlk (hv)
      - 0.3 / 0.5
-     - Mlk Mlk Mlk Mlp Mlk Mlk Mlk Mlk, bottom to top, Mlp in a vdd33 island of its own between
-       the two parts of the sk well; Mlx (2 / 0.45) in the upper part beside it
+     - Mlk Mlk Mlp Mlk Mlk, bottom to top, Mlp in a vdd33 island of its own between the two
+       parts of the sk well; Mlx (2 / 0.45) in the upper part beside it, which grows to the
+       3.24 um that Mlx needs
 
 Each clamp pair has a unit of each side at the bottom and at the top of two columns. The lower
 gate of a column leaves at the bottom and its line runs over the column where it has to reach the
-other channel, so no gate crosses another. In the three-to-one threshold mirrors the single unit
-sits one slot off the middle, 0.67 unit pitch from the centroid of the other three. Mlp's body
+other channel, so no gate crosses another. In the upper three-to-one threshold mirror the single
+unit sits one slot off the middle, 0.67 unit pitch from the centroid of the other three, and in
+the lower six-to-one mirror Mlb sits in the middle. Mlp's body
 is vdd33 and Mlk's is sk, so the island around Mlp has its own tap and keeps the 1.8 um between
 wells of different nets from both parts of the sk well. The two parts are joined by a strap and
 their units' gates by the column's Metal1, so the mirror pays 4.4 um of height for its
@@ -1243,13 +1252,13 @@ array in both directions. Rum is the single segment at the centre of the middle 
      - 281.4
      - 33 x 8.5 = 280.5
    * - Rlt
-     - 14 / 13 / 14
+     - 14 / 15 / 14
      - 341.0
-     - 41 x 8.5 = 348.5
+     - 41 x 8.5 = 348.5, now 43 x 8.5 = 365.5
    * - Rlb
-     - 40 / 41 / 40
+     - 40 / 39 / 40
      - 1009.0
-     - 121 x 8.5 = 1028.5
+     - 121 x 8.5 = 1028.5, now 119 x 8.5 = 1011.5
 
 Each resistor is one series chain, left to right along the top row, back along the middle row
 and on along the bottom row. Its links alternate between the ends of the segments on its own
@@ -1314,7 +1323,9 @@ written by ``signoff extract signoff/laota_core.toml laota_ea``.
      - first draw
      - first round of the clamps
      - second round of the clamps
+     - damped clamps
    * - KLayout DRC
+     - no violation
      - no violation
      - no violation
      - no violation
@@ -1322,30 +1333,37 @@ written by ``signoff extract signoff/laota_core.toml laota_ea``.
      - 35 devices and 7 ports match
      - 55 devices and 9 ports match
      - 43 devices and 9 ports match
+     - 45 devices and 9 ports match
    * - laota_ea.area_um2 (bounding box, with the implant overhang)
      - 6134.5
      - 14132.8
+     - 14712.8
      - 14712.8
    * - laota_ea.wiring_fF (all wiring capacitance)
      - 416.1 fF
      - 825.8 fF
      - 926.2 fF
+     - 1025.3 fF
    * - ea_out
      - 26.45 fF
      - 39.3 fF, of which 17.1 fF to vss, 6.2 fF to vdd33 and 2.3 fF to lt
      - 41.6 fF, of which 18.5 fF to vss, 6.4 fF to vdd33 and 3.1 fF to ut
+     - 42.3 fF
    * - n2u, p2l (the clamps' gain nodes)
      -
      - 10.7 fF, 12.7 fF
      - 5.34 fF, 6.96 fF
+     - 4.71 fF, 6.59 fF
    * - their inputs (p1u, n1l in the first round; uw, ld now)
      -
      - 9.4 fF, 13.1 fF
      - 10.9 fF, 12.5 fF
+     - 10.9 fF, 17.4 fF
    * - core.pm_well_deg at tt, slow_cold, fast_hot
      - 79.0, 106.6, 91.2 (referenced clamps)
      - 79.3, 79.5, 80.3
      - 79.7, 80.1, 80.7
+     - 97.0, 69.9, 89.3, the worst of the error amplifier's and both clamps' loops
 
 Of n2u's 5.34 fF, 2.79 fF is to vss, 1.16 fF to uw, 0.64 fF to vhc, 0.30 fF to ut, 0.23 fF to
 clamp_hi and 0.22 fF to ea_out. Of p2l's 6.96 fF, 2.20 fF is to vss, 1.54 fF to ld, 1.20 fF to sk
@@ -1353,8 +1371,9 @@ clamp_hi and 0.22 fF to ea_out. Of p2l's 6.96 fF, 2.20 fF is to vss, 1.54 fF to 
 couplings to uw and ld come from the lines of the input and of the gain node that run 1.2 um
 apart through c1 and from the threshold mirrors' gate strips beside Mub's and Mlb's drains.
 
-The array's three rows bring most of the extra 100 fF of wiring, on nets that are held by a
-supply or a divider. The cell is 24% shorter and 21 um taller than the draw for the first round,
+The array's three rows bring most of the extra 100 fF of wiring of the second round, on nets
+that are held by a supply or a divider. In the damped draw Rdamp and Cdamp's lines add 12.8 fF on
+dmp, the taller Mlm column 4.9 fF on ld, and the plate over the array couples vlc and vhc to vdd. The cell is 24% shorter and 21 um taller than the draw for the first round,
 and 4% larger.
 
 Bench core finds a well-loop crossing at all three points at tt, only at 0.47 VDD at slow_cold
@@ -2689,10 +2708,10 @@ Each threshold is a copy of its own pair's current, so the tail's value and erro
 pairs run in weak inversion at 16 and 32 um2 a device. A current error e of Mup against Mub (or Mlm
 against Mlb) then moves the knee by about n Vt e, and the knee sits where the reference side
 carries a third of the well side's current, about n Vt ln 3 (40 to 45 mV) inside the reference.
-A third rather than a half keeps the slope at the knee low, so that the clamp's own loop stays
-slow, and lets the output grow faster past it, which the upper clamp needs to hold 1.5 uA inside
-the window. Each clamp has one node in its loop, n2u or p2l, so with the well it is a two-pole
-loop that cannot oscillate. The threshold branches (uw, ld) carry the tail at rest and stay fast.
+A third rather than a half was meant to keep the slope at the knee low, and it lets the output
+grow faster past the knee, which the upper clamp needs to hold 1.5 uA inside the window. Each
+clamp has one node in its loop, n2u or p2l, besides the well. The threshold branches (uw, ld)
+carry the tail at rest and stay fast.
 
 The bias lines pb and pg are gone. The upper tail needs no precision, and the lower tail on bn is
 on whenever the reference sink is, which is the only current that the lower clamp has to answer.
@@ -2855,6 +2874,10 @@ closed through 150 fF beside the node's own capacitance (about 75 fF).
      - 19.8 / 44.0 / 63.3
      - 6.0 to 8.4
      - 31 / 102 / 219
+
+These margins miss the specification's 45 degrees, and no row held them to it: bench stb then
+broke the well loop only at ea_out, with both clamp outputs on ea_out, so the clamps' own loops
+never crossed its break. Damped well clamps below gives the fault and its repair.
 
 At every corner and current the well settles on the clamp with no sustained oscillation: with 0.1 uA
 held 6 us the well stays within 0.01 mV from 3 us on. The overshoot is the wake-up delay at the
@@ -3153,7 +3176,7 @@ Open points of the clamps
   point from power-down (see Operating points at slow_cold).
 - Row clamp_current misses at slow_cold and fast_hot, where the well sits on a clamp at two of
   the three points, until the common-mode shifter lands.
-- The drawn laota_ea now holds the second round (see Drawn error amplifier). laota_core_wells
+- The drawn laota_ea now holds the damped clamps (see Drawn error amplifier). laota_core_wells
   keeps its sizes, because the ea_out wells did not change. The clamps wake 16 to 31 ns later on
   the extracted core than on the schematic, from the wiring of n2u and p2l.
 
@@ -3180,25 +3203,244 @@ Earlier open points of the first round, for reference:
   is -0.216 V and bench stb has no crossing there. A reference that falls with the pMOS threshold
   as well as with VDD would fit both, and the band's own shifter removes the conflict.
 
+Damped well clamps
+------------------
+
+The well node carries three loops: the error amplifier's and each clamp's. Where the pair needs
+its well beyond a knee, the clamp holds the well, and its own loop, closed on the well, is what
+must be stable there. Both clamps keep their gate-sensed form and their references. Three
+changes make their loops stable:
+
+- Rdamp (about 250 kOhm, ten segments of the array's rhigh) and Cdamp (4.0 pF of cmim) run from
+  the well to vdd. Below about 160 kHz Cdamp adds to the well, so the error amplifier's loop now
+  crosses at 23 to 29 kHz. Near the clamps' crossovers (0.7 to 3 MHz) Rdamp gives the well a real
+  part, which returns the phase that the mirror poles take.
+- The output mirrors are three (Muk) and four (Mlk) instead of six and seven, on tails of twice
+  the current (Mut six 0.15/40 um units, Mlt 0.6/8 um). For the same pull, n2u and p2l carry
+  twice the current, so their poles sit twice as high.
+- The lower threshold is a sixth of the well side's current (Mlm six units, Mlb one), which halves
+  the lower clamp's slope past its knee. vlc moves to 0.735 VDD (Rlt 43 and Rlb 119 segments)
+  to keep the lower full level inside its row at fast_hot.
+
+Cause
+~~~~~
+
+Past its knee each clamp's output is its output mirror's ratio times the reference side's current
+less its threshold, a share of the tail. Its slope there is set by that threshold current through
+the pair, whatever current the clamp itself carries: 9.4 uS for the upper and 18.0 uS for the
+lower clamp at 10 nA at tt in the second round (a hand run of the error amplifier alone with its
+well forced, schematic). The pole of its gain node (n2u, p2l) follows the clamp's own current and
+is lowest just past the knee. Against the error amplifier's transconductance on the well (about
+0.8 uS) the clamp's loop had 20 to 28 dB of gain, so it was a loop of two low poles whose second pole swept through the
+crossover as the clamp took over. Its margin was least where the clamp had just taken over.
+
+The error amplifier's own margin stayed above 80 degrees, and bench stb saw only that loop. The
+hand check of the second round (Gate-sensed well clamps) found 19.8 to 30.3 degrees at 0.1 uA and
+was not held to the 45 degree row.
+
+Before the repair
+~~~~~~~~~~~~~~~~~
+
+Bench stb now breaks the well loop at three places: at ea_out with both clamp outputs on ea_out,
+as before, and between each clamp's output and ea_out, with ea_out joined to the well. Its seven
+points run from 0.4625 to 0.5375 VDD at the input pins, and the well's margin is the worst of the
+three loops where each crosses unity. On the second round's drawn core (commit 2e714fb, the new
+bench on the old laota_ea; ``signoff sim signoff/laota.toml stb --corner C`` and ``signoff sim
+signoff/sweeps/crossings.toml stb --corner C``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - well margin (deg)
+     - loop
+   * - tt
+     - 81.9
+     - error amplifier
+   * - slow_cold
+     - 17.5
+     - lower clamp
+   * - fast_hot
+     - 21.5
+     - upper clamp
+   * - tt_low_cold (tt, 1.14 V, 0 C)
+     - 14.0
+     - lower clamp
+   * - slow_cold_high
+     - 14.7
+     - lower clamp
+   * - fast_hot_low
+     - 32.0
+     - upper clamp
+   * - slow_cold_bcs
+     - 15.8
+     - lower clamp
+   * - fast_hot_wcs
+     - 22.8
+     - upper clamp
+
+Bench ring puts 10 fC into the well in 0.1 us at 1 us and takes it out at 10 us, at 0.4625, 0.50
+and 0.5375 VDD, and takes the largest swing between the well's turns over the last 4 us of each
+9 us watch, as a share of its peak. A 0.5 us pulse was tried first and found nothing, because it
+has no content near 2 MHz, where the clamps cross. On the same old core over 30 samples at
+fast_hot (``signoff sim signoff/laota.toml ring --corner fast_hot --samples 30``) sample 28
+rings on at 0.50 VDD, 25 turns in 4 us (about 3 MHz) and a swing of 29.1% of its 14.7 mV peak,
+and sample 20 by 4.3%. The other 28 samples and points show no turn.
+
+Attempts
+~~~~~~~~
+
+Hand runs of the deck that signoff sim writes for bench stb, with laota_ea from its schematic
+plus the 304 fF that the second round's extraction put between its named nets (this gave 16.6
+degrees at tt_low_cold and 0.525 VDD, against 14.0 on the extracted core). To reach every
+current, each clamp was held at its end of the range (0.5375 VDD for the lower, 0.4625 VDD for
+the upper) and a DC current into the well set the clamp's own current to 0.3, 1, 2, 4, 8, 16, 30,
+60, 120 and 250 nA in turn. The sweep covers tt, ss and ff at 1.14 and 1.26 V, 0 and 70 C, with
+typical, wcs and bcs passives, 36 combinations a clamp. The damping network is an ideal resistor
+and capacitor in the second and fourth attempts and the kit's rhigh and cmim in the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - what was tried
+     - result
+   * - a smaller threshold alone: wide pairs in weak inversion, Mub and Mlb 0.15 um wide and 32 to
+       36 um long
+     - lower clamp 52 to 53 degrees at its onset, upper clamp 22 degrees at ff, 1.26 V, 0 C; the
+       lower clamp's span from knee to full level grew to 87 mV at fast_hot, which leaves 13 mV
+       of the two rows' 100 mV for the corners; the 0.15 um devices gave ratios from 1/23 to 1/28
+       over the corners where 1/60 was drawn
+   * - an ideal 100 to 300 kOhm and 1 to 6 pF from the well to vdd on the second round's clamps
+     - onset improves with the product of the two, margins at 30 to 100 nA fall as the resistor
+       grows; 150 kOhm and 6 pF gave 58 degrees at worst over five corners, but the pair current
+       settled 17.5 us after a 1 us power-on at fast_hot, against a 20 us row
+   * - the kit's 200 kOhm and 4 pF alone on the second round's clamps
+     - 45.4 degrees at worst (upper clamp, ff, 1.26 V, 0 C, wcs, at 60 to 120 nA) and 46.8 for
+       the lower clamp (ff, 1.14 V, 0 C, wcs); 175 kOhm and 5 pF gave 48.5
+   * - a smaller threshold with wide pairs, 200 kOhm and 3 pF, and the upper tail from bn through
+       a pMOS mirror, so that it does not follow process
+     - 65 degrees at worst over five corners, but bench startup at slow_cold found no operating
+       point
+   * - 250 kOhm and 4 pF with output mirrors of three and four on tails of twice the current
+     - 51.4 degrees at worst (lower clamp, ss, 1.26 V, 0 C, wcs, at 30 nA)
+   * - the same with the lower threshold at a sixth (the design)
+     - 60.7 degrees at worst (upper clamp, ff, 1.26 V, 0 C, wcs), schematic with the old wiring;
+       56.4 degrees at the same point with laota_ea as now drawn and extracted, and 58.2 to 119
+       over the other 71
+
+Results
+~~~~~~~
+
+Figures from ``signoff sim signoff/laota.toml sine ac stb cm startup powerdown sequencing
+irefabsent enableoff vddramp opstart fastramp clamps ring model --corner tt,slow_cold,fast_hot
+--samples 0`` on commit f16fa4f (build/runs/ext_all, extracted core), and from ``signoff run
+signoff/laota_core.toml`` on the same commit for the core alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - well margin, bench stb (deg)
+     - 97.5 (error amplifier)
+     - 65.7 (lower clamp, 0.475 VDD, 2.2 MHz)
+     - 90.1 (upper clamp, 0.50 VDD, 2.6 MHz)
+   * - well margin, core alone (deg)
+     - 97.0
+     - 69.9
+     - 89.3
+   * - error amplifier's crossover, 0.50 VDD (kHz)
+     - 25.8
+     - none, the lower clamp holds the well
+     - none, the upper clamp holds the well
+   * - upper knee / full level / level at four times the replica current (V)
+     - +0.343 / +0.385 / +0.459
+     - +0.332 / +0.377 / +0.448
+     - +0.352 / +0.396 / +0.473
+   * - lower knee / full level / level at full sink (V)
+     - -0.234 / -0.276 / -0.277
+     - -0.222 / -0.265 / -0.264
+     - -0.240 / -0.287 / -0.289
+   * - largest leakage from 50 mV inside the knees, upper / lower (nA)
+     - 0.0001 / 0.0004
+     - under 0.0001
+     - 0.013 / 0.040
+   * - pair current within 10% after enable (us)
+     - 1.29
+     - 5.42
+     - 7.08
+   * - start-up peak and low of the well (V)
+     - +0.003 / -0.003
+     - +0.002 / -0.234
+     - +0.362 / -0.002
+   * - current from vdd33 (uA)
+     - 3.33
+     - 2.80
+     - 3.93
+
+Every row of the run that held before still holds. Against the CI run on commit a80d79e:
+
+- The tails take 0.73 uA more from vdd33 (3.33 against 2.60 uA at tt, limit 4 uA).
+- The pair current settles in 5.4 and 7.1 us at slow_cold and fast_hot (2.8 and 3.5 us before),
+  and 13.5 us after every supply ramps in 1 us at fast_hot (9.9 us before), because the error
+  amplifier now drives Cdamp too. The rows allow 20 us.
+- The start-up peak falls from +0.404 to +0.362 V and the low from -0.284 to -0.234 V, because
+  Cdamp slows the well.
+- The knees move in: the upper one by 20 to 27 mV and the lower one by 20 mV. At slow_cold and
+  fast_hot the well then sits on a clamp a little nearer VDD, and the pair current misses by
+  46.3% and 47.5% (44.5% and 44.4% before), with 224 and 229 nA in the clamp. Both rows stay
+  pending until the common-mode shifter lands.
+- The plan's shifter was to stay under a third of a 220 to 260 kHz well loop. That loop now
+  crosses at 23 to 29 kHz, so the shifter's budget in the plan's well mid-ranging has to be
+  worked again before it is built.
+
+``make crossings`` (extracted core, build/crossings) gives the well's margin at 68.3 degrees at
+tt_low_cold, 60.7 at slow_cold_high, 94.4 at fast_hot_low, 80.9 at slow_cold_bcs and 73.2 at
+fast_hot_wcs, and every other row that held at the crossings still holds there. The pair current
+at the crossings inside the window moves with the knees: 15.7% at tt_low_cold (12.9% on the second
+round, which missed there too), 7.0% at slow_cold_high (3.8%) and 4.9% at fast_hot_low (2.4%).
+
+Mismatch, extracted core. Bench ring over 30 samples at slow_cold and fast_hot (``signoff sim
+signoff/laota.toml ring --corner slow_cold,fast_hot --samples 30``, build/runs/ring30) finds no
+turn of the well in any sample or point, row well_ring_mismatch 0%. Sample 1 at slow_cold
+reaches one of its operating points only through ngspice's transient fallback, and comes up
+enabled with the well on the lower clamp. Bench stb over the same samples (``signoff sim
+signoff/laota.toml stb --corner slow_cold,fast_hot --samples 30``, build/runs/stb30):
+
+- fast_hot: every sample runs. The well's margin is 37.4 degrees at worst (sample 29, the upper
+  clamp at 0.4875 VDD with 33 dB of loop gain, crossing at 5.4 MHz), and 12 of 210 points lie
+  under 45 degrees, in samples 7, 23, 24 and 29, each where the upper clamp carries most current.
+- slow_cold: samples 4, 12, 19 and 21 find no operating point (transient fallback stopped,
+  timestep too small); the other 26 cross with 46.0 degrees at worst (sample 24, 0.475 VDD).
+
 Open
 ----
 
-- The pair-current row misses at slow_cold (44.5%) and fast_hot (44.4%) with the extracted core
-  and the input range at the pins (``make datasheet``, build/datasheet), after three recorded
-  attempts with the five blocks (best 38.4% at fast_hot and 36.3% at slow_cold, schematic, with
-  the gates from 0.47 to 0.53 VDD). The pair needs its well from -0.54 to +0.78 V there and the
-  clamps hold it from -0.257 to +0.395 V. The common-mode shifter of the plan's well mid-ranging
-  is the next block; row clamp_current (215.4 and 213.4 nA at slow_cold and fast_hot) and the
-  slow_cold stb samples (see Crossings and mismatch samples with the drawn second round) wait on
-  it too.
-- Start-up. The start-up and falling-enable peaks at fast_hot are +0.404 V on the extracted core
-  (build/datasheet and build/runs/enb2) and +0.408 V at worst over 30 samples on the schematic,
-  46 and 42 mV inside the +0.45 V row. The falling-enable edge still takes the well about 17 mV
-  below its settled level at tt before the ties conduct.
-- With every supply ramping in 1 us the lowest well is -0.284 V at slow_cold and the pair current
-  settles in 9.87 us at fast_hot (bench fastramp, extracted core, build/runs/enb2).
-- Operating points. Samples 9 and 24 of bench stb and sample 5 of bench startup at slow_cold find
-  no operating point (schematic, 30 samples each); every nominal corner and crossing converges.
+- The pair-current row misses at slow_cold (46.3%) and fast_hot (47.5%) with the extracted core
+  and the input range at the pins (build/runs/ext_all, see Damped well clamps), after three
+  recorded attempts with the five blocks (best 38.4% at fast_hot and 36.3% at slow_cold,
+  schematic, with the gates from 0.47 to 0.53 VDD). The pair needs its well from -0.54 to +0.78 V
+  there and the clamps hold it from -0.242 to +0.374 V. The common-mode shifter of the plan's well
+  mid-ranging is the next block; row clamp_current (224.1 and 228.7 nA at slow_cold and fast_hot)
+  and the slow_cold stb samples wait on it too.
+- The well loop now crosses at 23 to 29 kHz where the error amplifier holds the well, because it
+  drives Cdamp too. The plan kept the shifter under a third of a 220 to 260 kHz crossover, so its
+  budget has to be worked again before it is built.
+- In mismatch the upper clamp's loop keeps 37.4 degrees at worst at fast_hot, where it carries
+  most current (Damped well clamps). No sample rings on.
+- Start-up. The start-up and falling-enable peaks at fast_hot are +0.362 V on the extracted core
+  (build/runs/ext_all), 88 mV inside the +0.45 V row, and the lowest start-up well is -0.234 V at
+  slow_cold. The falling-enable edge still takes the well about 17 mV below its settled level at
+  tt before the ties conduct.
+- With every supply ramping in 1 us the lowest well is -0.234 V at slow_cold and the pair current
+  settles in 13.5 us at fast_hot (bench fastramp, extracted core, build/runs/ext_all), against a
+  20 us row.
+- Operating points. Samples 4, 12, 19 and 21 of bench stb at slow_cold find no operating point
+  (extracted core, 30 samples), and sample 1 of bench ring at slow_cold reaches one through
+  ngspice's transient fallback. Sample 5 of bench startup at slow_cold found none on the second
+  round's schematic. Every nominal corner and crossing converges.
 - The clamps' open points (level spread at 1.5 uA, the lower full level at slow_cold_high,
   wake-up on the extracted core) are listed in Open points of the clamps.
 - The upper clamp's pair stands in an n-well on its tail node ut, whose junction (about 27 fF at

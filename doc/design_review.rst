@@ -380,3 +380,8 @@ well loop, Benches at the input pins and the bias start-up).
        startup and noise read no device by name either.
      - CI: stb prints m5_vgs and m5_vds at each point, for example 0.430 and 0.618 V at fast_hot
        and 0.4625 VDD.
+   * - W1
+     - A clamp's loop had too little margin on taking the well; one mismatch sample rang on.
+     - misses a row
+     - Rdamp and Cdamp on the well, mirrors halved, lower threshold a sixth.
+     - Stb breaks each clamp's loop; ring, 30 samples.
