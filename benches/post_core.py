@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 import loop_measure as lm
-from post_stb import LOWER_CLAMP_BREAK, UPPER_CLAMP_BREAK, WELL_BREAK, WELL_LOOPS, judged, loop_gain
+from post_stb import LOWER_CLAMP_BREAK, UPPER_CLAMP_BREAK, WELL_BREAK, judged, loop_gain, well_margin
 
 POINTS = ("047", "050", "053")  # pair gate common mode, hundredths of vdd
 SWEEP_START = 0.47  # pair gate common mode, share of vdd
@@ -50,17 +50,7 @@ def measure(folder):
             frequency, gain = loop_gain(folder, f"{loop}_{point}", *probes, prefix="core")
             yield from judged(frequency, gain, f"{loop}_{point}", margins[loop], may_stay_below_one=True)
 
-    # As in bench stb, the well's margin is the worst of the three loops where each crosses unity.
-    crossing = []
-    for loop, name in WELL_LOOPS.items():
-        found = [margin for margin in margins[loop] if margin is not None]
-        yield f"{name}_crossing_points", len(found)
-        if found:
-            yield f"pm_{name}_deg", min(found)
-        crossing += found
-    if not crossing:
-        raise lm.MeasureError("the well loop has no unity-gain crossing at any point")
-    yield "pm_well_deg", min(crossing)
+    yield from well_margin(margins)
     yield from junction_bias(folder)
 
 

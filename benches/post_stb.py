@@ -78,6 +78,25 @@ def judged(frequency, gain, name, margins, may_stay_below_one=False):
     margins.append(margin)
 
 
+def well_margin(margins):
+    """The well's margin from the margins of its three loops at each point.
+
+    A loop without gain at a point has no margin there: the error amplifier's where a clamp holds
+    the well, a clamp's wherever the well is inside its knee. The well's margin is the worst of
+    the three loops over the points where each crosses unity.
+    """
+    crossing = []
+    for loop, name in WELL_LOOPS.items():
+        found = [margin for margin in margins[loop] if margin is not None]
+        yield f"{name}_crossing_points", len(found)
+        if found:
+            yield f"pm_{name}_deg", min(found)
+        crossing += found
+    if not crossing:
+        raise lm.MeasureError("the well loop has no unity-gain crossing at any point")
+    yield "pm_well_deg", min(crossing)
+
+
 def measure(folder):
     margins = {"sig": [], "cm": [], "well": [], "clamp_hi": [], "clamp_lo": []}
     loops = (("sig", SIGNAL_BREAK, False), ("cm", OUTPUT_BREAK, True), ("well", WELL_BREAK, False),
@@ -90,19 +109,7 @@ def measure(folder):
     yield "pm_sig_deg", min(margins["sig"])
     yield "pm_cm_deg", min(margins["cm"])
 
-    # A loop without gain at a point has no margin there: the error amplifier's where a clamp holds
-    # the well, a clamp's wherever the well is inside its knee. The well's margin is the worst of
-    # the three loops over the points where each crosses unity.
-    crossing = []
-    for loop, name in WELL_LOOPS.items():
-        found = [margin for margin in margins[loop] if margin is not None]
-        yield f"{name}_crossing_points", len(found)
-        if found:
-            yield f"pm_{name}_deg", min(found)
-        crossing += found
-    if not crossing:
-        raise lm.MeasureError("the well loop has no unity-gain crossing at any point")
-    yield "pm_well_deg", min(crossing)
+    yield from well_margin(margins)
 
 
 if __name__ == "__main__":
