@@ -123,15 +123,17 @@ the extraction leaves out added as the kit's diode) and every other cell from it
 schematic with estimated wire loads. The runs are:
 
 - S: ``signoff run signoff/laota.toml``, as ``bash .ci/run`` ran it in a fresh clone of commit
-  a80d79e on 2026-12-25 (build/signoff/laota/spec/values.csv). Mismatch rows use 30 fixed-seed
-  samples at tt.
+  4ee311c on 2026-12-26 (build/signoff/laota/spec/values.csv). Mismatch rows use 30 fixed-seed
+  samples at tt, and the well's ring row 30 at slow_cold and at fast_hot.
 - D: ``make datasheet``, which runs ``signoff sim signoff/laota.toml ac cm startup sine model
   --corner tt,slow_cold,fast_hot --samples 0`` into build/datasheet and draws the curves below,
   on the same netlists as S; its figures agree with S.
 - C: ``signoff run signoff/laota_core.toml``, the drawn core alone.
 
-Min and max are taken over the three corners, and typ is tt. Loop margins are the worst over the
-input common-mode points 0.4625, 0.50 and 0.5375 VDD at in_p and in_n.
+Min and max are taken over the three corners, and typ is tt. Loop margins are the worst over
+seven input common-mode points from 0.4625 to 0.5375 VDD at in_p and in_n. The well has three
+loops in parallel, the error amplifier's and each clamp's own, and its margin is the worst of the
+three wherever each crosses unity.
 
 .. list-table::
    :header-rows: 1
@@ -149,47 +151,47 @@ input common-mode points 0.4625, 0.50 and 0.5375 VDD at in_p and in_n.
    * - closed-loop gain (V/V)
      - -4.3 to -3.7
      - -3.891
-     - -3.987
-     - -3.764
-     - -3.987
+     - -3.985
+     - -3.766
+     - -3.985
      - -3.891
-     - -3.764
+     - -3.766
      - extracted core, S
    * - pair CM current from 4 uA, input 0.4625 to 0.5375 VDD (%)
      - at most 10
      - 0.53
-     - 44.5
-     - 44.4
+     - 46.3
+     - 47.5
      - 0.53
      - 0.53
-     - 44.5
+     - 47.5
      - extracted core, S; missed, see below
    * - the same, 30 mismatch samples at tt (%)
      - at most 10
-     - 7.50 worst
+     - 6.85 worst
      -
      -
      -
-     - 7.50
+     - 6.85
      -
      - extracted core, S
    * - well minus VDD over the CM sweep (V)
      - -0.35 to +0.5
      - -0.184 to +0.203
-     - -0.257 to -0.229
-     - +0.267 to +0.395
-     - -0.257
+     - -0.242 to -0.223
+     - +0.267 to +0.374
+     - -0.242
      -
-     - +0.395
+     - +0.374
      - extracted core, S
    * - closed-loop -3 dB bandwidth (kHz)
      - at least 200
      - 456.0
-     - 367.5
-     - 514.9
-     - 367.5
+     - 360.3
+     - 523.3
+     - 360.3
      - 456.0
-     - 514.9
+     - 523.3
      - extracted core, S and D
    * - signal loop phase margin (deg)
      - at least 55
@@ -202,30 +204,30 @@ input common-mode points 0.4625, 0.50 and 0.5375 VDD at in_p and in_n.
      - extracted core, S
    * - well loop phase margin (deg)
      - at least 45
-     - 81.9
-     - 83.5
-     - 81.6
-     - 81.6
-     - 81.9
-     - 83.5
+     - 97.5
+     - 65.7
+     - 90.1
+     - 65.7
+     - 97.5
+     - 97.5
      - extracted core, S
    * - output CM loop phase margin (deg)
      - at least 45
      - 91.5
-     - 80.0
+     - 79.4
      - 90.1
-     - 80.0
+     - 79.4
      - 91.5
      - 91.5
      - extracted core, S
    * - pair current within 10% after en rises (us)
      - at most 20
      - 1.29
-     - 2.79
-     - 3.47
+     - 5.42
+     - 7.08
      - 1.29
      - 1.29
-     - 3.47
+     - 7.08
      - extracted core, S and D
    * - THD at 0.8 Vpp differential, 1 kHz (dBc)
      - at most -60
@@ -238,47 +240,47 @@ input common-mode points 0.4625, 0.50 and 0.5375 VDD at in_p and in_n.
      - extracted core, S and D
    * - input offset sigma, 30 samples at tt (mV)
      - at most 3
-     - 2.68
+     - 2.37
      -
      -
      -
-     - 2.68
+     - 2.37
      -
      - extracted core, S
    * - current from vdd (uA)
      - at most 36 at tt
      - 31.4
-     - 24.7
-     - 35.7
-     - 24.7
+     - 24.0
+     - 36.5
+     - 24.0
      - 31.4
-     - 35.7
+     - 36.5
      - extracted core, S (tt) and D
    * - current from vdd33 (uA)
      - at most 4 at tt
-     - 2.60
-     - 2.14
-     - 3.17
-     - 2.14
-     - 2.60
-     - 3.17
+     - 3.33
+     - 2.80
+     - 3.93
+     - 2.80
+     - 3.33
+     - 3.93
      - extracted core, S (tt) and D
    * - model bandwidth against transistors (%)
      - at most 10
      - 0.15
-     - 0.03
-     - 0.52
-     - 0.03
+     - 0.01
+     - 0.55
+     - 0.01
      - 0.15
-     - 0.52
+     - 0.55
      - model against extracted core, S and D
    * - differential PSRR from vdd at 1 kHz, 30 samples at tt (dB), stretch
      - at least 50
-     - 53.8 worst
+     - 56.5 worst
      -
      -
      -
-     - 53.8
+     - 56.5
      -
      - extracted core, S
    * - input noise at 10 kHz (nV/rtHz), stretch
@@ -298,8 +300,8 @@ The project's own rows (run S) hold the well inside its window in every state at
 corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref
 absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40
 to 0.60 VDD, where only the clamps hold it. The start-up and falling-enable extremes stay 50 mV
-inside the window: + 0.404 V at fast_hot and - 0.284 V at slow_cold against VDD - 0.30 V to VDD
-+ 0.45 V. The output common mode stays within 18.0 mV of VDD/2 over the common-mode range (limit
+inside the window: + 0.362 V at fast_hot and - 0.245 V at slow_cold against VDD - 0.30 V to VDD
++ 0.45 V. The output common mode stays within 18.5 mV of VDD/2 over the common-mode range (limit
 80 mV). An operating point from zero with en high comes up enabled at every corner and in 30 of
 30 samples.
 
@@ -313,50 +315,59 @@ inside the window: + 0.404 V at fast_hot and - 0.284 V at slow_cold against VDD 
      - fast_hot
    * - upper clamp at 1 nA, well forced (V from VDD)
      - at least +0.30
-     - +0.367
-     - +0.354
-     - +0.378
+     - +0.343
+     - +0.332
+     - +0.352
    * - upper clamp at 0.5 uA (V from VDD)
      - at most +0.45
-     - +0.399
-     - +0.387
-     - +0.412
+     - +0.385
+     - +0.377
+     - +0.396
    * - lower clamp at 1 nA, well forced (V from VDD)
      - at most -0.20
-     - -0.256
-     - -0.244
-     - -0.260
+     - -0.234
+     - -0.222
+     - -0.240
    * - lower clamp at 0.5 uA (V from VDD)
      - at least -0.30
-     - -0.284
-     - -0.274
-     - -0.294
+     - -0.276
+     - -0.265
+     - -0.287
    * - largest clamp current from 50 mV inside the knee, upper / lower (nA)
      - at most 0.1
-     - 0.0001 / 0.0007
-     - 0.00001 / 0.00002
-     - 0.017 / 0.069
+     - 0.0001 / 0.0004
+     - 0.00001 / 0.00001
+     - 0.013 / 0.040
    * - clamp current at the settled well over the input range (nA)
      - at most 5
-     - 0.0005
-     - 215.4
-     - 213.4
+     - 0.0004
+     - 224.1
+     - 228.7
+   * - well's ring after a 10 fC charge, 30 samples (% of its peak)
+     - at most 10
+     -
+     - 0 in every sample
+     - 0 in every sample
 
 The clamps sense the well at a MOS gate and act on it only through their outputs, so below their
-knees they leave the pair current alone. At slow_cold and fast_hot the well sits on a clamp at
-two of the three common-mode points, and the clamp current row misses with the pair-current row.
+knees they leave the pair current alone. At slow_cold and fast_hot a clamp holds the well over
+most of the input range, and the clamp current row misses with the pair-current row. Each clamp
+then closes its own loop on the well, through its output mirror, and a 250 kOhm and 4 pF network
+from the well to vdd damps it: its margin is 65.7 degrees at worst at the three corners and
+60.7 degrees at the specification's crossings (design notes, Damped well clamps). The same
+network puts the error amplifier's crossover at 23 to 29 kHz.
 
 Pair current and the well window
 --------------------------------
 
 At tt the pair current stays within 0.53% of 4 uA over the input common-mode range. At slow_cold
-and fast_hot it misses by 44.5% and 44.4% (extracted core, run S). The best figure over three
+and fast_hot it misses by 46.3% and 47.5% (extracted core, run S). The best figure over three
 recorded attempts with the five blocks was 38.4% at fast_hot and 36.3% at slow_cold, on the
 schematic with the gates from 0.47 to 0.53 VDD (Pair-current row, attempt 3: pair resized to
 balance the extremes). The row is out of reach with this pair in this window: to hold 4 uA the
 pair needs its well from VDD - 0.54 V (slow_cold, 0.5375 VDD) to VDD + 0.78 V (fast_hot, 0.4625
 VDD), and the window is VDD - 0.35 V to VDD + 0.5 V. The well is held on its clamps at those
-corners (VDD - 0.257 V and VDD + 0.395 V), so the current follows the common mode. The plan's
+corners (VDD - 0.242 V and VDD + 0.374 V), so the current follows the common mode. The plan's
 common-mode shifter, not built yet, is to keep the well inside its band there. ``make well-span`` sweeps the pair device
 alone over process, supply, temperature and common mode and finds no size whose span fits the
 window (smallest span 0.93 V against 0.85 V).
@@ -371,13 +382,13 @@ extracted core (bench core, run C):
      - worst
      - where
    * - forward, pair source above well (V)
-     - 0.254
+     - 0.239
      - slow_cold, 0.53 VDD
    * - reverse, well above pair source (V)
-     - 0.398
+     - 0.377
      - fast_hot, 0.47 VDD
 
-At slow_cold the source junctions stay forward biased over the whole window (at least 0.230 V),
+At slow_cold the source junctions stay forward biased over the whole window (at least 0.219 V),
 and at fast_hot reverse biased (at least 0.285 V). At tt the figures are 0.168 V forward and
 0.199 V reverse. Bench core sets the gates directly, from 0.47 to 0.53 VDD.
 
@@ -392,15 +403,16 @@ The closed-loop response, differential out over differential source, at the thre
 
 .. image:: datasheet_cm.png
 
-Pair current per main device and the well against the pair's gate common mode. At tt the well
-moves from +0.20 to -0.18 V and holds the current. At slow_cold the well rests near the lower
-clamp and at fast_hot near the upper clamp, so the current follows the common mode there.
+Pair current per main device and the well against the input common mode. At tt the well moves
+from +0.20 to -0.18 V and holds the current. At slow_cold the well rests on the lower clamp and at
+fast_hot on the upper clamp over most of the range, so the current follows the common mode there.
 
 .. image:: datasheet_startup.png
 
 Start-up of the pair current and the well after en rises. The current settles within 10% in
-1.29 to 3.47 us. The well rises to VDD + 0.404 V at fast_hot, 18 mV past its settled level: the
-soft tie release lets the well walk to its level instead of slewing past it.
+1.29 to 7.08 us. At fast_hot the well walks up to VDD + 0.362 V in about 10 us without passing its
+settled level, because the error amplifier charges Cdamp with the well, and until it gets there
+the pair carries up to 10 uA a device.
 
 .. image:: datasheet_spectrum.png
 
@@ -439,8 +451,8 @@ crossover and phase margin, not copied from the closed-loop run.
      - fast_hot
    * - a0, gbw_mhz, p2_mhz
      - 235, 1.86, 2.12
-     - 294, 1.77, 2.02
-     - 172, 1.92, 1.90
+     - 293, 1.76, 1.97
+     - 176, 1.95, 1.93
    * - rin_kohm, rf_kohm
      - 29.6, 158.1
      - 32.5, 173.2
@@ -454,17 +466,17 @@ crossover and phase margin, not copied from the closed-loop run.
      - -0.386, -4.17
      - +0.512, -6.08
    * - well_min_v, well_max_v
-     - -0.284, +0.450
-     - -0.274, +0.436
-     - -0.295, +0.467
+     - -0.277, +0.459
+     - -0.264, +0.448
+     - -0.289, +0.473
    * - t_on_us
      - 1.29
-     - 2.79
-     - 3.47
+     - 5.42
+     - 7.08
    * - model bandwidth (kHz), transistors (kHz)
      - 455.3, 456.0
-     - 367.6, 367.5
-     - 512.2, 514.9
+     - 360.3, 360.3
+     - 520.4, 523.3
 
 ``make model-test`` runs the model's self-checking testbench on the tt parameters in CI. The
 records that are too long for CI (THD against amplitude up to the swing, ``make model-thd``, and

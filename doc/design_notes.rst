@@ -3334,7 +3334,8 @@ Results
 Figures from ``signoff sim signoff/laota.toml sine ac stb cm startup powerdown sequencing
 irefabsent enableoff vddramp opstart fastramp clamps ring model --corner tt,slow_cold,fast_hot
 --samples 0`` on commit f16fa4f (build/runs/ext_all, extracted core), and from ``signoff run
-signoff/laota_core.toml`` on the same commit for the core alone.
+signoff/laota_core.toml`` on the same commit for the core alone. ``bash .ci/run`` in a fresh
+clone of commit 4ee311c gave the same figures in both configurations.
 
 .. list-table::
    :header-rows: 1

@@ -34,49 +34,49 @@ The gain is rf/(ri + rs) = 160k/(30k + 10k) = 4 with the 10 kOhm source, and the
 
 ## Results
 
-Figures from `signoff run signoff/laota.toml` as `bash .ci/run` ran it in a fresh clone of commit a80d79e on 2026-12-25 (build/signoff/laota/spec/table.md and values.csv). laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode), and every other cell from its xschem schematic with estimated wire loads; signoff prints such a run as "on the schematic", because five cells are not drawn. The model row compares the model with the same extracted core. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt. The common-mode range is set at in_p and in_n, from 0.4625 to 0.5375 VDD, and loop margins are the worst over the points 0.4625, 0.50 and 0.5375 VDD there.
+Figures from `signoff run signoff/laota.toml` as `bash .ci/run` ran it in a fresh clone of commit 4ee311c on 2026-12-26 (build/signoff/laota/spec/table.md and values.csv). laota_pair and laota_ea are simulated from their extracted layouts (Magic, capacitance only, with the n-well junctions that the extraction leaves out added as the kit's diode), and every other cell from its xschem schematic with estimated wire loads; signoff prints such a run as "on the schematic", because five cells are not drawn. The model row compares the model with the same extracted core. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt, and the well's ring row at slow_cold and fast_hot. The common-mode range is set at in_p and in_n, from 0.4625 to 0.5375 VDD, and loop margins are the worst over seven points from 0.4625 to 0.5375 VDD there. The well has three loops in parallel, the error amplifier's and each clamp's own, and its margin is the worst of the three wherever each crosses unity.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.987 | -3.764 | met |
-| pair CM current from nominal over the input range (%) | at most 10 | 0.53 | 44.5 | 44.4 | missed at slow_cold and fast_hot, out of reach for the five blocks (three recorded attempts) |
-| the same over 30 mismatch samples (%) | at most 10 | 7.50 worst | | | met |
-| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.184 to 0.203 | -0.257 to -0.229 | 0.267 to 0.395 | met |
-| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 368 | 515 | met |
+| closed-loop gain (V/V) | -4.3 to -3.7 | -3.891 | -3.985 | -3.766 | met |
+| pair CM current from nominal over the input range (%) | at most 10 | 0.53 | 46.3 | 47.5 | missed at slow_cold and fast_hot, out of reach for the five blocks (three recorded attempts) |
+| the same over 30 mismatch samples (%) | at most 10 | 6.85 worst | | | met |
+| well minus VDD over the CM sweep (V) | -0.35 to 0.5 | -0.184 to 0.203 | -0.242 to -0.223 | 0.267 to 0.374 | met |
+| closed-loop -3 dB bandwidth (kHz) | at least 200 | 456 | 360 | 523 | met |
 | signal loop phase margin (deg) | at least 55 | 81.3 | 82.3 | 79.8 | met |
-| well loop phase margin (deg) | at least 45 | 81.9 | 83.5 | 81.6 | met |
-| output CM loop phase margin (deg) | at least 45 | 91.5 | 80.0 | 90.1 | met |
-| pair current settling after enable (us) | at most 20 | 1.29 | 2.79 | 3.47 | met |
+| well loop phase margin, worst of its three loops (deg) | at least 45 | 97.5 | 65.7 | 90.1 | met |
+| output CM loop phase margin (deg) | at least 45 | 91.5 | 79.4 | 90.1 | met |
+| pair current settling after enable (us) | at most 20 | 1.29 | 5.42 | 7.08 | met |
 | THD at 0.8 Vpp, 1 kHz (dBc) | at most -60 | -84.6 | -84.7 | -83.4 | met |
-| input offset sigma, 30 samples (mV) | at most 3 | 2.68 | | | met |
+| input offset sigma, 30 samples (mV) | at most 3 | 2.37 | | | met |
 | current from vdd (uA) | at most 36 | 31.4 | | | met |
-| current from vdd33 (uA) | at most 4 | 2.60 | | | met |
-| model bandwidth against transistors (%) | at most 10 | 0.15 | 0.03 | 0.52 | met, model against extracted core |
-| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 53.8 worst | | | met |
+| current from vdd33 (uA) | at most 4 | 3.33 | | | met |
+| model bandwidth against transistors (%) | at most 10 | 0.15 | 0.01 | 0.55 | met, model against extracted core |
+| PSRR from vdd at 1 kHz, 30 samples (dB), stretch | at least 50 | 56.5 worst | | | met |
 | input noise at 10 kHz (nV/rtHz), stretch | at most 60 | 138 | 132 | 148 | missed |
 
-At slow_cold and fast_hot the pair needs its well from VDD - 0.54 V to VDD + 0.78 V over the input range, beyond the clamps, so the well sits on a clamp at two of the three points and the well loop's gain stays below 1 there. The well margin is the worst of the points where the loop crosses unity. The common-mode shifter of the plan's well mid-ranging, the next block, keeps the well inside its band at every corner.
+At slow_cold and fast_hot the pair needs its well from VDD - 0.54 V to VDD + 0.78 V over the input range, beyond the clamps, so a clamp holds the well over most of the range and the error amplifier's loop has no gain there. Each clamp's own loop, closed on the well, then sets the margin: 65.7 degrees at worst (the lower clamp at slow_cold), and 60.7 degrees at worst at the specification's crossings (`make crossings`). A 250 kOhm and 4 pF network from the well to vdd damps the clamps' loops, and it makes the error amplifier's loop cross at 23 to 29 kHz. Bench ring puts a 10 fC charge into the well at three input common modes in 30 mismatch samples at slow_cold and fast_hot, and the well's ring dies away in every one (own row well_ring_mismatch). The common-mode shifter of the plan's well mid-ranging, the next block, keeps the well inside its band at every corner.
 
-The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The start-up and falling-enable peaks stay within VDD - 0.30 V to VDD + 0.45 V, 50 mV inside the window: at worst + 0.404 V at fast_hot and - 0.284 V at slow_cold. The clamps sense the well at a MOS gate: the upper one conducts 1 nA at + 0.354 to + 0.378 V and the lower one at - 0.244 to - 0.260 V, and from 50 mV inside their knees they draw at most 0.07 nA. Where the well sits on a clamp at slow_cold and fast_hot, the clamp carries up to 215 nA (own row clamp_current, at most 5 nA, listed open with the pair-current row). An operating point from zero with en high comes up enabled at every corner and in 30 of 30 samples. The output common mode stays within 18.0 mV of VDD/2 over the common-mode range (limit 80 mV).
+The project's own rows hold the well inside its window in every state, at all three corners: en low, both enable edges, a vdd ramp with en high, vdd33 at 0 V and then ramped, iref absent, vdd, vdd33 and iref ramping together in 1 us, and the input common mode driven from 0.40 to 0.60 VDD, where only the clamps hold it. The start-up and falling-enable peaks stay within VDD - 0.30 V to VDD + 0.45 V, 50 mV inside the window: at worst + 0.362 V at fast_hot and - 0.245 V at slow_cold. The clamps sense the well at a MOS gate: the upper one conducts 1 nA at + 0.332 to + 0.352 V and the lower one at - 0.222 to - 0.240 V, and from 50 mV inside their knees they draw at most 0.04 nA. Where the well sits on a clamp at slow_cold and fast_hot, the clamp carries up to 229 nA (own row clamp_current, at most 5 nA, listed open with the pair-current row). An operating point from zero with en high comes up enabled at every corner and in 30 of 30 samples. The output common mode stays within 18.5 mV of VDD/2 over the common-mode range (limit 80 mV).
 
 LAOTA has no clocked or synthesised logic (enable and level shifting are transistors in laota_bias), so the logic checks and the OpenROAD flow do not apply.
 
 ## Drawn core
 
-The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units, each clamp's pair as a common centroid of units and its five reference resistors as one interleaved array of rhigh segments. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its last run, on the error amplifier as redrawn for the second round of the clamps, gave SIGNOFF PASS with the figures below.
+The main pair and its replica are one common-centroid array of fourteen 1.96/5.6 um units in one n-well on the well net, rows D A B Ra B A D over D B A Rb A B D, with an n-well tap ring and a substrate-tie ring. The error amplifier has one n-well per body net, its mirrors as interdigitated units, each clamp's pair as a common centroid of units and its five reference resistors as one interleaved array of rhigh segments, with the well's damping resistor as a short row of the same segments and its 4 pF cmim plate over the array. `signoff run signoff/laota_core.toml` judges both cells on the kit's DRC deck and LVS, and simulates the core alone (bench core: the pair, the replica and the error amplifier, fed by laota_bias and loaded by laota_load, gates at the common mode through 10 kOhm). Its run in the same CI run, on the error amplifier as redrawn with the damped clamps, gave SIGNOFF PASS with the figures below.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| well loop phase margin, core alone (deg), limit at least 45 | 79.7 | 80.1 | 80.7 |
-| worst forward bias, pair source above well (V) | 0.168 at 0.53 VDD | 0.254 at 0.53 VDD | -0.285 at 0.53 VDD |
-| worst reverse bias, well above pair source (V) | 0.199 at 0.47 VDD | -0.230 at 0.47 VDD | 0.398 at 0.47 VDD |
+| well loop phase margin, core alone, worst of its three loops (deg), limit at least 45 | 97.0 | 69.9 | 89.3 |
+| worst forward bias, pair source above well (V) | 0.168 at 0.53 VDD | 0.239 at 0.53 VDD | -0.285 at 0.53 VDD |
+| worst reverse bias, well above pair source (V) | 0.199 at 0.47 VDD | -0.219 at 0.47 VDD | 0.377 at 0.47 VDD |
 
-The bias figures are the largest source-to-well and well-to-source voltages over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source node, from the extracted core. A negative figure means that the junction never reaches that direction at that corner: at slow_cold the sources stay at least 0.230 V above the well, and at fast_hot at least 0.285 V below it.
+The bias figures are the largest source-to-well and well-to-source voltages over a gate common-mode sweep from 0.47 to 0.53 VDD, measured to the pair's source node, from the extracted core. A negative figure means that the junction never reaches that direction at that corner: at slow_cold the sources stay at least 0.219 V above the well, and at fast_hot at least 0.285 V below it.
 
 | cell | size (um) | DRC | LVS | wiring (fF) |
 |---|---|---|---|---|
 | laota_pair | 64.0 x 18.3 | no violation | 5 devices, 12 ports | 160 |
-| laota_ea | 132.0 x 111.4 | no violation | 43 devices, 9 ports | 926 |
+| laota_ea | 132.0 x 111.4 | no violation | 45 devices, 9 ports | 1025 |
 
 ![laota_pair](doc/laota_pair.png)
 
