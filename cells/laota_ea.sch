@@ -220,7 +220,7 @@ C {lab_pin.sym} 1480 1280 0 0 {name=lc150 lab=n2u}
 C {lab_pin.sym} 1520 1310 0 1 {name=lc151 lab=vss}
 C {lab_pin.sym} 1520 1280 0 1 {name=lc152 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1280 0 0 {name=Muk l=0.5u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {three times Mum, pulls the well down, up to about 2.7 uA; three, not six, keeps the pole at n2u above the loop's crossover} 1840 1320 0 0 0.2 0.2 {}
+T {three times Mum, pulls the well down, up to about 2.4 uA at VDD + 0.55 V; three, not six, keeps the pole at n2u above the loop's crossover} 1840 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1250 0 1 {name=lc153 lab=clamp_hi}
 C {lab_pin.sym} 1780 1280 0 0 {name=lc154 lab=n2u}
 C {lab_pin.sym} 1820 1310 0 1 {name=lc155 lab=vss}
@@ -270,15 +270,15 @@ C {lab_pin.sym} 1780 1480 0 0 {name=lc182 lab=vdd}
 C {lab_pin.sym} 1820 1510 0 1 {name=lc183 lab=sk}
 C {lab_pin.sym} 1820 1480 0 1 {name=lc184 lab=sk}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1620 0 0 {name=Mlk l=0.5u w=1.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {four times Mlp, pushes up to about 2 uA into the well} 1840 1660 0 0 0.2 0.2 {}
+T {four times Mlp, pushes up to about 2.3 uA into the well at VDD - 0.45 V} 1840 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1590 0 1 {name=lc185 lab=sk}
 C {lab_pin.sym} 1780 1620 0 0 {name=lc186 lab=p2l}
 C {lab_pin.sym} 1820 1650 0 1 {name=lc187 lab=clamp_lo}
 C {lab_pin.sym} 1820 1620 0 1 {name=lc188 lab=sk}
 T {WELL DAMPING} 2300 940 0 0 0.3 0.3 {}
-T {Each clamp closes a loop on the well whose mirror pole falls with the clamp's current. Below about 150 kHz Cdamp adds to the well, so the error amplifier's loop crosses lower; near the clamps' crossovers Rdamp gives the well a real part, which returns the phase that the mirror poles take.} 2300 880 0 0 0.2 0.2 {}
+T {Each clamp closes a loop on the well whose mirror pole falls with the clamp's current. Below about 160 kHz Cdamp adds to the well, so the error amplifier's loop crosses lower; near the clamps' crossovers Rdamp gives the well a real part, which returns the phase that the mirror poles take.} 2300 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2300 1000 0 0 {name=Rdamp w=0.5e-6 l=85e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {about 250 kOhm, 10 segments of the reference array; larger lets the clamps cross where the mirror poles are} 2320 1040 0 0 0.2 0.2 {}
+T {about 250 kOhm, ten 8.5 um segments as in the reference array; larger lets the clamps cross where the mirror poles are} 2320 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 970 0 0 {name=lw1 lab=ea_out}
 C {lab_pin.sym} 2300 1030 0 0 {name=lw2 lab=dmp}
 C {sg13g2_pr/cap_cmim.sym} 2300 1140 0 0 {name=Cdamp model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
